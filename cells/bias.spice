@@ -1,0 +1,131 @@
+* Bias: constant-gm core, 5-bit current DAC, master replica for vtune, scaler bias and vcm
+
+.subckt bias d0 d1 d2 d3 d4 vtune vtail vcas vbn vbp vbias vcm vdd vss
+
+* vcm law: V_GS of the vcm diode at I_S plus an rppd drop carrying I_S
+.param vcm_drop = 0.18
+* drop in volts at I_S = 0.5 uA (code 16), rppd w=0.5u gives about 509 Ohm per um of length
+.param vcm_drop_l = {vcm_drop / 0.5e-6 / 509 * 1e-6}
+* vcm diode: sg13_lv_nmos w=1u l=4u, the scaler bias unit (xvcmd below)
+
+* constant-gm core
+xp1 n1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=4
+* unit PMOS, 1 uA, 1u fingers for every ratio below
+xp2 pg pg vdd vdd sg13_lv_pmos w=4u l=8u ng=4
+xc1 n1 vcas n1s vss sg13_lv_nmos w=1u l=2u
+* narrow cascodes hold n1s and n2s near 0.15 V for headroom at 1.08 V
+xn1 n1s n1 vss vss sg13_lv_nmos w=2u l=4u
+* unit NMOS, the vtail law
+xc2 pg vcas n2s vss sg13_lv_nmos w=1u l=2u
+xn2 n2s n1 nr vss sg13_lv_nmos w=16u l=4u ng=8
+* 8:1 against xn1
+xrcore nr vss vss rppd w=0.5u l=180u
+* sets 1 uA at tt
+
+* start-up
+xsu1 st vss sx vdd sg13_lv_pmos w=0.15u l=20u
+* weak pull-up, tens of nA
+xsu2 sx vss vdd vdd sg13_lv_pmos w=0.15u l=20u
+xsd st n1 vss vss sg13_lv_nmos w=2u l=1u
+xsi pg st vss vss sg13_lv_nmos w=1u l=2u
+* pulls pg down while n1 is low, so the PMOS copies also raise vcas for the cascodes
+
+* vcas
+xpcas vcas pg vdd vdd sg13_lv_pmos w=2u l=8u ng=2
+* 0.5 uA
+xncas vcas vcas vss vss sg13_lv_nmos w=0.5u l=16u
+* long diode gives about V_GS(unit) + 0.2 V
+
+* vtail and vbias
+xptail vtail pg vdd vdd sg13_lv_pmos w=4u l=8u ng=4
+xntail vtail vtail vss vss sg13_lv_nmos w=2u l=4u
+xpbias vbias pg vdd vdd sg13_lv_pmos w=4u l=8u ng=4
+xnbias vbias vbias vss vss sg13_lv_nmos w=2u l=4u
+
+* DAC reference
+xpdref dref pg vdd vdd sg13_lv_pmos w=1u l=8u
+* quarter unit, 0.25 uA
+xndref dref dref vss vss sg13_lv_nmos w=4u l=8u ng=8
+* eight DAC units of 0.5u, 31 nA each
+
+* DAC: 16 fixed units plus the binary bits
+xufix ufix dref vss vss sg13_lv_nmos w=8u l=8u ng=16
+xsfix sum vdd ufix vss sg13_lv_nmos w=8u l=0.5u ng=16
+* always on, matches the drop of the bit switches
+xu0 u0 dref vss vss sg13_lv_nmos w=0.5u l=8u
+xs0 sum d0 u0 vss sg13_lv_nmos w=0.5u l=0.5u
+xu1 u1 dref vss vss sg13_lv_nmos w=1u l=8u ng=2
+xs1 sum d1 u1 vss sg13_lv_nmos w=1u l=0.5u ng=2
+xu2 u2 dref vss vss sg13_lv_nmos w=2u l=8u ng=4
+xs2 sum d2 u2 vss sg13_lv_nmos w=2u l=0.5u ng=4
+xu3 u3 dref vss vss sg13_lv_nmos w=4u l=8u ng=8
+xs3 sum d3 u3 vss sg13_lv_nmos w=4u l=0.5u ng=8
+xu4 u4 dref vss vss sg13_lv_nmos w=8u l=8u ng=16
+xs4 sum d4 u4 vss sg13_lv_nmos w=8u l=0.5u ng=16
+xcdac pdac vcas sum vss sg13_lv_nmos w=4u l=1u
+* holds the unit drains near their reference's V_DS
+xpdac pdac pdac vdd vdd sg13_lv_pmos w=8u l=8u ng=8
+* I_DAC = (16 + code) * 31 nA, 1 uA at code 16
+
+* scaler bias, I_S = I_DAC / 2
+xpbn vbn pdac vdd vdd sg13_lv_pmos w=4u l=8u ng=4
+xnbn vbn vbn vss vss sg13_lv_nmos w=1u l=4u
+xnbp vbp vbn vss vss sg13_lv_nmos w=1u l=4u
+xpbp vbp vbp vdd vdd sg13_lv_pmos w=2u l=4u
+
+* vcm
+xpvcm vcm pdac vdd vdd sg13_lv_pmos w=4u l=8u ng=4
+xrvcm vcm vcmd vss rppd w=0.5u l={vcm_drop_l}
+xvcmd vcmd vcmd vss vss sg13_lv_nmos w=1u l=4u
+
+* replica drive, va - vb = V_R about vcm
+xpva va pg vdd vdd sg13_lv_pmos w=1u l=8u
+* 0.25 uA, the mismatch against xnvb flows into vcm
+xrva va vcm vss rppd w=0.5u l=374u
+* 2 x 190 kOhm gives V_R = 88 mV at 0.24 uA, G16 = 4 uS
+xrvb vcm vb vss rppd w=0.5u l=374u
+xcvb vb vcas nvb vss sg13_lv_nmos w=1u l=2u
+* cascode keeps V_R steady while vcm moves with the code
+xnvb nvb dref vss vss sg13_lv_nmos w=4u l=8u ng=8
+
+* master replica, half of one OTA input stage
+xgl sensel va rsl vss sg13_lv_nmos w=16u l=1u ng=4
+* four of the OTA's eight fingers
+xgr senser vb rsr vss sg13_lv_nmos w=16u l=1u ng=4
+xrl1 rsl rgate rl vss sg13_lv_nmos w=1u l=6u
+* each half is two OTA half-MR devices in series, so the chain has half the OTA's conductance
+xrl2 rl rgate rm vss sg13_lv_nmos w=1u l=6u
+xrr1 rm rgate rr vss sg13_lv_nmos w=1u l=6u
+xrr2 rr rgate rsr vss sg13_lv_nmos w=1u l=6u
+xrd rgate rgate rm vss sg13_lv_nmos w=1u l=80u
+* one finger of the OTA's gate diode at half its current
+xrp rgate vtune vdd vdd sg13_lv_pmos w=1u l=10u
+xrq rsinkt vtune vdd vdd sg13_lv_pmos w=1u l=10u
+xrt rsinkt rsinkt rsink vss sg13_lv_nmos w=1u l=80u
+xrn rsink rsink vss vss sg13_lv_nmos w=1u l=4u
+xrk rm rsink vss vss sg13_lv_nmos w=1u l=4u
+* half the OTA's diode current return
+xtl rsl vtail vss vss sg13_lv_nmos w=2u l=4u
+* half the OTA tail
+xtr rsr vtail vss vss sg13_lv_nmos w=2u l=4u
+
+* target, twice I_DAC / 4
+xpit err pdac vdd vdd sg13_lv_pmos w=4u l=8u ng=4
+
+* loop amplifier, first stage compares the two group currents
+xpsl sensel sensel vdd vdd sg13_lv_pmos w=4u l=8u ng=4
+xpsr senser senser vdd vdd sg13_lv_pmos w=4u l=8u ng=4
+xpxl nsl sensel vdd vdd sg13_lv_pmos w=4u l=8u ng=4
+xnsl nsl nsl vss vss sg13_lv_nmos w=2u l=4u
+xnxl err nsl vss vss sg13_lv_nmos w=2u l=4u
+xpxr err senser vdd vdd sg13_lv_pmos w=4u l=8u ng=4
+* err balances when the left group carries 2 x I_DAC / 4 more than the right one, and rises
+* when G is low, so vtune falls and the gate diodes get more current
+
+* second stage drives vtune
+xamp vtune err vss vss sg13_lv_nmos w=2u l=4u
+xload vtune pg vdd vdd sg13_lv_pmos w=2u l=8u ng=2
+* 0.5 uA
+xcc vtune err cap_cmim w=40u l=40u
+* Miller, about 2.4 pF, for the pole at the replica's gate diode
+.ends bias

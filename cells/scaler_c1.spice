@@ -1,0 +1,162 @@
+* FVF symmetrical floating impedance scaler, Ceq = 8*Cb + Cd = 338.7 pF between inp and inn
+
+.subckt scaler_c1 inp inn rst rstb vbn vbp vcas vdd vss
+
+* base capacitor, 40.84 pF in six equal cap_cmim
+xcb1 srca srcb cap_cmim w=67.31u l=67.31u
+xcb2 srca srcb cap_cmim w=67.31u l=67.31u
+xcb3 srca srcb cap_cmim w=67.31u l=67.31u
+xcb4 srca srcb cap_cmim w=67.31u l=67.31u
+xcb5 srca srcb cap_cmim w=67.31u l=67.31u
+xcb6 srca srcb cap_cmim w=67.31u l=67.31u
+
+* input damping, Cd = 12 pF in two equal cap_cmim
+xrda inp dampa vss rppd w=0.5u l=9.8u
+xcda1 dampa dampb cap_cmim w=63.19u l=63.19u
+xcda2 dampa dampb cap_cmim w=63.19u l=63.19u
+xrdb inn dampb vss rppd w=0.5u l=9.8u
+* On a node of a few pF the mirror current closes a loop through the node, and above 1 MHz the
+* scaler's own conductance is negative (-34 uS near 2.5 MHz). The 10 kOhm in series with Cd
+* outweighs it, so the node stays damped. Cd is counted in Ceq, so Cb is 338.7 pF less Cd over 8.
+
+* reset gate across Cb
+xrn srca rst srcb vss sg13_lv_nmos w=4u l=0.5u
+xrp srca rstb srcb vdd sg13_lv_pmos w=4u l=0.5u
+* short switches, R_on about 3 kOhm at ss_cold through the NMOS alone
+
+* cascode gate, shared
+xmb bcas vbp vdd vdd sg13_lv_pmos w=2u l=4u
+xrb bcas bdiode vss rppd w=0.5u l=2300u
+xmd bdiode bdiode vss vss sg13_lv_nmos w=1u l=4u
+* V_GS(unit) plus 0.6 V puts M1's drain above the follower output at +270 mV
+xcbd bcas vss cap_cmim w=26u l=26u
+
+* follower a
+xm1a casca inp srca vss sg13_lv_nmos w=14u l=2u ng=7
+* wide and weak, so V_GS stays small
+xmca drna bcas casca vss sg13_lv_nmos w=14u l=1u ng=7
+* holds M1's drain still, since NMOS output conductance here is about I/1V
+xm2a srca gatea vss vss sg13_lv_nmos w=7u l=2u ng=7
+* 7 units against 9 in M4
+xmya drna vbp vdd vdd sg13_lv_pmos w=2.45u l=8u
+* I1 plus the shift current, long for output resistance
+
+* level shift a
+xrsa1 drna shifta1 vss rppd w=0.5u l=2250u
+xrsa2 shifta1 shifta2 vss rppd w=0.5u l=2250u
+xrsa3 shifta2 shifta3 vss rppd w=0.5u l=2250u
+xrsa4 shifta3 gatea vss rppd w=0.5u l=2250u
+* 4.7 MOhm at 0.16 uA gives about 0.7 V
+xcsa drna gatea cap_cmim w=36u l=36u
+* bypass, sized for 54 deg in the follower loop at tt
+xmsa1 gatea vbn sinka vss sg13_lv_nmos w=0.67u l=4u
+xmsa2 sinka vbn vss vss sg13_lv_nmos w=0.67u l=4u
+* stacked pair, about I_S/3
+
+* replica a
+xm4a repa gatea vss vss sg13_lv_nmos w=9u l=2u ng=9
+* 9:7 against M2 makes up for M1's body effect (gain 1/n)
+xm3a in1a inp repa vss sg13_lv_nmos w=18u l=2u ng=9
+* same density as M1, so its source tracks the follower output
+
+* mirror 1 a, gain 2
+xp1a in1a in1a deg1a vdd sg13_lv_pmos w=1u l=1u
+* uncascoded weak-inversion diode
+xr1a vdd deg1a vss rppd w=0.5u l=1500u
+* gm*R near 2.5
+xp1aa in2a in1a deg1aa vdd sg13_lv_pmos w=1u l=1u
+xr1aa vdd deg1aa vss rppd w=0.5u l=1500u
+xz1aa vdd deg1aa cap_cmim w=30u l=30u
+xp1ab in2a in1a deg1ab vdd sg13_lv_pmos w=1u l=1u
+xr1ab vdd deg1ab vss rppd w=0.5u l=1500u
+xz1ab vdd deg1ab cap_cmim w=30u l=30u
+* the bypass caps (1.35 pF) place a zero near 150 kHz that offsets the follower's lag at 20 kHz
+
+* mirror 2 a, gain 2
+xn2a in2a in2a deg2a vss sg13_lv_nmos w=1u l=1u
+xr2a deg2a vss vss rppd w=0.5u l=250u
+* gm*R near 1
+xn2aa cas2a in2a deg2aa vss sg13_lv_nmos w=1u l=1u
+xr2aa deg2aa vss vss rppd w=0.5u l=250u
+xn2ab cas2a in2a deg2ab vss sg13_lv_nmos w=1u l=1u
+xr2ab deg2ab vss vss rppd w=0.5u l=250u
+xn2ac in3ac vcas cas2a vss sg13_lv_nmos w=4u l=1u
+
+* mirror 3 a, gain 2, low-voltage cascode
+xp3a mid3a in3a vdd vdd sg13_lv_pmos w=2u l=1u
+xp3ac in3a in3ac mid3a vdd sg13_lv_pmos w=2u l=1u
+xr3a in3a in3ac vss rppd w=0.5u l=700u
+* about 0.2 V between the two gates
+xp3ao out3a in3a vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xp3aoc inp in3ac out3a vdd sg13_lv_pmos w=4u l=1u ng=2
+
+* output sink a
+xnoa sinkoa vbn vss vss sg13_lv_nmos w=2.76u l=4u
+* balances the mirror output, about 1.5 uA
+xnoca inp vcas sinkoa vss sg13_lv_nmos w=2u l=4u
+
+* follower b
+xm1b cascb inn srcb vss sg13_lv_nmos w=14u l=2u ng=7
+* wide and weak, so V_GS stays small
+xmcb drnb bcas cascb vss sg13_lv_nmos w=14u l=1u ng=7
+* holds M1's drain still, since NMOS output conductance here is about I/1V
+xm2b srcb gateb vss vss sg13_lv_nmos w=7u l=2u ng=7
+* 7 units against 9 in M4
+xmyb drnb vbp vdd vdd sg13_lv_pmos w=2.45u l=8u
+* I1 plus the shift current, long for output resistance
+
+* level shift b
+xrsb1 drnb shiftb1 vss rppd w=0.5u l=2250u
+xrsb2 shiftb1 shiftb2 vss rppd w=0.5u l=2250u
+xrsb3 shiftb2 shiftb3 vss rppd w=0.5u l=2250u
+xrsb4 shiftb3 gateb vss rppd w=0.5u l=2250u
+* 4.7 MOhm at 0.16 uA gives about 0.7 V
+xcsb drnb gateb cap_cmim w=36u l=36u
+* bypass, sized for 54 deg in the follower loop at tt
+xmsb1 gateb vbn sinkb vss sg13_lv_nmos w=0.67u l=4u
+xmsb2 sinkb vbn vss vss sg13_lv_nmos w=0.67u l=4u
+* stacked pair, about I_S/3
+
+* replica b
+xm4b repb gateb vss vss sg13_lv_nmos w=9u l=2u ng=9
+* 9:7 against M2 makes up for M1's body effect (gain 1/n)
+xm3b in1b inn repb vss sg13_lv_nmos w=18u l=2u ng=9
+* same density as M1, so its source tracks the follower output
+
+* mirror 1 b, gain 2
+xp1b in1b in1b deg1b vdd sg13_lv_pmos w=1u l=1u
+* uncascoded weak-inversion diode
+xr1b vdd deg1b vss rppd w=0.5u l=1500u
+* gm*R near 2.5
+xp1ba in2b in1b deg1ba vdd sg13_lv_pmos w=1u l=1u
+xr1ba vdd deg1ba vss rppd w=0.5u l=1500u
+xz1ba vdd deg1ba cap_cmim w=30u l=30u
+xp1bb in2b in1b deg1bb vdd sg13_lv_pmos w=1u l=1u
+xr1bb vdd deg1bb vss rppd w=0.5u l=1500u
+xz1bb vdd deg1bb cap_cmim w=30u l=30u
+* the bypass caps (1.35 pF) place a zero near 150 kHz that offsets the follower's lag at 20 kHz
+
+* mirror 2 b, gain 2
+xn2b in2b in2b deg2b vss sg13_lv_nmos w=1u l=1u
+xr2b deg2b vss vss rppd w=0.5u l=250u
+* gm*R near 1
+xn2ba cas2b in2b deg2ba vss sg13_lv_nmos w=1u l=1u
+xr2ba deg2ba vss vss rppd w=0.5u l=250u
+xn2bb cas2b in2b deg2bb vss sg13_lv_nmos w=1u l=1u
+xr2bb deg2bb vss vss rppd w=0.5u l=250u
+xn2bc in3bc vcas cas2b vss sg13_lv_nmos w=4u l=1u
+
+* mirror 3 b, gain 2, low-voltage cascode
+xp3b mid3b in3b vdd vdd sg13_lv_pmos w=2u l=1u
+xp3bc in3b in3bc mid3b vdd sg13_lv_pmos w=2u l=1u
+xr3b in3b in3bc vss rppd w=0.5u l=700u
+* about 0.2 V between the two gates
+xp3bo out3b in3b vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xp3boc inn in3bc out3b vdd sg13_lv_pmos w=4u l=1u ng=2
+
+* output sink b
+xnob sinkob vbn vss vss sg13_lv_nmos w=2.76u l=4u
+* balances the mirror output, about 1.5 uA
+xnocb inn vcas sinkob vss sg13_lv_nmos w=2u l=4u
+
+.ends scaler_c1

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design started, by reviewers who had only the specification and the plan and
+who worked concrete cases through it. A second review of the plan added R-1 to R-3. Each row gives the
+failing case, its severity, the fix that the design carries and the bench or test that covers it, with the
+corners where that bench runs in CI. "Open" means the covering run does not yet show the fix working at every
+corner; signoff/pending then lists the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A plain FVF has an input window of Vth2 - Vdsat1 whatever vcm is, about 0.1 V at tt and none at
+       ff_hot, against +-200 mV a side during calibration. The scaler stops being a capacitor and the ramp bends.
+     - Blocks band_edge and the scaler rows at ff_hot
+     - Level-shifted follower (rppd drop carrying a bias copy between M1's drain and the M2/M4 gates).
+       Ceq within 5% of rest at +-210 mV a side.
+     - scaler_ac (ceq_offset_pos_pct, ceq_offset_neg_pct), all four corners
+   * - DR-2
+     - Reset shorts node a but not Cb. The follower slews Cb at about 7 mV/us, so a trial starts high and
+       every later bit is cleared.
+     - Blocks band_edge
+     - A reset gate across Cb in each scaler (rst, rstb), closed with the node reset.
+     - calibrated (reset1_a_mv ... at the end of each Reset), all four corners
+   * - DR-3
+     - A tail-current DAC cannot give +40% of G in a strongly degenerated OTA; light degeneration costs THD.
+     - Blocks gm_tune_high, thd, band_edge
+     - Fixed tail, G tuned at the triode device's gate by a master replica loop, G = G16 (16 + code)/32.
+     - ota_gm and thd, all four corners
+   * - DR-4
+     - Constant currents on node a (offsets, scaler DC error) give 7.6% sigma of trim error.
+     - Blocks mc_band_edge
+     - Two-pass calibration with the reference and threshold negated, codes averaged.
+     - calibrated (code_pass1, code_pass2); mismatch with the model's replay is not built yet
+   * - DR-5
+     - A two-pair StrongARM saturates at 400 mV and its trip point moves with common-mode difference.
+     - Blocks mc_band_edge, band_edge
+     - Threshold stored on series sampling capacitors, one input pair.
+     - benches/comparator.sp (own check), calibrated
+   * - DR-6
+     - Weak-inversion CMFB pairs are linear to about +-60 mV; node a's common mode drifts 30 to 80 mV.
+     - Blocks mc_band_edge
+     - rppd-degenerated CMFB pairs, linear to +-260 mV a side.
+     - calibrated (strobe_cm_worst_mv), all four corners
+   * - DR-7
+     - Bench references at a fixed common mode while vcm moves with the corner.
+     - Blocks band_edge at ss_cold and ff_hot
+     - Floating references whose midpoints calsw ties to vcm through matched rppd pairs.
+     - calibrated at ss_cold and ff_hot
+   * - DR-8
+     - A plain mirror chain gives 40 to 90 nA of DC error; one sized for matching puts its poles near 1 MHz.
+     - Blocks output_offset_sigma or scaler_band_high
+     - Size by weight: replica pair for matching, mirror stages 1 and 2 small with rppd degeneration.
+     - mismatch (output_offset_mv) at ss_hot, scaler_ac
+   * - DR-9
+     - The scaler's output bias falls below what trimmed trials need at ss_cold.
+     - Blocks band_edge at ss_cold
+     - Output stage carries 1.3 times the largest trial current; scaler bias is a copy of I_DAC.
+     - calibrated at ss_cold
+   * - DR-10
+     - Gaa stays on the reference through Reset and the reset gate's R_on is high at ss_cold.
+     - Blocks band_edge at ss_cold
+     - Gaa's input sits on vcm during Reset; reset gates of 5 kOhm or less at ss_cold.
+     - calibrated at ss_cold (reset1_a_mv ...)
+   * - DR-11
+     - Nodes b and c integrate the ramp and saturate in every trial, and nothing resets them.
+     - Costs margin
+     - Gab's input tied to vcm during cal, nodes b and c reset with node a; the bench runs on after done.
+     - calibrated (b_after_done_mv, c_after_done_mv), all four corners
+   * - DR-12
+     - The DAC's step and range are short at the slow corners and the SAR truncates.
+     - Blocks gm_tune_high, costs band_edge margin
+     - Linear G law (-50% to +47%), integration 167 cycles so the result is rounded.
+     - ota_gm, calibrated at ff_hot
+   * - DR-13
+     - A long transient of the whole circuit takes too long for CI.
+     - Costs CI time
+     - Bench clock 500 kHz, few saved nodes, the four corners side by side.
+     - CI wall time of the calibrated bench
+   * - R-1
+     - Calibration starts before the bias has settled, so the first trial at ff_hot keeps a wrong top bit and
+       the mean lands 11.5% high.
+     - Blocks band_edge at ff_hot
+     - cal_sar holds cal and rst_int for 64 cycles after rst_n before the first trial; the calibrated bench
+       starts from a 10 us supply ramp from 0 V with rst_n released at its end.
+     - calibrated, all four corners
+   * - R-2
+     - A 0.35 V level shift leaves too small a window at ff_hot, and no fixed vcm suits every corner.
+     - Blocks the scaler rows and band_edge at the extremes
+     - vcm is made as the V_GS of an NMOS diode at the scaler bias plus an rppd drop, so it tracks the
+       follower; the scaler's shift is sized for ff_hot.
+     - scaler_ac with offsets, at ss_cold and ff_hot
+   * - R-3
+     - A 10 us supply ramp can start a bias generator whose start-up branch is dead.
+     - Blocks every row at the corner where it happens
+     - The startup bench ramps the supply in 10 us and in 10 ms from zero initial conditions and reports
+       the worse settling time.
+     - startup, all four corners
+   * - B-1
+     - Found when the ladder was first assembled: a scaler on a high-impedance node closes a loop through
+       the node, with a gain of N*Cb/C_node (about 75) times its chain's response, so the filter went into a
+       700 kHz limit cycle and a lone scaler collapsed after a 50 nA kick. AC benches cannot show it.
+     - Blocks every row
+     - A damping network across each scaler's inputs (10 kOhm in series with 12 pF in scaler_c1), counted
+       into Ceq with Cb cut to 40.84 pF. It costs about 25% more MIM area.
+     - scaler_step (ring_ratio, collapsed), all four corners
+   * - B-2
+     - Found in the assembled ladder: each scaler pushes about 0.3 uA of common-mode current into its node,
+       the diode-output CMFB leaves 17 to 37 mV of common-mode offset, and the OTA's G moves with its input
+       common mode, so the filtering OTAs run at another G than the one that was trimmed.
+     - Blocks band_edge
+     - Open.
+     - cmfb_loop (cm_offset_mv), calibrated (strobe_cm_worst_mv)

@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+"""Types out the gain files that tests/test_response.py reads (run from this folder)."""
+
+import math
+
+LADDER = (1.5963, 1.0967, 1.5963)
+
+
+def ladder_gain(f, edge_hz):
+    """Doubly terminated third-order ladder with a 0 dB input stage, solved by Cramer's rule."""
+    s = 1j * f / edge_hz
+    g1, g2, g3 = LADDER
+    # (g1 s + 1) a + b = 2 x,  -a + g2 s b + c = 0,  -b + (g3 s + 1) c = 0
+    determinant = (g1 * s + 1) * (g2 * s * (g3 * s + 1) + 1) - 1 * (-(g3 * s + 1))
+    return 2 / determinant
+
+
+def sweep(first=10.0, decades=4, per_decade=100):
+    return [first * 10 ** (k / per_decade) for k in range(decades * per_decade + 1)]
+
+
+def write(name, rows):
+    with open(name, "w") as handle:
+        handle.write("* typed out by make_cases.py: frequency real imaginary\n")
+        for f, h in rows:
+            handle.write(f"{f:.8e} {h.real:.8e} {h.imag:.8e}\n")
+
+
+frequencies = sweep()
+write("cheby_3k.txt", [(f, ladder_gain(f, 3000.0)) for f in frequencies])
+write("cheby_1k5.txt", [(f, ladder_gain(f, 1500.0)) for f in frequencies])
+write("cheby_3k_falling.txt", [(f, ladder_gain(f, 3000.0)) for f in reversed(frequencies)])
+write("cheby_3k_minus6db.txt", [(f, 0.5 * ladder_gain(f, 3000.0)) for f in frequencies])
+write("short_sweep.txt", [(f, ladder_gain(f, 3000.0)) for f in frequencies if f < 2000.0])
+with open("garbled.txt", "w") as handle:
+    handle.write("* typed out by make_cases.py, garbled on purpose\n1.0e+01 1.0e+00 0.0e+00\n2.0e+01 nope 0.0e+00\n")

@@ -1,0 +1,82 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Runs are plain ngspice or
+`signoff sim` at tt unless a corner is named.
+
+## Whole filter
+
+- **Oscillation at about 700 kHz.** The first assembly of the ladder, with every block on transistors and the
+  logic held static, went into a differential limit cycle of +-220 mV on node a. Neither the ladder with ideal
+  capacitors in place of the scalers nor the scalers with the ladder's cross-coupling cut oscillated. One scaler
+  alone, its inputs held only through 1e6 H inductors and loaded by 4.5 pF a side, also oscillated after a 50 nA
+  kick and then collapsed into a dead state (follower outputs at 0 V). Cause: the scaler's current feedback closes
+  a loop through the high-impedance node, with a loop gain of N*Cb/C_node (about 75) times the chain's response,
+  so it crosses over far above the chain's poles. The AC impedance bench cannot show this. A plain 20 pF across
+  the scaler's inputs made the lone scaler settle; 10 pF across each ladder node did not stop the filter.
+  Fix: see the scaler entries below, and the scaler_step bench that now guards it.
+- **Operating point of the whole filter.** ngspice's gmin and source stepping both failed on the whole circuit,
+  and the transient fallback left node a 100 mV off balance while the inputs were at rest. Cause: the
+  oscillation above (an unstable balance point) and the comparator's input gates, which only off switches hold
+  while samp is low.
+
+## Scaler
+
+- **M1 uncascoded.** Phase error 2 deg at 3 kHz and 11 deg at 25 kHz. Weak-inversion sg13_lv_nmos have an
+  output conductance of about I/1 V even at L = 8 um, so M1's drain loads the follower's high node. Fix: a
+  cascode over M1 with a quiet gate (bcas).
+- **Cascode gate bootstrapped from the replica source.** The follower loop got negative damping, with a phase lead
+  growing with frequency and a peak near 100 kHz. Fix: bcas from a fixed bias (a vbp copy through 1.2 MOhm of
+  rppd into a unit NMOS diode, decoupled by 1 pF).
+- **Follower gain of 1/n.** M1's body sits on vss, so the follower gain is 0.87 and Ceq came out 12% low with
+  M4:M2 = 8:7. Fix: M4:M2 = 9:7 (-1.3% at tt).
+- **Residual lag at 16 kHz.** The follower and the mirror chain cost 1.2 deg at 16 kHz. Fix: 1.35 pF across each
+  mirror 1 output degeneration resistor (a zero near 150 kHz). 0.9 pF under-compensates and 1.7 pF
+  over-compensates by about 1 deg at 16 kHz, so the cancellation is sensitive.
+- **Follower loop margin.** With a 0.5 pF shift bypass the follower loop had 38 deg of phase margin. Fix: 1.94 pF
+  (54 deg at tt).
+- **Corners.** At ss_cold the follower's high node sits at 0.99 V and its PMOS source leaves saturation. At
+  ff_hot M2's V_GS is 0.06 V and the node sits at 0.55 V, which squeezes the cascode. V_GS2 plus I_S*R moves
+  0.43 V between the corners. Not fixed yet. A draft with a shift current of I0 - V_GS/Rm (slope 1.5) held the
+  high node within 0.80 to 0.92 V over the four corners, but lost the follower loop's margin at tt (42.5 deg)
+  and the band at ss_cold.
+- **Shift sink against the output sink.** A better shift sink (higher output resistance) moved band_low from
+  15 Hz to 250 Hz, because the output sink's 20 to 47 nS of output conductance had been cancelled only by the
+  stacked shift sink's finite output resistance. To try: a scaled copy of the output sink on the replica source.
+- **vcm law.** The default law (w=4u l=2u diode, 0.25 V drop) gave vcm of 0.445, 0.426 and 0.497 V at tt,
+  ss_cold and ff_hot, the wrong way between tt and ss_cold. Fix: the V_GS of the scaler's unit NMOS (w=1u l=4u)
+  at I_S plus 0.18 V, which gives 0.49, 0.58, 0.41 and 0.53 V at tt, ss_cold, ff_hot and ss_hot with an ideal I_S.
+
+## OTA, CMFB and bias
+
+- **Master replica of MR alone.** The first replica forced equal group currents with the target current injected
+  into its tails, so it measured MR alone, not MR in series with the groups' 1/gm, and G followed
+  g_MR/(1 + 2 g_MR/gm): tune_high was +33%. Fix: equal tails, and the loop compares the left-minus-right group
+  current with 2 x I_DAC/4, so the replica sees the OTA's own degeneration (+42.6% at tt).
+- **Ratios by unequal finger widths.** A DAC of w=8u against a w=4u diode was 37% off in weak inversion
+  (narrow-width threshold shift). Fix: every ratioed mirror uses one finger width and ng.
+- **Start-up.** The first start-up device injected from pg into n1 and stopped as soon as n1 rose, but the
+  cascodes were still off because vcas comes from a core copy, so the core crept up for 230 us. Fix: the start-up
+  device pulls pg to vss, which turns on every PMOS copy, vcas included (3 us at tt).
+- **CMFB ratio.** The OTA sinks sit at V_DS = 0.1 V under the cascode while the CMFB diode sits at 0.3 V, and the
+  short NMOS output resistance cut the ratio from 3 to 2.6, an 89 mV common-mode offset. Fix for now: sink
+  width ratio 3.6:1 (-1.4 mV without the scaler, +21 mV with it). A diode-output CMFB leaves an offset of about
+  0.4 V times any ratio error, so holding 5 mV over corners needs a high-gain CMFB output.
+- **ota_gm bench.** Tying the outputs to vcm through 0 V sources put the OTA's DC output current into vcm, which
+  moved 0.3 V. Fix: the outputs sit on a buffered copy of vcm.
+- **gm_tune_high at ff_hot.** +34.9% against the +40% row (vtune reaches 1.12 V at code 31). Not fixed yet.
+
+## Comparator and logic
+
+- **NAND latch on the StrongARM nodes.** The latch state loaded xp and xn unequally, so the comparator repeated its
+  previous decision up to about 4 mV past the threshold. Fix: two inverters per side before the latch.
+- **Outer plates switched between the threshold and node a.** The tail's common-mode kickback flows through the
+  node a switches, whose on-resistances differ at vcm + 0.2 V and vcm - 0.2 V, so the trip point moved 4 mV at
+  tt and 15 mV at ss_cold, the same way in both passes. Fix: the node a plates are never switched.
+- **Gates sampled straight onto the threshold.** The gate capacitance attenuates the input but not the stored
+  threshold (1.1% with 0.5 pF). Fix: a second equal capacitor on each gate takes the threshold during samp and is
+  shorted to its twin afterwards, while the gates sit on a vdd/2 level (trip within 0.3 mV at tt, ss_cold and
+  ff_hot for vcm 0.4 to 0.75 V).
+- **Comparator bench without a node reset.** The 338 pF node kept about 24 mV of the previous trial. Fix: the
+  bench shorts node a during samp, as calsw does.
+- **vlnggen library name.** With only .sv sources vlnggen writes a hidden ".so". Fix: tools/build_cosim.sh links
+  the wrapper in as cal_sar_cosim.v.
