@@ -6,7 +6,7 @@ import sys
 import filterbench as fb
 
 CLOCK_US = 2.0
-RAMP_US = 10.0
+RAMP_US = 50.0
 SETTLE, RESET, INTEGRATE = 64, 10, 167
 TRIALS = 10
 AFTER_DONE_US = 1000.0
@@ -56,9 +56,10 @@ def transient_deck(stop_us):
         "cload_p outp 0 1p",
         "cload_n outn 0 1p",
         f".save {' '.join(saved)}",
+        "* uic: every node starts at 0 V with the supply, as at power-up",
         ".control",
         "set wr_singlescale",
-        f"tran 0.5u {stop_us}u 0 1u",
+        f"tran 0.5u {stop_us}u 0 1u uic",
         f"wrdata calibration.txt {' '.join(saved)}",
         ".endc",
     ]), saved
@@ -152,8 +153,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except fb.BenchError as error:
-        print(f"calibrated: {error}", file=sys.stderr)
-        sys.exit(1)
+    fb.guard("calibrated", main)

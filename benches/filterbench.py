@@ -25,6 +25,15 @@ def environment(name):
     return value
 
 
+def guard(name, main):
+    """Run a bench's main, turning a BenchError into a message and a failing exit."""
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def folder():
     return Path(environment("SIGNOFF_DIR"))
 

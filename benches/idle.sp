@@ -3,7 +3,7 @@
 .include ../cells/nano_scaler.spice
 
 * supply ramp, then a long settle before the average
-vsupply vdd_src 0 pwl(0 0 10u {vdd})
+vsupply vdd_src 0 pwl(0 0 50u {vdd})
 rsupply vdd_src vdd 0.5
 
 * floating bench references
@@ -40,7 +40,7 @@ cload_p outp 0 1p
 cload_n outn 0 1p
 
 .save i(vsupply) v(vcm)
-.tran 0.1u 600u 0 2u
+.tran 0.1u 600u 0 2u uic
 .meas tran supply_avg avg i(vsupply) from=400u to=600u
 .meas tran supply_current_ua param='-supply_avg * 1e6'
 .meas tran vcm_v avg v(vcm) from=400u to=600u

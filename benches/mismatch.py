@@ -34,8 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except fb.BenchError as error:
-        print(f"mismatch: {error}", file=sys.stderr)
-        sys.exit(1)
+    fb.guard("mismatch", main)

@@ -1,4 +1,4 @@
-* ota_gm: OTA transconductance at DAC codes 0, 16 and 31
+* ota_gm: OTA transconductance at DAC codes 0, 16 and 31, output resistance at code 16
 
 vdd vdd 0 {vdd}
 
@@ -69,5 +69,16 @@ let tune_high_pct = (real(g31) / real(g16) - 1) * 100
 echo "g16_us = $&g16_us"
 echo "tune_low_pct = $&tune_low_pct"
 echo "tune_high_pct = $&tune_high_pct"
+
+* output resistance, 1 V ac differential on the held outputs of the code-16 OTA
+alter @vip16[acmag] = 0
+alter @vin16[acmag] = 0
+alter @vop16[acmag] = 0.5
+alter @von16[acmag] = 0.5
+alter @von16[acphase] = 180
+ac lin 1 1 1
+let gout = mag(i(vop16) - i(von16)) / 2
+let rout_mohm = 1 / real(gout) / 1e6
+echo "rout_mohm = $&rout_mohm"
 .endc
 .end

@@ -36,7 +36,7 @@ def main():
     code, edge = trim_search()
     deck = "\n".join([
         fb.head(f"* thd: 1 kHz sine at code {code}"),
-        fb.supply(ramp_us=10),
+        fb.supply(ramp_us=50),
         fb.references(),
         fb.differential_input(sine_mv=PEAK_MV, frequency=FREQUENCY, delay_ms=SETTLE_MS),
         fb.static_controls(code),
@@ -45,7 +45,7 @@ def main():
         "cload_n outn 0 1p",
         ".save v(outp) v(outn)",
         ".control",
-        f"tran 0.1u {STOP_MS}m 0 2u",
+        f"tran 0.1u {STOP_MS}m 0 2u uic",
         "let out = v(outp) - v(outn)",
         "wrdata output.txt out",
         ".endc",
@@ -63,8 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except fb.BenchError as error:
-        print(f"thd: {error}", file=sys.stderr)
-        sys.exit(1)
+    fb.guard("thd", main)

@@ -3,6 +3,7 @@
 * with improved accuracy for fully differential filters", Section 6, Fig. 8a and Eq. 14)
 
 .subckt ota inp inn outp outn cmfb vtail vtune vcas vdd vss
+* vcas is not used inside since the output cascodes bias themselves
 
 * input groups, eight 4u fingers a side sharing one source node
 xm1l dl inp sl vss sg13_lv_nmos w=24u l=1u ng=6
@@ -40,20 +41,43 @@ xtl sl vtail vss vss sg13_lv_nmos w=4u l=4u ng=2
 * two vtail units, 2 uA
 xtr sr vtail vss vss sg13_lv_nmos w=4u l=4u ng=2
 
-* output mirrors
-xpdl dl dl vdd vdd sg13_lv_pmos w=16u l=16u ng=4
-* 4:5 with xpol, I_o = 2.2 uA, long for output resistance
-xpol outp dl vdd vdd sg13_lv_pmos w=20u l=16u ng=5
-xpdr dr dr vdd vdd sg13_lv_pmos w=16u l=16u ng=4
-xpor outn dr vdd vdd sg13_lv_pmos w=20u l=16u ng=5
+* PMOS cascode bias, a self-cascode diode
+xbt vpc vtail vss vss sg13_lv_nmos w=1u l=8u
+* about 0.3 uA from vtail
+xb1 vpc vpc vpx vdd sg13_lv_pmos w=2u l=2u
+* near the current density of the output cascodes, so their sources sit at vpx
+xb0 vpx vpc vdd vdd sg13_lv_pmos w=1u l=16u
+* sets the mirrors' V_SD, about 0.25 V at tt
 
-* output sinks set by cmfb
-xsl sinkl cmfb vss vss sg13_lv_nmos w=7.2u l=4u ng=3
-* 2.2 uA, at the current density of xnm in the cmfb cell
-xcl outp vcas sinkl vss sg13_lv_nmos w=1u l=2u
-* narrow cascode keeps sinkl near 0.13 V for output swing
-xsr sinkr cmfb vss vss sg13_lv_nmos w=7.2u l=4u ng=3
-xcr outn vcas sinkr vss sg13_lv_nmos w=1u l=2u
+* output mirrors, low-voltage cascodes
+xpdl dlc dl vdd vdd sg13_lv_pmos w=16u l=16u ng=4
+* 4:5 with xpol, I_o = 2.2 uA. The diode's V_SG keeps dl near 0.67 V, because the split between
+* M1 and MM follows the drain voltage of M1 (a dl 0.1 V higher raised G by 7 %).
+xcdl dl vpc dlc vdd sg13_lv_pmos w=16u l=2u ng=4
+* the diode side sees the same V_SD as the output side, so the 4:5 ratio holds
+xpol olc dl vdd vdd sg13_lv_pmos w=20u l=16u ng=5
+xcol outp vpc olc vdd sg13_lv_pmos w=20u l=2u ng=5
+xpdr drc dr vdd vdd sg13_lv_pmos w=16u l=16u ng=4
+xcdr dr vpc drc vdd sg13_lv_pmos w=16u l=2u ng=4
+xpor orc dr vdd vdd sg13_lv_pmos w=20u l=16u ng=5
+xcor outn vpc orc vdd sg13_lv_pmos w=20u l=2u ng=5
+
+* output sinks set by cmfb, regulated cascodes
+xsl sinkl cmfb vss vss sg13_lv_nmos w=6.3u l=4u ng=3
+* 2.2 uA, trimmed against xnm in the cmfb cell for zero common-mode offset at sinkl = 0.17 V
+xcl outp gl sinkl vss sg13_lv_nmos w=16u l=2u ng=4
+* wide, so the output can fall to about 0.1 V above sinkl
+xal gl sinkl vss vss sg13_lv_nmos w=4u l=4u
+* holds sinkl at its own V_GS. A plain cascode left about 7 MOhm a side, since sg13_lv NMOS
+* reach a gm*ro of only 30 to 40 at these currents.
+xql gl vpc vqlx vdd sg13_lv_pmos w=1u l=2u
+xqlx vqlx vpc vdd vdd sg13_lv_pmos w=1u l=32u
+* half the self-cascode diode, about 0.15 uA
+xsr sinkr cmfb vss vss sg13_lv_nmos w=6.3u l=4u ng=3
+xcr outn gr sinkr vss sg13_lv_nmos w=16u l=2u ng=4
+xar gr sinkr vss vss sg13_lv_nmos w=4u l=4u
+xqr gr vpc vqrx vdd sg13_lv_pmos w=1u l=2u
+xqrx vqrx vpc vdd vdd sg13_lv_pmos w=1u l=32u
 
 * common-mode compensation
 xkl cmfb outp cap_cmim w=16u l=16u

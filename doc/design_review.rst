@@ -116,5 +116,15 @@ corner; signoff/pending then lists the row.
        the diode-output CMFB leaves 17 to 37 mV of common-mode offset, and the OTA's G moves with its input
        common mode, so the filtering OTAs run at another G than the one that was trimmed.
      - Blocks band_edge
-     - Open.
-     - cmfb_loop (cm_offset_mv), calibrated (strobe_cm_worst_mv)
+     - A CMFB with a high-impedance output (66 dB of loop gain at DC, Miller capacitors in the OTAs), and an
+       OTA whose MR gate stands on the source midpoint, so MR's overdrive follows the input common mode
+       (-0.03%/mV against -0.47%/mV).
+     - cmfb_loop (cm_offset_mv), calibrated (strobe_cm_worst_mv, own row strobe_common_mode), all corners
+   * - B-3
+     - Found in the first calibrated run: node a carries four OTA outputs of about 15 MOhm each, so the
+       calibration ramp bends (12 to 16% short of a straight ramp at 400 mV) and the two passes agree on
+       code 21 where the AC trim search gives 17. The calibrated band edge lands 14.6% high at tt.
+     - Blocks band_edge_tt and band_edge
+     - Regulated cascodes on the OTA's NMOS sinks and low-voltage cascodes on its PMOS mirrors: 1.45 GOhm
+       differential at tt, against 14 MOhm before.
+     - ota_gm (rout_mohm, own row ota_rout), calibrated, all four corners

@@ -68,7 +68,7 @@ def test_band_without_3k_fails():
     assert "outside the band" in message
 
 
-@pytest.mark.parametrize("name, words", [("missing.txt", "can't read"), ("empty.txt", "at least two"),
+@pytest.mark.parametrize("name, words", [("missing.txt", "can't read"), ("empty.txt", "at least 2"),
                                          ("garbled.txt", "not a number"), ("two_columns.txt", "expected frequency")])
 def test_bad_input_fails_with_a_message(name, words):
     code, figures, message = run(CASES / name, "--cb", "42.3375p", "--gain", 8)

@@ -43,7 +43,7 @@ def test_sweep_without_edge_fails():
         figures_of("short_sweep.txt")
 
 
-@pytest.mark.parametrize("name, words", [("missing.txt", "can't read"), ("garbled.txt", "expected frequency")])
+@pytest.mark.parametrize("name, words", [("missing.txt", "can't read"), ("garbled.txt", "not a number")])
 def test_bad_input_fails_with_a_message(name, words):
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "response.py"), str(CASES / name)],
                           capture_output=True, text=True)

@@ -5,38 +5,15 @@ import argparse
 import math
 import sys
 
+from sweep import BadInput, read_complex
+
 EDGE_DB = -0.5
 NOMINAL_EDGE_HZ = 3000.0
 STOP_HZ = 12000.0
 
 
-class BadInput(Exception):
-    pass
-
-
 def read_response(path):
-    """Rows of (frequency, real, imaginary) of the gain, sorted by rising frequency."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise BadInput(f"{path}: can't read ({error.strerror})") from None
-    rows = []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0].startswith(("#", "*")):
-            continue
-        try:
-            frequency, real, imaginary = (float(word) for word in words[:3])
-        except ValueError:
-            raise BadInput(f"{path}:{number}: expected frequency, real and imaginary, got {line.strip()!r}") from None
-        if frequency <= 0 or not all(map(math.isfinite, (frequency, real, imaginary))):
-            raise BadInput(f"{path}:{number}: bad values in {line.strip()!r}")
-        rows.append((frequency, real, imaginary))
-    if len(rows) < 3:
-        raise BadInput(f"{path}: needs at least three frequencies, found {len(rows)}")
-    rows.sort()
-    return rows
+    return read_complex(path, minimum=3)
 
 
 def gain_db(row):

@@ -63,7 +63,12 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   0.4 V times any ratio error, so holding 5 mV over corners needs a high-gain CMFB output.
 - **ota_gm bench.** Tying the outputs to vcm through 0 V sources put the OTA's DC output current into vcm, which
   moved 0.3 V. Fix: the outputs sit on a buffered copy of vcm.
-- **gm_tune_high at ff_hot.** +34.9% against the +40% row (vtune reaches 1.12 V at code 31). Not fixed yet.
+- **Start-up at ss_cold.** With the 10 ms supply ramp the startup bench finds the bias generator dead at
+  ss_cold (it reports 1e6 us, the value it gives when I_S stays below half its tt value). The 10 us ramp starts
+  it, as the second review of the plan predicted. Not fixed yet.
+- **gm_tune_high at ff_hot and ss_hot.** +34.9% at ff_hot with the first OTA (vtune reached 1.12 V at code
+  31), +17.7% with the midpoint-referred MR, whose gate runs out of headroom at code 31 (1.25 V of 1.32 V), and
+  -46.9% at ss_hot, where G falls at code 31. Not fixed yet.
 
 ## Comparator and logic
 
@@ -80,3 +85,34 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   bench shorts node a during samp, as calsw does.
 - **vlnggen library name.** With only .sv sources vlnggen writes a hidden ".so". Fix: tools/build_cosim.sh links
   the wrapper in as cal_sar_cosim.v.
+
+## Calibration
+
+- **Ramp bent by the OTA outputs.** The first calibrated run at tt chose code 21 in both passes, and the band
+  edge landed at +14.6%, while an AC search gives code 17 (3034 Hz). A static run of the calibration at
+  code 16 put node a at 92.3, 178.0 and 332.3 mV after 84, 167 and 334 us, where a straight ramp with the
+  OTA's large-signal G at 100 mV (3.92 uS) gives 95.5, 190 and 380 mV. Cause: the four OTA outputs on node a
+  load it with about 0.29 uS, 28% of the reference current at the 400 mV threshold. Most of each OTA's
+  conductance came from its NMOS sinks (139 of 157 nS a side): the sink sat at V_DS = 0.1 V under a small
+  cascode, and sg13_lv NMOS reach a gm*ro of only 30 to 40 at 2 uA whatever their size. Fix: a regulated
+  cascode on each sink and low-voltage cascodes on the PMOS mirrors (1.45 GOhm differential at tt). The
+  static run then gives 95.3, 190.3 and 380.9 mV.
+- **Wider PMOS output mirrors.** Mirrors of w=32u/40u, l=8u raised the M1 drain by 0.1 V and G16 by 7%,
+  because the split between M1 and MM follows M1's drain voltage (MM drains to vdd). Fix: the old l=16u
+  mirrors with a self-cascode bias that sets their V_SD to 0.25 V.
+- **Band edge after calibration, attempt 1.** +14.6% at tt (code 21), from the bent ramp above.
+- **Band edge after calibration, attempt 2.** With the cascoded outputs the ramp is straight and both passes give
+  code 17, but the band edge is +6.49% at tt (3195 Hz), while an AC search puts code 15 at 3008 Hz. The AC
+  response at code 16 shows 0.74 dB of ripple and its edge at 3096 Hz, 4% above a ladder of the same G and C.
+  A ladder model with an excess phase of 0.6 deg at 3 kHz in every OTA (an inner pole near 300 kHz) gives the
+  same ripple and edge. The calibration also trims the large-signal G at 100 mV, 1.7% below the small-signal G.
+  Next: move the OTA's inner poles up (its l=16u mirrors) or cancel their phase, so that the ripple returns to
+  0.5 dB.
+- **Length of the calibrated run.** The first run took 22 minutes at tt (145,000 time points for 4.7 ms, about
+  30 for each clock edge). KLU halves the time of a run. reltol 1e-3 cut it by a third more, but then the run
+  stopped with 'timestep too small' at the second strobe, so it was taken out. In the sign-off run with the
+  four corners side by side the calibrated run takes about 30 minutes, over the 20 minutes of the plan. A plain
+  run with `.option rshunt=1e12` took 21 minutes and gave the same codes; it is not used yet.
+- **Supply ramp from 0 V.** With the regulated-cascode OTAs a 10 us ramp stops with 'timestep too small' near
+  0.19 V of supply, with and without KLU, uic or a decoupling capacitor. A 50 us ramp with uic runs at tt, but
+  still stops at ss_cold (at 0.37 V). The whole-filter benches use the 50 us ramp and release rst_n at its end.
