@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """THD of the whole filter for 50 mV peak differential at 1 kHz, at the code whose AC band edge is nearest 3 kHz."""
 
-import sys
-
 import filterbench as fb
 import thd
 
