@@ -20,13 +20,14 @@ DRIVEN = {"code4", "code3", "code2", "code1", "code0", "cal", "pol", "rst_int", 
 def logic():
     """cal_sar in d_cosim, fed by the bench clock and rst_n through real edges, driving nano_scaler's logic pins."""
     lines = [
-        "* bench clock 500 kHz and rst_n, released at the end of the supply ramp",
+        "* bench clock 500 kHz and rst_n, released at the end of the supply ramp. Both drive only the",
+        "* logic's bridge, which has no input capacitance, so no capacitor is hung on them: 20 fF behind",
+        "* 1 kOhm made a 20 ps time constant that cut the step to femtoseconds at every clock edge and",
+        "* doubled the run's length, and it changes nothing that the analog blocks see.",
         f"vclk clk_src 0 pulse(0 {{vdd}} {CLOCK_US / 2}u 10n 10n {CLOCK_US / 2 - 0.01}u {CLOCK_US}u)",
         "rclk clk_src clk 1k",
-        "cclk clk 0 20f",
         f"vrstn rstn_src 0 pwl(0 0 {RAMP_US}u 0 {RAMP_US + 0.01}u {{vdd}})",
         "rrstn rstn_src rst_n 1k",
-        "crstn rst_n 0 20f",
         "",
         "* logic: thresholds at half the nominal supply, 10 ns edges, no delay beyond the gates'",
         ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)",

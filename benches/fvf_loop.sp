@@ -1,25 +1,15 @@
 * fvf_loop: follower loop of scaler_c1 half a, broken at the level-shifted gate node
 
-* Bias stand-in until cells/bias.spice is checked at code 16: ideal currents into diodes of the
-* interface's unit sizes, and a vcm made by the interface's law.
+* bias through the bias cell at code 16, on its own supply so that idd_ua is the scaler's
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
-ibn 0 vbn 0.5u
-xdn vbn vbn 0 0 sg13_lv_nmos w=1u l=4u
-ibp vbp 0 0.5u
-xdp vbp vbp vddb vddb sg13_lv_pmos w=2u l=4u
-itail 0 vtail 1u
-xdt vtail vtail 0 0 sg13_lv_nmos w=2u l=4u
-vcasdrop vcas vtail 0.2
-* vcm stand-in, the law the bias block follows: V_GS of a unit NMOS diode at I_S plus an rppd
-* drop of 0.18 V at I_S
-ivcm 0 vcmref 0.5u
-xrvcm vcmref vcmdiode 0 rppd w=0.5u l=710u
-xdvcm vcmdiode vcmdiode 0 0 sg13_lv_nmos w=1u l=4u
-evcm vcm 0 vcmref 0 1
+vcode4 d4 0 {vdd}
+xbias 0 0 0 0 d4 vtune vtail vcas vbn vbp vbias vcm vddb 0 bias
 * inputs held at vcm by ideal sources, so the loop under test is the local one and not the node's
-vinp inp vcm 0
-vinn inn vcm 0
+* vcm is read through a buffer, as the CMFB's gates read it in the filter, so it carries no DC current
+ecm cm 0 vcm 0 1
+vinp inp cm 0
+vinn inn cm 0
 xcpp inp 0 cparasitic c=0.5p
 xcpn inn 0 cparasitic c=0.5p
 vrst rst 0 0
@@ -59,6 +49,11 @@ meas ac phase_at find phase when mag = 0 fall = 1
 let pm = 180 + phase_at
 echo "phase_margin_deg = $&pm"
 echo "unity_gain_hz = $&unity"
+* loop gain where the scaler must hold its phase: its error goes as 1/T
+meas ac gain_3k_db find mag at=3k
+meas ac gain_20k_db find mag at=20k
+echo "loop_gain_3k_db = $&gain_3k_db"
+echo "loop_gain_20k_db = $&gain_20k_db"
 wrdata loop_gain.txt t
 .endc
 

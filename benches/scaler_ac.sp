@@ -1,27 +1,16 @@
 * scaler_ac: differential impedance of scaler_c1 at rest and with +-210 mV of DC offset a side
 
-* Bias stand-in until cells/bias.spice is checked at code 16: ideal currents into diodes of the
-* interface's unit sizes, and a vcm made by the interface's law. The diodes have their own supply so idd_ua is the scaler's.
+* bias through the bias cell at code 16, on its own supply so that idd_ua is the scaler's
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
-ibn 0 vbn 0.5u
-xdn vbn vbn 0 0 sg13_lv_nmos w=1u l=4u
-ibp vbp 0 0.5u
-xdp vbp vbp vddb vddb sg13_lv_pmos w=2u l=4u
-itail 0 vtail 1u
-xdt vtail vtail 0 0 sg13_lv_nmos w=2u l=4u
-vcasdrop vcas vtail 0.2
+vcode4 d4 0 {vdd}
+xbias 0 0 0 0 d4 vtune vtail vcas vbn vbp vbias vcm vddb 0 bias
 
-* vcm stand-in, the law the bias block follows: V_GS of a unit NMOS diode at I_S plus an rppd
-* drop of 0.18 V at I_S
-ivcm 0 vcmref 0.5u
-xrvcm vcmref vcmdiode 0 rppd w=0.5u l=710u
-xdvcm vcmdiode vcmdiode 0 0 sg13_lv_nmos w=1u l=4u
-evcm vcm 0 vcmref 0 1
-
-* inputs held at vcm plus an offset through 1e6 H, so the DC path stays out of the AC measurement
-vinp dcp vcm 0
-vinn dcn vcm 0
+* inputs held at vcm plus an offset through 1e6 H, so the DC path stays out of the AC measurement.
+* vcm is read through a buffer, as the CMFB's gates read it in the filter, so it carries no DC current.
+ecm cm 0 vcm 0 1
+vinp dcp cm 0
+vinn dcn cm 0
 lp dcp inp 1e6
 ln dcn inn 1e6
 

@@ -50,15 +50,19 @@ xb0 vpx vpc vdd vdd sg13_lv_pmos w=1u l=16u
 * sets the mirrors' V_SD, about 0.25 V at tt
 
 * output mirrors, low-voltage cascodes
-xpdl dlc dl vdd vdd sg13_lv_pmos w=16u l=16u ng=4
+xpdl dlc dlg vdd vdd sg13_lv_pmos w=16u l=16u ng=4
 * 4:5 with xpol, I_o = 2.2 uA. The diode's V_SG keeps dl near 0.67 V, because the split between
 * M1 and MM follows the drain voltage of M1 (a dl 0.1 V higher raised G by 7 %).
 xcdl dl vpc dlc vdd sg13_lv_pmos w=16u l=2u ng=4
 * the diode side sees the same V_SD as the output side, so the 4:5 ratio holds
+xrzl dl dlg vss rppd w=0.5u l=300u
+* 153 kOhm, near (1 + Cgd/Cgg)/gm of xpdl: the zero it adds cancels the mirror pole at dl (530 kHz),
+* which lagged G by 0.33 degree at 3 kHz. It carries no DC current.
 xpol olc dl vdd vdd sg13_lv_pmos w=20u l=16u ng=5
 xcol outp vpc olc vdd sg13_lv_pmos w=20u l=2u ng=5
-xpdr drc dr vdd vdd sg13_lv_pmos w=16u l=16u ng=4
+xpdr drc drg vdd vdd sg13_lv_pmos w=16u l=16u ng=4
 xcdr dr vpc drc vdd sg13_lv_pmos w=16u l=2u ng=4
+xrzr dr drg vss rppd w=0.5u l=300u
 xpor orc dr vdd vdd sg13_lv_pmos w=20u l=16u ng=5
 xcor outn vpc orc vdd sg13_lv_pmos w=20u l=2u ng=5
 

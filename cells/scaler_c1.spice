@@ -66,11 +66,12 @@ xr1a vdd deg1a vss rppd w=0.5u l=1500u
 * gm*R near 2.5
 xp1aa in2a in1a deg1aa vdd sg13_lv_pmos w=1u l=1u
 xr1aa vdd deg1aa vss rppd w=0.5u l=1500u
-xz1aa vdd deg1aa cap_cmim w=30u l=30u
+xz1aa vdd deg1aa cap_cmim w=24u l=24u
 xp1ab in2a in1a deg1ab vdd sg13_lv_pmos w=1u l=1u
 xr1ab vdd deg1ab vss rppd w=0.5u l=1500u
-xz1ab vdd deg1ab cap_cmim w=30u l=30u
-* the bypass caps (1.35 pF) place a zero near 150 kHz that offsets the follower's lag at 20 kHz
+xz1ab vdd deg1ab cap_cmim w=24u l=24u
+* the bypass caps (0.87 pF) place a zero near 240 kHz that offsets the follower's lag at 20 kHz.
+* 1.35 pF over-compensated: the scaler led 0.27 degree at 3 kHz on the real bias and raised Q.
 
 * mirror 2 a, gain 2
 xn2a in2a in2a deg2a vss sg13_lv_nmos w=1u l=1u
@@ -130,11 +131,12 @@ xr1b vdd deg1b vss rppd w=0.5u l=1500u
 * gm*R near 2.5
 xp1ba in2b in1b deg1ba vdd sg13_lv_pmos w=1u l=1u
 xr1ba vdd deg1ba vss rppd w=0.5u l=1500u
-xz1ba vdd deg1ba cap_cmim w=30u l=30u
+xz1ba vdd deg1ba cap_cmim w=24u l=24u
 xp1bb in2b in1b deg1bb vdd sg13_lv_pmos w=1u l=1u
 xr1bb vdd deg1bb vss rppd w=0.5u l=1500u
-xz1bb vdd deg1bb cap_cmim w=30u l=30u
-* the bypass caps (1.35 pF) place a zero near 150 kHz that offsets the follower's lag at 20 kHz
+xz1bb vdd deg1bb cap_cmim w=24u l=24u
+* the bypass caps (0.87 pF) place a zero near 240 kHz that offsets the follower's lag at 20 kHz.
+* 1.35 pF over-compensated: the scaler led 0.27 degree at 3 kHz on the real bias and raised Q.
 
 * mirror 2 b, gain 2
 xn2b in2b in2b deg2b vss sg13_lv_nmos w=1u l=1u

@@ -82,7 +82,8 @@ corner; signoff/pending then lists the row.
    * - DR-13
      - A long transient of the whole circuit takes too long for CI.
      - Costs CI time
-     - Bench clock 500 kHz, few saved nodes, the four corners side by side.
+     - Bench clock 500 kHz, few saved nodes, the four corners side by side, no capacitor on the clock net
+       (18.3 minutes at tt alone).
      - CI wall time of the calibrated bench
    * - R-1
      - Calibration starts before the bias has settled, so the first trial at ff_hot keeps a wrong top bit and
@@ -128,3 +129,21 @@ corner; signoff/pending then lists the row.
      - Regulated cascodes on the OTA's NMOS sinks and low-voltage cascodes on its PMOS mirrors: 1.45 GOhm
        differential at tt, against 14 MOhm before.
      - ota_gm (rout_mohm, own row ota_rout), calibrated, all four corners
+   * - L-2
+     - Found in review of the first landing: scaler_ac and fvf_loop biased the scaler with ideal currents, on
+       which it met its rows and then failed in the filter (band 159 Hz to 9.5 kHz on the real bias).
+     - Blocks the scaler rows and band_edge
+     - scaler_ac, fvf_loop and scaler_step bias the scaler through cells/bias.spice at code 16; vcm reaches
+       the inputs through a buffer, as the CMFB's gates read it. fvf_loop also prints its loop gain at 3 kHz
+       and 20 kHz. The codes 0 and 31 and the own row on the 3 kHz loop gain are not built yet.
+     - scaler_ac, fvf_loop, scaler_step, all four corners (the corners fail, see signoff/pending)
+   * - L-6
+     - Found in review of the first landing: at tt the band edge was lifted (+3.3% at code 16, +6.49% after
+       calibration) and the ripple was 0.74 dB, from integrator phase: the OTA lagged 0.325 deg at 3 kHz and
+       the scaler on the real bias led about 0.3 deg, and both raise Q.
+     - Blocks band_edge_tt and band_edge
+     - An rppd from each OTA mirror diode's drain to its gate cancels the mirror pole (OTA alone -0.05 to
+       +0.01 deg at 3 kHz over the corners); the scaler's mirror-1 bypass caps cut from 1.35 pF to 0.87 pF
+       (in place -0.04 deg at 3 kHz at tt). The ladder model from parts measured in place, and the
+       0.1-degree hold at every corner, are not built yet.
+     - calibrated at tt (+2.41%, 0.51 dB); the corners stay open with the scaler's operating point

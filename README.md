@@ -17,26 +17,27 @@ the gm of every OTA through a 5-bit DAC so that the band edge holds over process
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), from `signoff run signoff/nano_scaler.toml` on
-this commit (the same run that CI makes), at tt unless a corner is named. Rows not met are listed with their
-reasons in signoff/pending.
+All figures come from the schematic (no layout is drawn yet). The tt column comes from one-corner runs on
+this commit (`signoff sim signoff/nano_scaler.toml BENCH --corner tt`); the worst-corner column comes from the
+last full `signoff run signoff/nano_scaler.toml` (the run that CI makes), except where a row names its own
+run. Rows not met are listed with their reasons in signoff/pending.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Band edge after calibration (tt) | within +-5% | +6.49% (code 17 in both passes) | | missed |
-| Band edge after calibration, every corner | within +-5% | +6.49% | -67.4% at ff_hot, no figure at ss_cold | missed |
-| Untrimmed band edge (code 16), reported | | 3096 Hz | 1169 Hz at ss_hot | |
-| Passband ripple | at most 1 dB | 0.74 dB | no figure at ss_cold | open |
-| Attenuation at 12 kHz | at least 30 dB | 38.1 dB | no figure at ss_cold | open |
-| THD, 50 mV peak differential at 1 kHz | at most 1.5% | 0.26% (code 15 by AC search) | no figure at ss_cold | open |
+| Band edge after calibration (tt) | within +-5% | +2.41% (code 17 in both passes) | | met |
+| Band edge after calibration, every corner | within +-5% | +2.41% | -67.4% at ff_hot, no figure at ss_cold | missed |
+| Untrimmed band edge (code 16), reported | | 2995 Hz | 1137 Hz at ss_hot (scratch AC run) | |
+| Passband ripple | at most 1 dB | 0.51 dB | no figure at ss_cold | open |
+| Attenuation at 12 kHz | at least 30 dB | 38.2 dB | no figure at ss_cold | open |
+| THD, 50 mV peak differential at 1 kHz | at most 1.5% | 0.24% (code 16 by AC search) | no figure at ss_cold | open |
 | Supply current, calibration idle | at most 150 uA | 117.1 uA | (tt only) | met |
 | OTA gm at code 0 against code 16 | at most -40% | -46.5% | -40.0% at ff_hot | met |
 | OTA gm at code 31 against code 16 | at least +40% | +42.2% | -46.9% at ss_hot, +17.7% at ff_hot | missed |
-| CMFB loop phase margin | at least 45 deg | 77.3 deg | 72.5 deg at ff_hot | met |
-| FVF loop phase margin | at least 45 deg | 53.0 deg | 53.0 deg at tt | met |
+| CMFB loop phase margin | at least 45 deg | 77.1 deg | 72.5 deg at ff_hot | met |
+| FVF loop phase margin (bias cell) | at least 45 deg | 49.9 deg | not run at the corners on the bias cell yet | open |
 | Bias start-up, worse of 10 us and 10 ms ramps | at most 100 us | 11.8 us | dead at ss_cold | missed |
-| Scaler 1-degree band, low end | at most 300 Hz | 14.7 Hz | no figure at ss_cold, ff_hot, ss_hot | open |
-| Scaler 1-degree band, high end | at least 20 kHz | 29.1 kHz | as above | open |
+| Scaler 1-degree band, low end (bias cell) | at most 300 Hz | 162 Hz | no figure at ss_cold, ff_hot, ss_hot | open |
+| Scaler 1-degree band, high end (bias cell) | at least 20 kHz | 34.6 kHz | as above | open |
 | Scaler Ceq against 8*Cb | within +-15% | +2.4% | as above | open |
 | Output offset sigma, 20 samples at ss_hot | below 10 mV | | 239 mV (19 of 20 samples) | missed |
 | Input-referred noise, 100 Hz to 3 kHz (stretch, estimate from .noise) | at most 100 uVrms | 236 uVrms | 279 uVrms at ss_hot | missed |

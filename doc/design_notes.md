@@ -32,6 +32,12 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
 - **Residual lag at 16 kHz.** The follower and the mirror chain cost 1.2 deg at 16 kHz. Fix: 1.35 pF across each
   mirror 1 output degeneration resistor (a zero near 150 kHz). 0.9 pF under-compensates and 1.7 pF
   over-compensates by about 1 deg at 16 kHz, so the cancellation is sensitive.
+- **Lead on the real bias.** With the bias cell's currents in place of the ideal ones the 1.35 pF bypass caps
+  over-compensate: probed in the filter at tt and code 16 (0 V sources in series with each scaler), scaler_c1
+  led 0.27 deg at 3 kHz and 1.9 deg at 20 kHz, scaler_c2 0.33 deg at 3 kHz, which raised the ladder's Q (see
+  the band edge, attempt 3). Fix: 0.87 pF (a zero near 240 kHz); in place scaler_c1 then sits at -0.04 deg at
+  3 kHz, -0.10 deg at 20 kHz and -0.54 deg at 300 Hz, scaler_c2 at +0.02 deg at 3 kHz. scaler_ac, now on the
+  bias cell, gives a 1-degree band of 162 Hz to 34.6 kHz at tt.
 - **Follower loop margin.** With a 0.5 pF shift bypass the follower loop had 38 deg of phase margin. Fix: 1.94 pF
   (54 deg at tt).
 - **Corners.** At ss_cold the follower's high node sits at 0.99 V and its PMOS source leaves saturation. At
@@ -108,11 +114,32 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   same ripple and edge. The calibration also trims the large-signal G at 100 mV, 1.7% below the small-signal G.
   Next: move the OTA's inner poles up (its l=16u mirrors) or cancel their phase, so that the ripple returns to
   0.5 dB.
+- **Band edge after calibration, attempt 3 (met at tt).** Probes in the filter at tt and code 16 (0 V sources in
+  series with the scalers and with Gaa's outputs) split the excess phase: the OTA's G lagged 0.325 deg at
+  3 kHz from the pole at its output-mirror gates (xpdl's gm of 14.7 uS against 2.05 pF of its own gate and
+  2.56 pF of xpol's, about 530 kHz), and the scalers on the real bias led 0.27 deg (scaler_c1) and 0.33 deg
+  (scaler_c2), see the scaler's "Lead on the real bias". Both raise Q. A ladder model of ideal integrators
+  (scratch Python) gives 2983 Hz and 0.50 dB at G16 = 3.977 uS; the 530 kHz OTA pole alone adds 2.0% and
+  0.12 dB of ripple. Fix: a 153 kOhm rppd from each mirror diode's drain to its gate, so the zero it makes
+  cancels the mirror pole (no DC current flows in it); the OTA alone on the bias cell then has -0.05 to
+  +0.01 deg at 3 kHz over the four corners (scratch AC runs), against -0.29 to -0.38 deg before. With the
+  scaler's bypass caps cut to 0.87 pF, AC at tt gives 2896 Hz at code 15, 2995 Hz (0.50 dB) at code 16 and
+  3072 Hz at code 17. `signoff sim signoff/nano_scaler.toml calibrated --corner tt` chose code 17 in both
+  passes: band edge +2.41%, 0.51 dB of ripple, 38.2 dB at 12 kHz (schematic). The calibration still trims
+  the large-signal G at 100 mV, which puts it one code above the AC optimum; that residue is left for the
+  corners, where it has to hold before it goes into the integration count.
 - **Length of the calibrated run.** The first run took 22 minutes at tt (145,000 time points for 4.7 ms, about
   30 for each clock edge). KLU halves the time of a run. reltol 1e-3 cut it by a third more, but then the run
   stopped with 'timestep too small' at the second strobe, so it was taken out. In the sign-off run with the
   four corners side by side the calibrated run takes about 30 minutes, over the 20 minutes of the plan. A plain
   run with `.option rshunt=1e12` took 21 minutes and gave the same codes; it is not used yet.
+- **Length of the calibrated run, clock node.** Half of the run's time points sat within 0.1 us of a clock
+  edge, with steps restarting from 0.01 ps after each edge: the 20 fF hung on the clock net behind its 1 kOhm
+  source made a 20 ps time constant that the step had to resolve. The net drives only the logic's bridge,
+  which has no input capacitance, so the capacitor went (and the same on rst_n). A 300 us piece of the run
+  took 81 s against 155 s; the whole calibrated bench at tt then took 18.3 minutes alone (76,000 time points,
+  about 14 ms each, 90% of it in device evaluation). A sine clock squared by two kit inverters took 4.5 times
+  longer, and 0.2 pF on the clock net 1.4 times longer, so neither is used.
 - **Supply ramp from 0 V.** With the regulated-cascode OTAs a 10 us ramp stops with 'timestep too small' near
   0.19 V of supply, with and without KLU, uic or a decoupling capacitor. A 50 us ramp with uic runs at tt, but
   still stops at ss_cold (at 0.37 V). The whole-filter benches use the 50 us ramp and release rst_n at its end.
