@@ -1,0 +1,25 @@
+#!/usr/bin/env python3
+"""Band edge of the whole filter against the calibration code, which must rise with every code step."""
+
+import filterbench as fb
+
+# every even code and the top one; the odd codes between are not run
+CODES = list(range(0, 31, 2)) + [31]
+
+
+def main():
+    edges = {}
+    for code in CODES:
+        edges[code] = fb.ac_figures(f"ac{code}", code)["band_edge_hz"]
+        print(f"band_edge_code{code}_hz = {edges[code]:.6g}")
+
+    reversals = sum(1 for low, high in zip(CODES, CODES[1:]) if edges[high] <= edges[low])
+    steps = [edges[high] / edges[low] - 1 for low, high in zip(CODES, CODES[1:])]
+    print(f"reversals = {reversals}")
+    print(f"smallest_step_pct = {100 * min(steps):.6g}")
+    print(f"largest_step_pct = {100 * max(steps):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    fb.guard("code_sweep", main)
