@@ -128,6 +128,14 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   passes: band edge +2.41%, 0.51 dB of ripple, 38.2 dB at 12 kHz (schematic). The calibration still trims
   the large-signal G at 100 mV, which puts it one code above the AC optimum; that residue is left for the
   corners, where it has to hold before it goes into the integration count.
+- **Ladder model from the parts in place.** benches/inplace.py probes every OTA output and scaler input of the
+  filter at code 16 and builds the ladder from what it measures: each OTA's G and phase against the node that
+  feeds it, and each node's admittance (scaler, CMFB, wires, OTA ports and comparator together). At tt
+  (`signoff sim signoff/nano_scaler.toml inplace --corner tt`, schematic) the nodes are 0.4 to 0.6% below
+  their design capacitance, the OTAs sit at 3.973 to 3.980 uS with -0.08 to +0.06 deg at 3 kHz, and the
+  integrators' net excess phase is +0.048, -0.045 and +0.015 deg at nodes a, b and c. A ladder of these parts
+  (|G| with a phase that grows with f, C with a loss that grows with f^2) gives 2990 Hz against 2996 Hz from the
+  AC run (0.18%), and the integrator phase now moves the edge by -0.14%.
 - **Length of the calibrated run.** The first run took 22 minutes at tt (145,000 time points for 4.7 ms, about
   30 for each clock edge). KLU halves the time of a run. reltol 1e-3 cut it by a third more, but then the run
   stopped with 'timestep too small' at the second strobe, so it was taken out. In the sign-off run with the
