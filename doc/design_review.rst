@@ -144,6 +144,7 @@ corner; signoff/pending then lists the row.
      - Blocks band_edge_tt and band_edge
      - An rppd from each OTA mirror diode's drain to its gate cancels the mirror pole (OTA alone -0.05 to
        +0.01 deg at 3 kHz over the corners); the scaler's mirror-1 bypass caps cut from 1.35 pF to 0.87 pF
-       (in place -0.04 deg at 3 kHz at tt). The ladder model from parts measured in place, and the
-       0.1-degree hold at every corner, are not built yet.
-     - calibrated at tt (+2.41%, 0.51 dB); the corners stay open with the scaler's operating point
+       (in place -0.04 deg at 3 kHz at tt). The inplace bench measures each integrator's excess phase in
+       the ladder and builds a ladder model from the parts it measures.
+     - calibrated at tt (+2.41%, 0.51 dB); inplace (own rows integrator_phase, 0.1 deg, and
+       ladder_model_error, 0.5%), all four corners; the corners stay open with the scaler's operating point
