@@ -140,7 +140,7 @@ def wrdata_rows(path):
     return rows
 
 
-def ac_deck(title, code, points=40):
+def ac_deck(title, code, sweep="dec 40 10 100k"):
     """AC of the filter at a static code, after calibration (cal low), gain into wrdata gain.txt."""
     return "\n".join([
         head(title),
@@ -153,20 +153,28 @@ def ac_deck(title, code, points=40):
         "cload_n outn 0 1p",
         ".control",
         "set wr_singlescale",
-        f"ac dec {points} 10 100k",
+        f"ac {sweep}",
         "let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))",
         "wrdata gain.txt gain",
         ".endc",
     ])
 
 
-def ac_figures(name, code):
-    """Band figures of the filter at one static code."""
-    import response
-    run(name, ac_deck(f"* {name}: AC at code {code}", code))
+def ac_sweep(name, code, sweep):
+    run(name, ac_deck(f"* {name}: AC at code {code}", code, sweep))
     target = folder() / f"{name}_gain.txt"
     os.replace(folder() / "gain.txt", target)
+    return target
+
+
+def ac_figures(name, code):
+    """Band figures of the filter at one static code. A second sweep of 61 points between the two coarse
+    points that bracket the -0.5 dB crossing reads the band edge."""
+    import response
     try:
-        return response.figures(response.read_response(target))
+        coarse = response.read_response(ac_sweep(name, code, "dec 40 10 100k"))
+        low, high = response.bracket(coarse)
+        fine = response.read_complex(ac_sweep(f"{name}_fine", code, f"lin 61 {low:.9g} {high:.9g}"))
+        return response.figures(coarse, fine)
     except response.BadInput as error:
         raise BenchError(f"{name}: {error}") from None

@@ -38,6 +38,33 @@ def test_edge_is_taken_against_the_low_frequency_gain():
     assert found["dc_gain_db"] == pytest.approx(-6.02, abs=0.01)
 
 
+def read(name):
+    return response.read_response(CASES / name)
+
+
+@pytest.mark.parametrize("name, edge", [("exact_3k", 3000.0), ("exact_off_grid", 3000.0 * 10 ** (1 / 80))])
+def test_edge_of_an_exact_chebyshev_at_the_bench_sweep(name, edge):
+    coarse = response.figures(read(f"{name}.txt"))
+    assert coarse["band_edge_hz"] == pytest.approx(edge, rel=0.001)
+    refined = response.figures(read(f"{name}.txt"), read(f"{name}_fine.txt"))
+    assert refined["band_edge_hz"] == pytest.approx(edge, rel=0.0002)
+    assert refined["ripple_db"] == pytest.approx(0.5, abs=0.01)
+    if name == "exact_3k":
+        assert refined["attenuation_12k_db"] == pytest.approx(38.61, abs=0.05)
+
+
+def test_fine_sweep_brackets_the_coarse_crossing():
+    low, high = response.bracket(read("exact_off_grid.txt"))
+    assert low < 3000.0 * 10 ** (1 / 80) < high
+    assert high / low == pytest.approx(10 ** (1 / 40))
+
+
+@pytest.mark.parametrize("fine", ["exact_3k_fine_below.txt", "exact_3k_fine_above.txt"])
+def test_fine_sweep_that_misses_the_edge_fails(fine):
+    with pytest.raises(response.BadInput, match="does not hold"):
+        response.figures(read("exact_3k.txt"), read(fine))
+
+
 def test_sweep_without_edge_fails():
     with pytest.raises(response.BadInput, match="never falls"):
         figures_of("short_sweep.txt")
