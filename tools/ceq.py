@@ -73,14 +73,21 @@ def measure(rows, at_hz=CEQ_HZ):
 
 
 def value(text):
-    """A capacitance such as 42.34p or 4.2e-11."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    """A capacitance or resistance such as 42.34p, 4.2e-11 or 10k."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "k": 1e3, "meg": 1e6}
     try:
-        if text and text[-1].lower() in scale:
-            return float(text[:-1]) * scale[text[-1].lower()]
+        for suffix, factor in sorted(scale.items(), key=lambda item: -len(item[0])):
+            if text.lower().endswith(suffix):
+                return float(text[:-len(suffix)]) * factor
         return float(text)
     except ValueError:
-        raise argparse.ArgumentTypeError(f"not a capacitance: {text!r}") from None
+        raise argparse.ArgumentTypeError(f"not a value: {text!r}") from None
+
+
+def damping_capacitance(cd, rd, at_hz=CEQ_HZ):
+    """Capacitance that Cd in series with Rd adds across the inputs at at_hz."""
+    wrc = 2 * math.pi * at_hz * rd * cd
+    return cd / (1 + wrc * wrc)
 
 
 def main(argv=None):
@@ -88,16 +95,28 @@ def main(argv=None):
     parser.add_argument("rest", help="impedance at rest: rows of frequency, real, imaginary")
     parser.add_argument("--cb", type=value, required=True, help="base capacitor, e.g. 42.34p")
     parser.add_argument("--gain", type=float, required=True, help="mirror gain N1*N2*N3")
+    parser.add_argument("--cd", type=value, required=True, help="damping capacitor across the inputs, e.g. 12p (0 for none)")
+    parser.add_argument("--rd", type=value, default=0.0, help="resistance in series with the damping capacitor, e.g. 10k")
+    parser.add_argument("--design", type=value, help="the ladder's design value of Ceq, e.g. 338.7p")
     parser.add_argument("--offset", nargs=2, metavar=("POSITIVE", "NEGATIVE"),
                         help="impedance files with a DC offset of either sign")
     args = parser.parse_args(argv)
     if args.cb <= 0 or args.gain <= 0:
         parser.error("--cb and --gain must be positive")
+    if args.cd < 0 or args.rd < 0:
+        parser.error("--cd and --rd must not be negative")
+    if args.design is not None and args.design <= 0:
+        parser.error("--design must be positive")
 
     try:
         rest, notes = measure(read_impedance(args.rest))
+        # the multiplier against N1*N2*N3*Cb, without the damping capacitor that sits beside it
+        multiplied = rest["ceq_f"] - damping_capacitance(args.cd, args.rd)
         lines = [("band_low_hz", rest["band_low_hz"]), ("band_high_hz", rest["band_high_hz"]),
-                 ("ceq_pf", rest["ceq_f"] * 1e12), ("ceq_error_pct", 100 * (rest["ceq_f"] / (args.gain * args.cb) - 1))]
+                 ("ceq_pf", rest["ceq_f"] * 1e12), ("ceq_multiplied_pf", multiplied * 1e12),
+                 ("ceq_error_pct", 100 * (multiplied / (args.gain * args.cb) - 1))]
+        if args.design is not None:
+            lines.append(("ceq_design_error_pct", 100 * (rest["ceq_f"] / args.design - 1)))
         if args.offset:
             shifts = []
             for sign, path in zip(("pos", "neg"), args.offset):

@@ -28,6 +28,13 @@ def write(name, rows, header=True):
             handle.write(f"{f:.8e} {z.real:.8e} {z.imag:.8e}\n")
 
 
+def damped(f, multiplied, cd, rd):
+    """A multiplier with its own losses, beside a damping capacitor cd in series with rd."""
+    zd = rd + 1 / (1j * 2 * math.pi * f * cd)
+    zm = impedance(f, multiplied, R_SERIES, R_PARALLEL)
+    return zm * zd / (zm + zd)
+
+
 frequencies = sweep()
 write("rc.txt", [(f, impedance(f, C, R_SERIES, R_PARALLEL)) for f in frequencies])
 write("rc_double.txt", [(f, impedance(f, 2 * C, R_SERIES, R_PARALLEL)) for f in frequencies])
@@ -36,6 +43,8 @@ write("rc_plus3.txt", [(f, impedance(f, 1.03 * C, R_SERIES, R_PARALLEL)) for f i
 write("rc_minus5.txt", [(f, impedance(f, 0.95 * C, R_SERIES, R_PARALLEL)) for f in frequencies])
 # Series resistance 100 times larger: the band ends near 500 Hz, below 3 kHz
 write("rc_no_3k.txt", [(f, impedance(f, C, 100 * R_SERIES, R_PARALLEL)) for f in frequencies])
+# scaler_c1's parts: 8 x 40.84 pF multiplied 1.3% short, beside 12 pF in series with 10 kOhm
+write("damped.txt", [(f, damped(f, 0.987 * 8 * 40.84e-12, 12e-12, 10e3)) for f in frequencies])
 write("empty.txt", [], header=False)
 with open("garbled.txt", "w") as handle:
     handle.write("* typed out by make_cases.py, garbled on purpose\n1.0e+00 2.0e+06 -4.7e+08\n3.16e+00 2.0e+06 oops\n")
