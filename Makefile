@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/nano_scaler.toml
 COSIM := build/cosim/cal_sar_cosim.so
 
-.PHONY: all cosim run test signoff corners clean
+.PHONY: all cosim run test signoff clean
 
 all: cosim
 
@@ -12,9 +12,11 @@ cosim: $(COSIM)
 $(COSIM): rtl/cal_sar.sv rtl/cal_sar_cosim.sv tools/build_cosim.sh
 	bash tools/build_cosim.sh build/cosim
 
-# Power-up calibration and AC response of the whole filter at tt
+# Power-up calibration and AC response of the whole filter at tt. Exit 0: every row met,
+# 1: a row missed, 2: the run failed.
 run: cosim
-	signoff sim $(SIGNOFF_CONFIG) calibrated --corner tt --out build/run -j 1
+	python3 tools/run_bench.py calibrated --config $(SIGNOFF_CONFIG) --corner tt --out build/run --minutes 18 \
+		--about "power-up calibration, then AC at the code it chose and at code 16"
 
 test: cosim
 	python3 -m pytest -q tests

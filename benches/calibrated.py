@@ -60,10 +60,23 @@ def transient_deck(stop_us):
         "* uic: every node starts at 0 V with the supply, as at power-up",
         ".control",
         "set wr_singlescale",
-        f"tran 0.5u {stop_us}u 0 1u uic",
+        *progress_steps(stop_us),
         f"wrdata calibration.txt {' '.join(saved)}",
         ".endc",
     ]), saved
+
+
+def progress_steps(stop_us, steps=20):
+    """The transient in pauses of a twentieth, each echoing the simulated time into the log, so that
+    tools/run_bench.py can show the run's progress. ngspice's own progress line is muted by signoff's init."""
+    marks = [stop_us * step / steps for step in range(1, steps)]
+    lines = [f"stop when time gt {marks[0]:.6g}u", f"tran 0.5u {stop_us}u 0 1u uic"]
+    for k, at_us in enumerate(marks):
+        lines += [f"echo \"progress: simulated {at_us:.6g} of {stop_us:.6g} us\"", "delete all"]
+        if k + 1 < len(marks):
+            lines.append(f"stop when time gt {marks[k + 1]:.6g}u")
+        lines.append("resume")
+    return lines
 
 
 def level(value, supply):

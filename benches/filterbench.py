@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -42,15 +43,16 @@ def vdd():
     return float(environment("SIGNOFF_VDD"))
 
 
-def head(title):
+def head(title, filter_path=None):
     """Title, the corner's models and the cells that signoff hands over, then the two wiring files.
-    KLU halves the time of the whole-filter runs; these decks hold no .noise, which KLU breaks."""
+    KLU halves the time of the whole-filter runs; these decks hold no .noise, which KLU breaks.
+    filter_path puts a copy of the ladder (with probes, say) in place of cells/filter.spice."""
     return "\n".join([
         title,
         f'.include "{environment("SIGNOFF_HEADER")}"',
         ".option klu",
         f'.include "{environment("SIGNOFF_NETLIST")}"',
-        f'.include "{ROOT / "cells" / "filter.spice"}"',
+        f'.include "{filter_path or ROOT / "cells" / "filter.spice"}"',
         f'.include "{ROOT / "cells" / "nano_scaler.spice"}"',
         "",
     ])
@@ -64,7 +66,9 @@ def run(name, deck, minutes=25):
     log_path = here / f"{name}.log"
     with open(log_path, "w") as log_file:
         try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=here, stdout=log_file, stderr=subprocess.STDOUT,
+            # line-buffered, so that a deck's progress lines reach the log while it runs
+            buffering = ["stdbuf", "-oL"] if shutil.which("stdbuf") else []
+            done = subprocess.run([*buffering, "ngspice", "-b", path.name], cwd=here, stdout=log_file, stderr=subprocess.STDOUT,
                                   timeout=60 * minutes)
         except subprocess.TimeoutExpired:
             raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
