@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/nano_scaler.toml
 COSIM := build/cosim/cal_sar_cosim.so
 
-.PHONY: all cosim run test signoff clean
+.PHONY: all cosim run test signoff crossings clean
 
 all: cosim
 
@@ -17,6 +17,10 @@ $(COSIM): rtl/cal_sar.sv rtl/cal_sar_cosim.sv tools/build_cosim.sh
 run: cosim
 	python3 tools/run_bench.py calibrated --config $(SIGNOFF_CONFIG) --corner tt --out build/run --minutes 18 \
 		--about "power-up calibration, then AC at the code it chose and at code 16"
+
+# Each block's shortest bench once at every crossing of the ranges, outside CI: rewrites doc/crossings.md
+crossings: cosim
+	python3 crossings/run.py --jobs 2
 
 test: cosim
 	python3 -m pytest -q tests

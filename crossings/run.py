@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+"""Each block's shortest bench once at every crossing of the ranges, and the table in doc/crossings.md."""
+
+import argparse
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "crossings/nano_scaler_crossings.toml"
+
+CROSSINGS = [
+    ("ss_cold", "slow and cold", "ss, 1.08 V, -40 C, wcs passives"),
+    ("ff_hot_low", "fast and hot at low supply", "ff, 1.08 V, 85 C, bcs passives"),
+    ("ss_bcs", "slow transistors, fast passives", "ss, 1.08 V, -40 C, bcs passives"),
+    ("ff_wcs", "fast transistors, slow passives", "ff, 1.08 V, 85 C, wcs passives"),
+]
+
+# bench, block, figures shown in the table
+BENCHES = [
+    ("ota_gm", "OTA and DAC", ["g16_us", "tune_low_pct", "tune_high_pct", "rout_mohm"]),
+    ("cmfb_loop", "CMFB", ["phase_margin_deg", "cm_offset_mv", "cm_offset_b_mv"]),
+    ("startup", "bias", ["settle_us"]),
+    ("comparator", "comparator", ["decides_high", "decides_low", "decision_ns"]),
+    ("scaler_ac", "scaler_c1", ["band_low_hz", "band_high_hz", "ceq_error_pct", "ceq_design_error_pct",
+                                "dc_error_diff_na"]),
+    ("fvf_loop", "scaler_c1 follower loop", ["phase_margin_deg", "loop_gain_3k_db", "loop_gain_20k_db"]),
+    ("scaler_step", "scaler_c1 on a floating node", ["ring_ratio", "collapsed"]),
+]
+
+ROW = re.compile(r"^row (\S+), (met|missed|not measured)(?: on the \w+)?:? ?(.*?)(?: at \S+)?$", re.M)
+
+
+def simulate(out, bench, corner):
+    """One signoff sim; its output is kept beside its folder."""
+    folder = out / bench / corner
+    transcript = out / bench / f"{corner}.txt"
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    if folder.exists():
+        subprocess.run(["rm", "-rf", str(folder)], check=True)
+    print(f"start {bench} at {corner}", flush=True)
+    with open(transcript, "w") as handle:
+        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)],
+                              cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+    print(f"done  {bench} at {corner} (exit {done.returncode})", flush=True)
+    return transcript
+
+
+def parse(text, bench, corner):
+    """Figures, row verdicts and any error that signoff sim printed for one run."""
+    figures, error = {}, None
+    head = f"{bench} {corner}: "
+    for line in text.splitlines():
+        if line.startswith(head):
+            body = line[len(head):]
+            pairs = [part.split("=", 1) for part in body.split(", ")]
+            if all(len(pair) == 2 and re.fullmatch(r"\w+", pair[0]) for pair in pairs):
+                figures = dict(pairs)
+            else:
+                error = body
+    rows = [(name, state, detail) for name, state, detail in ROW.findall(text)]
+    return figures, rows, error
+
+
+def number(text):
+    try:
+        return f"{float(text):.4g}"
+    except ValueError:
+        return text
+
+
+def status(rows, error, text):
+    if error or any(state == "not measured" for _, state, _ in rows):
+        return "failed: " + (error or next(detail for _, state, detail in rows if state == "not measured"))
+    if not rows:
+        if "Not a sign-off" not in text:
+            return "failed: no output from signoff sim"
+        return "no row"
+    missed = [f"{name} {detail}" for name, state, detail in rows if state == "missed"]
+    if missed:
+        return "missed: " + "; ".join(missed)
+    return "met (" + ", ".join(name for name, _, _ in rows) + ")"
+
+
+def table(out):
+    lines = ["| Bench | Block | Crossing | Figures | Rows |", "|---|---|---|---|---|"]
+    for bench, block, shown in BENCHES:
+        for corner, _, _ in CROSSINGS:
+            transcript = out / bench / f"{corner}.txt"
+            if not transcript.exists():
+                lines.append(f"| {bench} | {block} | {corner} | | failed: not run |")
+                continue
+            text = transcript.read_text(errors="replace")
+            figures, rows, error = parse(text, bench, corner)
+            words = ", ".join(f"{name} {number(figures[name])}" for name in shown if name in figures)
+            verdict = status(rows, error, text).replace("|", "/")
+            lines.append(f"| {bench} | {block} | {corner} | {words} | {verdict} |")
+    return "\n".join(lines)
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "tools", "signoff"],
+                           cwd=ROOT, capture_output=True, text=True)
+    name = head.stdout.strip() or "an unknown commit"
+    return name + (" with changes to cells, benches, tools or signoff not yet committed" if dirty.stdout.strip() else "")
+
+
+def write_doc(out, path):
+    crossings = "\n".join(f"| {corner} | {about} | {corners} |" for corner, about, corners in CROSSINGS)
+    path.write_text(f"""# Crossings
+
+This page is generated by `make crossings` (crossings/run.py) and is rewritten on every run, so it is not edited
+by hand. The corners of the sign-off move process, supply, temperature and passives together. Here each block's
+shortest bench runs once, outside CI, where the specification's ranges cross: slow and cold, fast and hot at
+low supply, and passives skewed against the transistors. The crossings are defined in
+crossings/nano_scaler_crossings.toml, which adds them to the sign-off configuration, and the rows are held to
+the specification's limits as in the sign-off. A block that misses a row here is mended and the case kept as a
+row, or it is listed in signoff/pending.
+
+| Crossing | Case | Process, supply, temperature, passives |
+|---|---|---|
+{crossings}
+
+## Results
+
+All figures come from the schematic, one `signoff sim {CONFIG} BENCH --corner CROSSING` run each, on commit
+{commit()}. "no row" means that no row of the specification reads the bench, so its figures are only
+reported.
+
+{table(out)}
+""")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build" / "crossings"))
+    parser.add_argument("--jobs", type=int, default=2, help="simulations side by side")
+    parser.add_argument("--doc", default=str(ROOT / "doc" / "crossings.md"))
+    parser.add_argument("--table-only", action="store_true", help="rewrite the page from the last runs")
+    args = parser.parse_args(argv)
+    out = Path(args.out).resolve()
+
+    if not args.table_only:
+        work = [(bench, corner) for bench, _, _ in BENCHES for corner, _, _ in CROSSINGS]
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            list(pool.map(lambda pair: simulate(out, *pair), work))
+
+    write_doc(out, Path(args.doc))
+    print(f"wrote {args.doc}")
+    text = Path(args.doc).read_text()
+    return 1 if "| failed" in text or "| missed" in text else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
