@@ -1,35 +1,153 @@
 #!/usr/bin/env python3
-"""One mismatch sample of the whole filter: differential output offset at rest, at mid code, on transistors."""
+"""One mismatch sample of the whole filter on transistors: output offset, Gaa's and Gin's input offsets in
+place, and the band edge against code, all from one netlist."""
 
+import math
 import re
 import sys
 
 import filterbench as fb
 
+CODES = (0, 8, 16, 24, 31)
+OFFSET_CODE = 16
+FALLBACK = re.compile(r"Transient op|source stepping failed", re.I)
+VALUE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
-def main():
-    deck = "\n".join([
-        fb.head("* mismatch: output offset at rest"),
+# probes on the outputs of Gaa and the two Gin units
+PROBED = {"xgaa": ("gaa_p", "gaa_n"), "xgin1": ("gin1_p", "gin1_n"), "xgin2": ("gin2_p", "gin2_n")}
+
+
+def probed_filter():
+    """cells/filter.spice with a 0 V source in series with each output of Gaa and of both Gin units."""
+    lines = []
+    for line in (fb.ROOT / "cells" / "filter.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0] in PROBED:
+            plus, minus = PROBED[words[0]]
+            out_p, out_n = words[3], words[4]
+            words[3], words[4] = plus, minus
+            lines += [" ".join(words), f"v{plus} {plus} {out_p} 0", f"v{minus} {minus} {out_n} 0"]
+        else:
+            lines.append(line)
+    path = fb.folder() / "filter_probed.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def set_code(code, supply):
+    return [f"alter vcode{bit} = {supply if (code >> bit) & 1 else 0}" for bit in range(5)]
+
+
+def netlist(filter_path, supply):
+    return "\n".join([
+        fb.head("* mismatch: one sample of nano-scaler", filter_path),
         fb.supply(),
         fb.references(),
-        fb.differential_input(),
-        fb.static_controls(16),
+        fb.differential_input(ac=True),
+        fb.static_controls(OFFSET_CODE),
         fb.instance(),
         "cload_p outp 0 1p",
         "cload_n outn 0 1p",
-        ".control",
-        "op",
-        "let offset_mv = (v(outp) - v(outn)) * 1e3",
-        "print offset_mv",
-        ".endc",
     ])
-    log = fb.run("offset", deck)
-    if "Transient op finished" in log:
-        print("note: the operating point converged through ngspice's transient fallback", file=sys.stderr)
-    found = re.search(r"^offset_mv\s*=\s*(\S+)", log, re.M)
-    if not found:
-        raise fb.BenchError("offset: no offset_mv in the log")
-    print(f"output_offset_mv = {float(found[1]):.6g}")
+
+
+def operating_point_lines():
+    """Output offset and the probed OTAs' output currents and input voltages, at rest."""
+    node = "xdut.xfilter"
+    names = {
+        "offset_mv": "(v(outp) - v(outn)) * 1e3",
+        "gaa_in_mv": f"(v({node}.gaap) - v({node}.gaan)) * 1e3",
+        "gaa_out_na": f"(i(v.{node}.vgaa_p) - i(v.{node}.vgaa_n)) * 0.5e9",
+        "gin_in_mv": f"(v({node}.ginp) - v({node}.ginn)) * 1e3",
+        "gin_out_na": f"(i(v.{node}.vgin1_p) + i(v.{node}.vgin2_p) - i(v.{node}.vgin1_n) - i(v.{node}.vgin2_n)) * 0.5e9",
+    }
+    lines = ["op"]
+    for name, expression in names.items():
+        lines += [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
+    return lines
+
+
+def band_deck(filter_path, supply):
+    node = "xdut.xfilter"
+    lines = [netlist(filter_path, supply), ".control", "set wr_singlescale", 'echo "step: op"',
+             *operating_point_lines()]
+    for code in CODES:
+        lines += [f'echo "step: ac{code}"', *set_code(code, supply), "ac dec 100 10 20k",
+                  "let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))", f"wrdata ac{code}.txt gain"]
+        if code == OFFSET_CODE:
+            # in-place transconductance of Gaa and of the Gin pair, for their input offsets
+            lines += [f"let gaa_g = (i(v.{node}.vgaa_p) - i(v.{node}.vgaa_n)) * 0.5 / (v({node}.gaap) - v({node}.gaan))",
+                      f"let gin_g = (i(v.{node}.vgin1_p) + i(v.{node}.vgin2_p) - i(v.{node}.vgin1_n) - i(v.{node}.vgin2_n))"
+                      f" * 0.5 / (v({node}.ginp) - v({node}.ginn))",
+                      "wrdata transconductance.txt gaa_g gin_g"]
+    lines += ['echo "step: end"', ".endc"]
+    return "\n".join(lines)
+
+
+def steps(log):
+    """The log cut at each 'step: NAME' line."""
+    parts = re.split(r"^step: (\w+)$", log, flags=re.M)
+    return dict(zip(parts[1::2], parts[2::2]))
+
+
+def fallbacks(log):
+    return [name for name, text in steps(log).items() if FALLBACK.search(text)]
+
+
+def values(text):
+    return {name: float(number) for name, number in VALUE.findall(text)}
+
+
+def main():
+    import response
+    supply = fb.vdd()
+    filter_path = probed_filter()
+    notes = []
+
+    log = fb.run("band", band_deck(filter_path, supply), minutes=10)
+    found = values(steps(log).get("op", ""))
+    bad = fallbacks(log)
+    figures = {"op_converged": 0 if "op" in bad else 1}
+
+    # an operating point reached through the transient fallback is a state, not an offset
+    if "op" in bad or "offset_mv" not in found:
+        print("op_converged = 0")
+        raise fb.BenchError("the operating point at rest converged only through ngspice's transient fallback, "
+                            "so this sample has no output offset")
+    figures["output_offset_mv"] = found["offset_mv"]
+
+    # a code whose AC run has no figure is left out, and what reads it is not measured
+    edges = {}
+    for code in CODES:
+        if f"ac{code}" in bad:
+            notes.append(f"the AC run at code {code} stands on a transient-fallback operating point")
+            continue
+        try:
+            band = response.figures(response.read_response(fb.folder() / f"ac{code}.txt"))
+        except response.BadInput as error:
+            notes.append(f"code {code}: {error}")
+            continue
+        edges[code] = band["band_edge_hz"]
+        figures[f"band_edge_code{code}_hz"] = band["band_edge_hz"]
+    ordered = sorted(edges.items())
+    for (low_code, low_edge), (high_code, high_edge) in zip(ordered, ordered[1:]):
+        if low_edge <= 3000.0 <= high_edge:
+            figures["code_at_3k"] = low_code + (high_code - low_code) * (3000.0 - low_edge) / (high_edge - low_edge)
+    if len(edges) == len(CODES):
+        figures["edge_monotonic"] = int(all(low < high for (_, low), (_, high) in zip(ordered, ordered[1:])))
+
+    transconductance = fb.wrdata_rows(fb.folder() / "transconductance.txt")[0]
+    for name, column in (("gaa", 1), ("gin", 3)):
+        g = math.hypot(transconductance[column], transconductance[column + 1])
+        g = math.copysign(g, transconductance[column])
+        figures[f"{name}_g_us"] = g * 1e6
+        if f"{name}_out_na" in found and g:
+            figures[f"{name}_offset_mv"] = found[f"{name}_in_mv"] - found[f"{name}_out_na"] * 1e-9 / g * 1e3
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for note in notes:
+        print(f"mismatch: {note}", file=sys.stderr)
     return 0
 
 
