@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/nano_scaler.toml
 COSIM := build/cosim/cal_sar_cosim.so
 
-.PHONY: all cosim run test signoff crossings clean
+.PHONY: all cosim run test signoff crossings sensitivity clean
 
 all: cosim
 
@@ -21,6 +21,10 @@ run: cosim
 # Each block's shortest bench once at every crossing of the ranges, outside CI: rewrites doc/crossings.md
 crossings: cosim
 	python3 crossings/run.py --jobs 2
+
+# Gate-source sensitivity of the OTA's and scaler_c1's DC error currents at tt and ss_hot: rewrites doc/sensitivity.md
+sensitivity:
+	python3 tools/sensitivity.py report
 
 test: cosim
 	python3 -m pytest -q tests
