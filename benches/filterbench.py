@@ -58,8 +58,9 @@ def head(title, filter_path=None):
     ])
 
 
-def run(name, deck, minutes=25):
-    """Write and run one deck in the bench's folder, its log beside it. Returns the log; any ngspice error raises."""
+def run(name, deck, minutes=25, check=True):
+    """Write and run one deck in the bench's folder, its log beside it. Returns the log; any ngspice error raises,
+    unless check is off and the bench judges each analysis of the log itself."""
     here = folder()
     path = here / f"{name}.sp"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
@@ -74,7 +75,7 @@ def run(name, deck, minutes=25):
             raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
     log = log_path.read_text(errors="replace")
     found = ERROR.search(log)
-    if done.returncode != 0 or found:
+    if check and (done.returncode != 0 or found):
         raise BenchError(f"{name}: ngspice failed (exit {done.returncode}): "
                          f"{found.group(0) if found else 'no error line'}; see {log_path}")
     return log

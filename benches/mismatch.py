@@ -10,7 +10,9 @@ import filterbench as fb
 
 CODES = (0, 8, 16, 24, 31)
 OFFSET_CODE = 16
-FALLBACK = re.compile(r"Transient op|source stepping failed", re.I)
+RAMP_US, SETTLE_MS, LAST_MS = 50.0, 2.0, 0.5
+SETTLED_MV = 0.1
+FAILED = re.compile(r"Transient op|source stepping failed|^\s*Error\b|aborted|Timestep too small", re.I | re.M)
 VALUE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 # probes on the outputs of Gaa and the two Gin units
@@ -41,7 +43,9 @@ def set_code(code, supply):
 def netlist(filter_path, supply):
     return "\n".join([
         fb.head("* mismatch: one sample of nano-scaler", filter_path),
-        fb.supply(),
+        "* held at vdd for the operating points, ramped from 0 V by alter for the power-up transient",
+        f"vsupply vdd_src 0 pwl(0 {supply:g} {RAMP_US:g}u {supply:g} 1 {supply:g})",
+        "rsupply vdd_src vdd 0.5",
         fb.references(),
         fb.differential_input(ac=True),
         fb.static_controls(OFFSET_CODE),
@@ -69,7 +73,14 @@ def operating_point_lines():
 
 def band_deck(filter_path, supply):
     node = "xdut.xfilter"
-    lines = [netlist(filter_path, supply), ".control", "set wr_singlescale", 'echo "step: op"',
+    lines = [netlist(filter_path, supply), ".control", "set wr_singlescale",
+             'echo "step: settle"',
+             f"alter @vsupply[pwl] = [ 0 0 {RAMP_US:g}u {supply:g} 1 {supply:g} ]",
+             f"tran 1u {SETTLE_MS:g}m 0 5u uic",
+             "let offset = v(outp) - v(outn)",
+             "wrdata settle.txt offset",
+             f"alter @vsupply[pwl] = [ 0 {supply:g} {RAMP_US:g}u {supply:g} 1 {supply:g} ]",
+             'echo "step: op"',
              *operating_point_lines()]
     for code in CODES:
         lines += [f'echo "step: ac{code}"', *set_code(code, supply), "ac dec 100 10 20k",
@@ -90,8 +101,9 @@ def steps(log):
     return dict(zip(parts[1::2], parts[2::2]))
 
 
-def fallbacks(log):
-    return [name for name, text in steps(log).items() if FALLBACK.search(text)]
+def failed_steps(log):
+    """Steps that stand on a transient-fallback operating point, or on none."""
+    return [name for name, text in steps(log).items() if FAILED.search(text)]
 
 
 def values(text):
@@ -104,23 +116,37 @@ def main():
     filter_path = probed_filter()
     notes = []
 
-    log = fb.run("band", band_deck(filter_path, supply), minutes=10)
+    # ngspice's errors are judged step by step, since a failed operating point voids only what stands on it
+    log = fb.run("band", band_deck(filter_path, supply), minutes=10, check=False)
     found = values(steps(log).get("op", ""))
-    bad = fallbacks(log)
+    bad = failed_steps(log)
+    if "settle" in bad or "end" not in steps(log):
+        raise fb.BenchError(f"the power-up transient failed or the run stopped early; see {fb.folder() / 'band.log'}")
     figures = {"op_converged": 0 if "op" in bad else 1}
 
-    # an operating point reached through the transient fallback is a state, not an offset
-    if "op" in bad or "offset_mv" not in found:
-        print("op_converged = 0")
-        raise fb.BenchError("the operating point at rest converged only through ngspice's transient fallback, "
-                            "so this sample has no output offset")
-    figures["output_offset_mv"] = found["offset_mv"]
+    # an operating point reached through the transient fallback is a state, not an offset, so the offset
+    # then comes from the power-up transient, once it has settled
+    settle = fb.wrdata_rows(fb.folder() / "settle.txt")
+    end_s = settle[-1][0]
+    last = [1e3 * row[1] for row in settle if row[0] >= end_s - LAST_MS * 1e-3]
+    figures["settled_offset_mv"] = last[-1]
+    figures["settle_drift_mv"] = max(last) - min(last)
+    if "op" not in bad and "offset_mv" in found:
+        figures["output_offset_mv"] = found["offset_mv"]
+    elif figures["settle_drift_mv"] <= SETTLED_MV:
+        figures["output_offset_mv"] = figures["settled_offset_mv"]
+    else:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        raise fb.BenchError(f"the operating point at rest needed ngspice's transient fallback, and the power-up "
+                            f"transient moved {figures['settle_drift_mv']:.3g} mV in its last {LAST_MS:g} ms, "
+                            f"so this sample has no output offset")
 
     # a code whose AC run has no figure is left out, and what reads it is not measured
     edges = {}
     for code in CODES:
         if f"ac{code}" in bad:
-            notes.append(f"the AC run at code {code} stands on a transient-fallback operating point")
+            notes.append(f"the AC run at code {code} stands on a transient-fallback operating point, or on none")
             continue
         try:
             band = response.figures(response.read_response(fb.folder() / f"ac{code}.txt"))
@@ -136,8 +162,9 @@ def main():
     if len(edges) == len(CODES):
         figures["edge_monotonic"] = int(all(low < high for (_, low), (_, high) in zip(ordered, ordered[1:])))
 
-    transconductance = fb.wrdata_rows(fb.folder() / "transconductance.txt")[0]
-    for name, column in (("gaa", 1), ("gin", 3)):
+    transconductance = ([] if "op" in bad or f"ac{OFFSET_CODE}" in bad
+                        else fb.wrdata_rows(fb.folder() / "transconductance.txt")[0])
+    for name, column in (("gaa", 1), ("gin", 3)) if transconductance else ():
         g = math.hypot(transconductance[column], transconductance[column + 1])
         g = math.copysign(g, transconductance[column])
         figures[f"{name}_g_us"] = g * 1e6

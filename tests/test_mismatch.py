@@ -7,13 +7,15 @@ sys.path.insert(0, str(ROOT / "tools"))
 import mismatch  # noqa: E402
 
 
-def test_fallback_is_found_by_step():
+def test_failed_operating_point_is_found_by_step():
     log = "step: op\nNote: Starting dynamic gmin stepping\nstep: ac0\nNote: Transient op started\nstep: end\n"
-    assert mismatch.fallbacks(log) == ["ac0"]
+    assert mismatch.failed_steps(log) == ["ac0"]
     log = "step: op\nWarning: True gmin stepping failed\nWarning: source stepping failed\nstep: ac0\nstep: end\n"
-    assert mismatch.fallbacks(log) == ["op"]
+    assert mismatch.failed_steps(log) == ["op"]
     log = "step: op\nWarning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nstep: end\n"
-    assert mismatch.fallbacks(log) == []
+    assert mismatch.failed_steps(log) == []
+    log = "step: settle\nstep: op\nError: Transient op failed, timestep too small\nstep: ac16\nstep: end\n"
+    assert mismatch.failed_steps(log) == ["op"]
 
 
 def test_values_of_a_step():
