@@ -143,3 +143,52 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
 - **Supply ramp from 0 V.** With the regulated-cascode OTAs a 10 us ramp stops with 'timestep too small' near
   0.19 V of supply, with and without KLU, uic or a decoupling capacitor. A 50 us ramp with uic runs at tt, but
   still stops at ss_cold (at 0.37 V). The whole-filter benches use the 50 us ramp and release rst_n at its end.
+
+## Measurement
+
+- **Band edge read low.** A straight line in dB against log frequency between sweep points 40 a decade apart
+  read an exact third-order 0.5 dB Chebyshev up to 0.44% low, because the gain bends sharply at the edge.
+  Fix: every AC figure of the whole filter now comes from two sweeps, the coarse one and 61 points between the
+  two coarse points that bracket the crossing, and tools/response.py reads the edge on the fine one. Without a
+  fine sweep it fits a cubic through the four coarse points around the crossing (under 0.01% on the exact
+  response). The calibrated bench at tt now reads +2.86% for code 17, where the straight line read +2.41%
+  (`make run`, schematic).
+- **THD at a code that does not filter.** The THD bench took whatever edge its AC search ended on. It now prints
+  the band edge and the 12 kHz attenuation at its code and fails when the edge is outside +-5% of 3 kHz. At tt
+  (thd, schematic): code 16, 2997.5 Hz (-0.08%), 38.95 dB at 12 kHz, THD 0.240%.
+- **Ceq counted the damping capacitor.** ceq_error_pct compared Ceq, which holds the 12 pF of Cd, with 8*Cb
+  alone, and read +2.4% at tt. It now subtracts what Cd in series with its 10 kOhm adds at 3 kHz, and
+  ceq_design_error_pct compares the whole Ceq with the ladder's 338.7 pF. scaler_ac at tt (schematic): Ceq
+  334.64 pF, multiplier 322.64 pF, -1.25% against 8 x 40.84 pF and -1.20% against 338.7 pF.
+- **No progress from ngspice.** signoff's start-up file sets norefvalue, and `unset norefvalue` in a deck does
+  not bring ngspice's progress line back. The calibration transient therefore pauses at every twentieth of its
+  length (`stop when time gt ...`, `resume`) and echoes the simulated time, and ngspice runs under `stdbuf -oL`
+  so that the lines reach the log while it runs. A pause falls between time points, so the run is unchanged:
+  `make run` at tt took 18.2 minutes and chose code 17 in both passes, as before.
+- **Mismatch samples on a fallback operating point.** At ss_hot the operating point at rest of every sample
+  tried needed ngspice's transient fallback, or failed outright. Fix: the sample's one deck first runs a 2 ms
+  power-up transient (50 us supply ramp, static logic at code 16), and the output offset is read there when
+  the operating point did not converge, provided the offset moved less than 0.1 mV in the last 0.5 ms. At tt
+  the settled value agrees with the operating point to 1 uV. Each analysis is judged by its own part of the
+  log, so a failed operating point voids only the figures that stand on it.
+- **Band edge not monotonic at code 31.** Two mismatch samples at tt (mismatch, schematic) give 1903 and
+  2108 Hz at code 31, below code 24 (3768 and 3970 Hz), with 5.5 dB of attenuation at 12 kHz in the first.
+  Not fixed yet. The same samples put the 3 kHz crossing at codes 14.3 and 15.6, and the output offset at
+  -12.7 and -14.8 mV, so the offset has a systematic part of the same sign in both.
+- **Comparator offset in place, attempt 1.** Node a ramped as in a trial at code 24 from the operating point
+  at rest, with the comparator strobed every 0.5 us around the crossing, stopped with 'timestep too small' at
+  the edge where samp and rst_int fall together. **Attempt 2.** With samp falling 1 us before rst_int the run
+  passes that edge, but the 20 us of reset and its release took 170 s of CPU against 12 s for the first 9 us
+  at rest, so a sample would take over 5 minutes against its 2. The comparator's offset is not in the
+  mismatch bench yet.
+- **Crossings.** `make crossings` (doc/crossings.md, schematic) found these misses outside the sign-off's
+  corners, none fixed yet: gm_tune_high at -65.1% (fast, hot, 1.08 V, bcs) and -1.4% (fast, hot, 1.08 V,
+  wcs), gm_tune_low at -38.8% (the latter); the bias generator dead after the 10 ms ramp with slow transistors
+  at -40 C, with either passives; the follower loop's margin at 36.2 deg (ss_cold) and 40.4 deg (slow, cold,
+  bcs); and scaler_ac without a band at all four crossings (phase at 3 kHz of -108.5, -86.6, -74.2 and
+  -86.6 deg). The CMFB loop (73.6 to 76.2 deg), the comparator and scaler_step hold at every crossing.
+- **DC error budget.** `make sensitivity` (doc/sensitivity.md, schematic) gives 62.2 nA of differential DC error
+  current per OTA at tt (output sinks 25.8 nA each, MN 22.7, M1 19.9, tails 15.1, MM 11.0) and 53.7 nA at
+  ss_hot, against a budget of 8 nA. scaler_c1 gives 175 nA at tt (the mirror 2 input diodes 58.2 nA each, M2 50.2,
+  M4 46.3, the mirror 3 input 42.6) and 189 nA at ss_hot, where the shift sinks lead with 87.9 nA each,
+  against a budget of 35 nA. Not fixed yet.
