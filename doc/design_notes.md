@@ -179,8 +179,11 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   at rest, with the comparator strobed every 0.5 us around the crossing, stopped with 'timestep too small' at
   the edge where samp and rst_int fall together. **Attempt 2.** With samp falling 1 us before rst_int the run
   passes that edge, but the 20 us of reset and its release took 170 s of CPU against 12 s for the first 9 us
-  at rest, so a sample would take over 5 minutes against its 2. The comparator's offset is not in the
-  mismatch bench yet.
+  at rest, so a sample would take over 5 minutes against its 2. **Attempt 3.** A power-up from 0 V with cal,
+  rst_int and samp high as the calibration starts them, released together at 200 us, and strobes every 1 us
+  from 425 us (scratch run of tt sample 1): the decision changed at the 31st strobe, at +1.94 mV, but the run
+  stopped with 'timestep too small' at a strobe edge at 456 us after 3.1 minutes. The comparator's offset is
+  not in the mismatch bench yet.
 - **Crossings.** `make crossings` (doc/crossings.md, schematic) found these misses outside the sign-off's
   corners, none fixed yet: gm_tune_high at -65.1% (fast, hot, 1.08 V, bcs) and -1.4% (fast, hot, 1.08 V,
   wcs), gm_tune_low at -38.8% (the latter); the bias generator dead after the 10 ms ramp with slow transistors
