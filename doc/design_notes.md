@@ -155,7 +155,10 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   (`make run`, schematic).
 - **THD at a code that does not filter.** The THD bench took whatever edge its AC search ended on. It now prints
   the band edge and the 12 kHz attenuation at its code and fails when the edge is outside +-5% of 3 kHz. At tt
-  (thd, schematic): code 16, 2997.5 Hz (-0.08%), 38.95 dB at 12 kHz, THD 0.240%.
+  (thd, schematic): code 16, 2997.5 Hz (-0.08%), 38.95 dB at 12 kHz, THD 0.240%. At ff_hot the search ends on
+  code 23 at 2766 Hz (-7.8%, 12.8 dB at 12 kHz) with a THD of 0.034%, which the bench now fails; code 24 jumps
+  to 7305 Hz. At ss_hot it ends on code 31 at 2010 Hz (1.7 dB at 12 kHz), and the sine run there stops with
+  'timestep too small'.
 - **Ceq counted the damping capacitor.** ceq_error_pct compared Ceq, which holds the 12 pF of Cd, with 8*Cb
   alone, and read +2.4% at tt. It now subtracts what Cd in series with its 10 kOhm adds at 3 kHz, and
   ceq_design_error_pct compares the whole Ceq with the ladder's 338.7 pF. scaler_ac at tt (schematic): Ceq
