@@ -120,27 +120,26 @@ def main():
     log = fb.run("band", band_deck(filter_path, supply), minutes=10, check=False)
     found = values(steps(log).get("op", ""))
     bad = failed_steps(log)
-    if "settle" in bad or "end" not in steps(log):
-        raise fb.BenchError(f"the power-up transient failed or the run stopped early; see {fb.folder() / 'band.log'}")
+    if "end" not in steps(log):
+        raise fb.BenchError(f"the run stopped early; see {fb.folder() / 'band.log'}")
     figures = {"op_converged": 0 if "op" in bad else 1}
 
     # an operating point reached through the transient fallback is a state, not an offset, so the offset
     # then comes from the power-up transient, once it has settled
-    settle = fb.wrdata_rows(fb.folder() / "settle.txt")
-    end_s = settle[-1][0]
-    last = [1e3 * row[1] for row in settle if row[0] >= end_s - LAST_MS * 1e-3]
-    figures["settled_offset_mv"] = last[-1]
-    figures["settle_drift_mv"] = max(last) - min(last)
+    if "settle" not in bad:
+        settle = fb.wrdata_rows(fb.folder() / "settle.txt")
+        last = [1e3 * row[1] for row in settle if row[0] >= settle[-1][0] - LAST_MS * 1e-3]
+        figures["settled_offset_mv"] = last[-1]
+        figures["settle_drift_mv"] = max(last) - min(last)
     if "op" not in bad and "offset_mv" in found:
         figures["output_offset_mv"] = found["offset_mv"]
-    elif figures["settle_drift_mv"] <= SETTLED_MV:
+    elif figures.get("settle_drift_mv", math.inf) <= SETTLED_MV:
         figures["output_offset_mv"] = figures["settled_offset_mv"]
     else:
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
-        raise fb.BenchError(f"the operating point at rest needed ngspice's transient fallback, and the power-up "
-                            f"transient moved {figures['settle_drift_mv']:.3g} mV in its last {LAST_MS:g} ms, "
-                            f"so this sample has no output offset")
+        raise fb.BenchError("neither the operating point at rest nor the power-up transient gave a settled "
+                            "output offset, so this sample has none")
 
     # a code whose AC run has no figure is left out, and what reads it is not measured
     edges = {}
