@@ -156,6 +156,8 @@ def main():
         figures[f"band_edge_code{code}_hz"] = band["band_edge_hz"]
     ordered = sorted(edges.items())
     for (low_code, low_edge), (high_code, high_edge) in zip(ordered, ordered[1:]):
+        if high_edge <= low_edge:
+            break
         if low_edge <= 3000.0 <= high_edge:
             figures["code_at_3k"] = low_code + (high_code - low_code) * (3000.0 - low_edge) / (high_edge - low_edge)
     if len(edges) == len(CODES):
