@@ -174,10 +174,18 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   the operating point did not converge, provided the offset moved less than 0.1 mV in the last 0.5 ms. At tt
   the settled value agrees with the operating point to 1 uV. Each analysis is judged by its own part of the
   log, so a failed operating point voids only the figures that stand on it.
-- **Band edge not monotonic at code 31.** Two mismatch samples at tt (mismatch, schematic) give 1903 and
-  2108 Hz at code 31, below code 24 (3768 and 3970 Hz), with 5.5 dB of attenuation at 12 kHz in the first.
-  Not fixed yet. The same samples put the 3 kHz crossing at codes 14.3 and 15.6, and the output offset at
-  -12.7 and -14.8 mV, so the offset has a systematic part of the same sign in both.
+- **Output offset over 20 samples.** `signoff sim signoff/nano_scaler.toml mismatch --corner ss_hot -j 2`
+  (schematic): no operating point converged in any sample, 19 samples gave a settled power-up offset, and
+  sample 5 lost both (its transient stopped at 6 us on the supply ramp). Sigma 24.7 mV over the 19, mean
+  -10.7 mV, worst -67.7 mV, against the specification's 10 mV. At tt all 20 samples gave an offset (16 from
+  the operating point): sigma 17.6 mV, mean -3.4 mV. A sample takes about 40 s at tt and 60 s at ss_hot.
+  Not fixed yet (see the sensitivity entry below).
+- **Band edge not monotonic in code under mismatch.** At tt the nominal filter rises from 2998 Hz at code 16
+  to 3785 Hz at code 24 (thd's AC search), but in every one of the 14 mismatch samples with all five codes the
+  edge falls again above code 16 or 24, for example 1311 Hz at code 24 in sample 7 and 1903 to 2108 Hz at
+  code 31 in samples 1 and 2 (5.5 dB at 12 kHz). Four of the 20 samples also lost at least one AC run to a
+  failed operating point. Not fixed yet. The bench now interpolates the code for 3 kHz only where the edge
+  still rises.
 - **Comparator offset in place, attempt 1.** Node a ramped as in a trial at code 24 from the operating point
   at rest, with the comparator strobed every 0.5 us around the crossing, stopped with 'timestep too small' at
   the edge where samp and rst_int fall together. **Attempt 2.** With samp falling 1 us before rst_int the run
