@@ -183,7 +183,7 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
 - **Band edge not monotonic in code under mismatch.** At tt the nominal filter rises from 2998 Hz at code 16
   to 3785 Hz at code 24 (thd's AC search), but in every one of the 14 mismatch samples with all five codes the
   edge falls again above code 16 or 24, for example 1311 Hz at code 24 in sample 7 and 1903 to 2108 Hz at
-  code 31 in samples 1 and 2 (5.5 dB at 12 kHz). Four of the 20 samples also lost at least one AC run to a
+  code 31 in samples 1 and 2 (5.5 dB at 12 kHz). The other six samples lost at least one AC run to a
   failed operating point. Not fixed yet. The bench now interpolates the code for 3 kHz only where the edge
   still rises.
 - **Comparator offset in place, attempt 1.** Node a ramped as in a trial at code 24 from the operating point
