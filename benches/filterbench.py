@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -42,35 +43,39 @@ def vdd():
     return float(environment("SIGNOFF_VDD"))
 
 
-def head(title):
+def head(title, filter_path=None):
     """Title, the corner's models and the cells that signoff hands over, then the two wiring files.
-    KLU halves the time of the whole-filter runs; these decks hold no .noise, which KLU breaks."""
+    KLU halves the time of the whole-filter runs; these decks hold no .noise, which KLU breaks.
+    filter_path puts a copy of the ladder (with probes, say) in place of cells/filter.spice."""
     return "\n".join([
         title,
         f'.include "{environment("SIGNOFF_HEADER")}"',
         ".option klu",
         f'.include "{environment("SIGNOFF_NETLIST")}"',
-        f'.include "{ROOT / "cells" / "filter.spice"}"',
+        f'.include "{filter_path or ROOT / "cells" / "filter.spice"}"',
         f'.include "{ROOT / "cells" / "nano_scaler.spice"}"',
         "",
     ])
 
 
-def run(name, deck, minutes=25):
-    """Write and run one deck in the bench's folder, its log beside it. Returns the log; any ngspice error raises."""
+def run(name, deck, minutes=25, check=True):
+    """Write and run one deck in the bench's folder, its log beside it. Returns the log; any ngspice error raises,
+    unless check is off and the bench judges each analysis of the log itself."""
     here = folder()
     path = here / f"{name}.sp"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
     log_path = here / f"{name}.log"
     with open(log_path, "w") as log_file:
         try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=here, stdout=log_file, stderr=subprocess.STDOUT,
+            # line-buffered, so that a deck's progress lines reach the log while it runs
+            buffering = ["stdbuf", "-oL"] if shutil.which("stdbuf") else []
+            done = subprocess.run([*buffering, "ngspice", "-b", path.name], cwd=here, stdout=log_file, stderr=subprocess.STDOUT,
                                   timeout=60 * minutes)
         except subprocess.TimeoutExpired:
             raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
     log = log_path.read_text(errors="replace")
     found = ERROR.search(log)
-    if done.returncode != 0 or found:
+    if check and (done.returncode != 0 or found):
         raise BenchError(f"{name}: ngspice failed (exit {done.returncode}): "
                          f"{found.group(0) if found else 'no error line'}; see {log_path}")
     return log
@@ -140,7 +145,7 @@ def wrdata_rows(path):
     return rows
 
 
-def ac_deck(title, code, points=40):
+def ac_deck(title, code, sweep="dec 40 10 100k"):
     """AC of the filter at a static code, after calibration (cal low), gain into wrdata gain.txt."""
     return "\n".join([
         head(title),
@@ -153,20 +158,28 @@ def ac_deck(title, code, points=40):
         "cload_n outn 0 1p",
         ".control",
         "set wr_singlescale",
-        f"ac dec {points} 10 100k",
+        f"ac {sweep}",
         "let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))",
         "wrdata gain.txt gain",
         ".endc",
     ])
 
 
-def ac_figures(name, code):
-    """Band figures of the filter at one static code."""
-    import response
-    run(name, ac_deck(f"* {name}: AC at code {code}", code))
+def ac_sweep(name, code, sweep):
+    run(name, ac_deck(f"* {name}: AC at code {code}", code, sweep))
     target = folder() / f"{name}_gain.txt"
     os.replace(folder() / "gain.txt", target)
+    return target
+
+
+def ac_figures(name, code):
+    """Band figures of the filter at one static code. A second sweep of 61 points between the two coarse
+    points that bracket the -0.5 dB crossing reads the band edge."""
+    import response
     try:
-        return response.figures(response.read_response(target))
+        coarse = response.read_response(ac_sweep(name, code, "dec 40 10 100k"))
+        low, high = response.bracket(coarse)
+        fine = response.read_complex(ac_sweep(f"{name}_fine", code, f"lin 61 {low:.9g} {high:.9g}"))
+        return response.figures(coarse, fine)
     except response.BadInput as error:
         raise BenchError(f"{name}: {error}") from None
