@@ -52,7 +52,7 @@ def run_probed():
     here = fb.folder()
     text, probes = probed_filter((fb.ROOT / "cells" / "filter.spice").read_text())
     (here / "filter_probed.spice").write_text(text)
-    deck = fb.ac_deck(f"* inplace: probed AC at code {CODE}", CODE, points=100)
+    deck = fb.ac_deck(f"* inplace: probed AC at code {CODE}", CODE, "dec 100 10 100k")
     deck = deck.replace(str(fb.ROOT / "cells" / "filter.spice"), str(here / "filter_probed.spice"))
     vectors = ["v(inp)", "v(inn)", "v(xdut.ap)", "v(xdut.an)", "v(xdut.xfilter.bp)", "v(xdut.xfilter.bn)",
                "v(outp)", "v(outn)"]
