@@ -26,9 +26,10 @@ xrcore nr vss vss rppd w=0.5u l=180u
 xsu1 st vss sx vdd sg13_lv_pmos w=0.15u l=20u
 * weak pull-up, tens of nA
 xsu2 sx vss vdd vdd sg13_lv_pmos w=0.15u l=20u
-xsd st n1 vss vss sg13_lv_nmos w=2u l=1u
+xsd st vcas vss vss sg13_lv_nmos w=2u l=1u
+* senses vcas, not n1: a core node can float up while the cascodes are still off
 xsi pg st vss vss sg13_lv_nmos w=1u l=2u
-* pulls pg down while n1 is low, so the PMOS copies also raise vcas for the cascodes
+* pulls pg down until vcas is up, so the PMOS copies turn on and the cascodes conduct
 
 * vcas
 xpcas vcas pg vdd vdd sg13_lv_pmos w=2u l=8u ng=2

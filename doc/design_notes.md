@@ -69,9 +69,12 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   0.4 V times any ratio error, so holding 5 mV over corners needs a high-gain CMFB output.
 - **ota_gm bench.** Tying the outputs to vcm through 0 V sources put the OTA's DC output current into vcm, which
   moved 0.3 V. Fix: the outputs sit on a buffered copy of vcm.
-- **Start-up at ss_cold.** With the 10 ms supply ramp the startup bench finds the bias generator dead at
-  ss_cold (it reports 1e6 us, the value it gives when I_S stays below half its tt value). The 10 us ramp starts
-  it, as the second review of the plan predicted. Not fixed yet.
+- **Start-up at ss_cold.** With the 10 ms supply ramp the startup bench found the bias generator dead at
+  ss_cold (it reports 1e6 us, the value it gives when I_S stays below half its tt value). The start-up device
+  fired near 0.3 V of supply, n1 floated up to 0.31 V through xp1 while vcas was still at 0.05 V, so both
+  cascodes stayed off, and n1 then held the start-up off for good. Fix: xsd senses vcas instead of n1, so the
+  pull-down on pg stays on until the cascodes conduct. startup bench: 8.3 us at ss_cold, 9.0 us at tt,
+  6.7 us at ff_hot and 13.8 us at ss_hot, with the 10 ms ramp settled before its end at every corner.
 - **gm_tune_high at ff_hot and ss_hot.** +34.9% at ff_hot with the first OTA (vtune reached 1.12 V at code
   31), +17.7% with the midpoint-referred MR, whose gate runs out of headroom at code 31 (1.25 V of 1.32 V), and
   -46.9% at ss_hot, where G falls at code 31. Not fixed yet.
