@@ -26,10 +26,11 @@ xb16 d0_16 d1_16 d2_16 d3_16 d4_16 vtune16 vtail16 vcas16 vbn16 vbp16 vbias16 vc
 xb31 d0_31 d1_31 d2_31 d3_31 d4_31 vtune31 vtail31 vcas31 vbn31 vbp31 vbias31 vcm31 vdd 0 bias
 
 * OTA and its CMFB, inputs at vcm with 1 V ac differential
-* The outputs sit on a buffered copy of vcm, so the OTA's DC output current does not load vcm.
+* The outputs meet through 0 V sources at a node that only the CMFB holds, so the output common mode
+* is closed as in the filter. Held at a copy of vcm instead, the cmfb net had no DC path and the
+* operating point at ss_cold fell back to a transient one.
 vip0 inp0 vcm0 dc 0 ac 0.5
 vin0 inn0 vcm0 dc 0 ac 0.5 180
-eh0 hold0 0 vcm0 0 1
 vop0 outp0 hold0 0
 von0 outn0 hold0 0
 xota0 inp0 inn0 outp0 outn0 cmfb0 vtail0 vtune0 vcas0 vdd 0 ota
@@ -37,7 +38,6 @@ xcm0 outp0 outn0 vcm0 cmfb0 vbias0 vdd 0 cmfb
 
 vip16 inp16 vcm16 dc 0 ac 0.5
 vin16 inn16 vcm16 dc 0 ac 0.5 180
-eh16 hold16 0 vcm16 0 1
 vop16 outp16 hold16 0
 von16 outn16 hold16 0
 xota16 inp16 inn16 outp16 outn16 cmfb16 vtail16 vtune16 vcas16 vdd 0 ota
@@ -45,7 +45,6 @@ xcm16 outp16 outn16 vcm16 cmfb16 vbias16 vdd 0 cmfb
 
 vip31 inp31 vcm31 dc 0 ac 0.5
 vin31 inn31 vcm31 dc 0 ac 0.5 180
-eh31 hold31 0 vcm31 0 1
 vop31 outp31 hold31 0
 von31 outn31 hold31 0
 xota31 inp31 inn31 outp31 outn31 cmfb31 vtail31 vtune31 vcas31 vdd 0 ota

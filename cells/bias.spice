@@ -55,14 +55,33 @@ xsfix sum vdd ufix vss sg13_lv_nmos w=8u l=0.5u ng=16
 * always on, matches the drop of the bit switches
 xu0 u0 dref vss vss sg13_lv_nmos w=0.5u l=8u
 xs0 sum d0 u0 vss sg13_lv_nmos w=0.5u l=0.5u
+xz0 vdd d0b u0 vss sg13_lv_nmos w=0.5u l=0.5u
+* an off unit is steered to vdd, so its switch sees a negative V_GS. Left floating, the off
+* switches leaked 0.11 uA at ff_hot, and code 0 gave 0.56 of code 16.
 xu1 u1 dref vss vss sg13_lv_nmos w=1u l=8u ng=2
 xs1 sum d1 u1 vss sg13_lv_nmos w=1u l=0.5u ng=2
+xz1 vdd d1b u1 vss sg13_lv_nmos w=1u l=0.5u ng=2
 xu2 u2 dref vss vss sg13_lv_nmos w=2u l=8u ng=4
 xs2 sum d2 u2 vss sg13_lv_nmos w=2u l=0.5u ng=4
+xz2 vdd d2b u2 vss sg13_lv_nmos w=2u l=0.5u ng=4
 xu3 u3 dref vss vss sg13_lv_nmos w=4u l=8u ng=8
 xs3 sum d3 u3 vss sg13_lv_nmos w=4u l=0.5u ng=8
+xz3 vdd d3b u3 vss sg13_lv_nmos w=4u l=0.5u ng=8
 xu4 u4 dref vss vss sg13_lv_nmos w=8u l=8u ng=16
 xs4 sum d4 u4 vss sg13_lv_nmos w=8u l=0.5u ng=16
+xz4 vdd d4b u4 vss sg13_lv_nmos w=8u l=0.5u ng=16
+* bit inverters
+xi0p d0b d0 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xi0n d0b d0 vss vss sg13_lv_nmos w=0.5u l=0.5u
+xi1p d1b d1 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xi1n d1b d1 vss vss sg13_lv_nmos w=0.5u l=0.5u
+xi2p d2b d2 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xi2n d2b d2 vss vss sg13_lv_nmos w=0.5u l=0.5u
+xi3p d3b d3 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xi3n d3b d3 vss vss sg13_lv_nmos w=0.5u l=0.5u
+xi4p d4b d4 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xi4n d4b d4 vss vss sg13_lv_nmos w=0.5u l=0.5u
+
 xcdac pdac vcas sum vss sg13_lv_nmos w=4u l=1u
 * holds the unit drains near their reference's V_DS
 xpdac pdac pdac vdd vdd sg13_lv_pmos w=8u l=8u ng=8
