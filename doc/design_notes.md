@@ -75,9 +75,36 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   cascodes stayed off, and n1 then held the start-up off for good. Fix: xsd senses vcas instead of n1, so the
   pull-down on pg stays on until the cascodes conduct. startup bench: 8.3 us at ss_cold, 9.0 us at tt,
   6.7 us at ff_hot and 13.8 us at ss_hot, with the 10 ms ramp settled before its end at every corner.
+- **DAC leakage at ff_hot.** At code 0 the off bit switches (V_GS = 0, V_DS about 0.37 V) leaked 0.11 uA
+  into sum, so I_DAC at code 0 was 0.56 of its code-16 value instead of 0.50, and ota_gm gave -40.0% at ff_hot.
+  Fix: each off unit is steered to vdd through a switch driven by the inverted bit, so the off switch sees a
+  negative V_GS. ota_gm at ff_hot: -45.2% (schematic). The DAC now draws its 47 units at every code.
+- **ota_gm operating point.** The outputs sat on a copy of vcm, so the cmfb net had no DC path and the code-16
+  OTA's output carried -0.49 uA of common-mode current at ss_cold. The outputs now meet through the two 0 V
+  sources at a node that only the CMFB holds, as in the filter. The operating point at ss_cold still falls
+  back to a transient one (below).
 - **gm_tune_high at ff_hot and ss_hot.** +34.9% at ff_hot with the first OTA (vtune reached 1.12 V at code
   31), +17.7% with the midpoint-referred MR, whose gate runs out of headroom at code 31 (1.25 V of 1.32 V), and
-  -46.9% at ss_hot, where G falls at code 31. Not fixed yet.
+  -46.9% at ss_hot, where G falls at code 31. With the steered DAC, ota_gm gives +21.4% at ff_hot and -46.8%
+  at ss_hot (schematic). Two causes remain. First, vcm follows I_DAC, so it rises from 0.35 to 0.39 V at code 0 to
+  0.68 V at code 31 at both hot corners, and mid rises with it. At ss_hot code 31 this leaves M1 with
+  dl - sl = 0.07 V (dl sits one PMOS V_SG below 1.08 V), so M1 leaves saturation and G collapses to 0.53 of
+  G16. Second, the gate must reach mid + V_th + V_ov, and with MR at W/L 1/12 a gate swept from an ideal
+  source needs about 1.40 V at ff_hot for 1.4 x G16 at code 31, and at ss_hot about 1.2 V already at code 16's mid.
+- **Attempts at gm_tune_high.** MR at W/L 1/8 in the OTA and the replica, with xamp narrowed to w=0.8u so err
+  sits near nsl (at w=2u err sits 0.1 V lower, and the replica settles 7 to 13% above its target at ff_hot),
+  gave -46.6%/+41.8% at ff_hot and -48.1%/+44.5% at tt (ota_gm, schematic), with G16 trimmed back to
+  3.97 uS at tt through V_R, but the whole
+  filter's AC operating point at tt then failed at codes 15 to 17 (KLU reports a singular matrix), so the
+  change was not kept. The narrower xamp and V_R without the MR change also broke it at code 16. At ss_hot, MR at W/L 1/6 still gave
+  G at code 31 9.6% below code 16 (3.12 against 3.45 uS, M1 out of saturation as above). A vcm that does not move with the
+  code (for example held at its code-16 value) would give back about 0.13 V of gate and M1 headroom at
+  code 31. This has not been simulated.
+- **Operating points at ss_cold.** The bias cell alone converges only through source stepping at ss_cold, and
+  with an OTA on vtune (ota_gm, cmfb_loop, the 3 kHz phase deck) neither gmin nor source stepping converges
+  at code 31, so ngspice falls back to a transient operating point. Forcing vtune or pdac makes gmin stepping
+  converge, so the replica loop with the DAC is the hard part. A nodeset on vtune, pg, n1, vcas, pdac or sum
+  did not help. Not fixed yet, so the ss_cold figures of ota_gm and cmfb_loop are not results.
 
 ## Comparator and logic
 
