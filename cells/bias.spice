@@ -12,14 +12,16 @@
 xp1 n1 pg vdd vdd sg13_lv_pmos w=4u l=8u ng=4
 * unit PMOS, 1 uA, 1u fingers for every ratio below
 xp2 pg pg vdd vdd sg13_lv_pmos w=4u l=8u ng=4
-xc1 n1 vcas n1s vss sg13_lv_nmos w=1u l=2u
-* narrow cascodes hold n1s and n2s near 0.15 V for headroom at 1.08 V
+xc1 n1 vcas n1s vss sg13_lv_nmos w=4u l=2u
+* wide enough that xn1 keeps 0.16 V of V_DS at ss_cold, where vcas is only 0.12 V above n1. At w=1u
+* xn1 and xn2 sat in triode there, and no operating point converged without the transient fallback.
 xn1 n1s n1 vss vss sg13_lv_nmos w=2u l=4u
 * unit NMOS, the vtail law
-xc2 pg vcas n2s vss sg13_lv_nmos w=1u l=2u
+xc2 pg vcas n2s vss sg13_lv_nmos w=16u l=2u ng=4
+* four times xc1, so n2s sits 0.04 V higher to cover the drop across xrcore
 xn2 n2s n1 nr vss sg13_lv_nmos w=16u l=4u ng=8
 * 8:1 against xn1
-xrcore nr vss vss rppd w=0.5u l=180u
+xrcore nr vss vss rppd w=0.5u l=187u
 * sets 1 uA at tt
 
 * start-up
