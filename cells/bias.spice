@@ -103,9 +103,9 @@ xvcmd vcmd vcmd vss vss sg13_lv_nmos w=1u l=4u
 * replica drive, va - vb = V_R about vcm
 xpva va pg vdd vdd sg13_lv_pmos w=1u l=8u
 * 0.25 uA, the mismatch against xnvb flows into vcm
-xrva va vcm vss rppd w=0.5u l=374u
-* 2 x 190 kOhm gives V_R = 88 mV at 0.24 uA, G16 = 4 uS
-xrvb vcm vb vss rppd w=0.5u l=374u
+xrva va vcm vss rppd w=0.5u l=355u
+* 2 x 181 kOhm gives V_R = 84 mV at 0.24 uA, G16 = 4 uS
+xrvb vcm vb vss rppd w=0.5u l=355u
 xcvb vb vcas nvb vss sg13_lv_nmos w=1u l=2u
 * cascode keeps V_R steady while vcm moves with the code
 xnvb nvb dref vss vss sg13_lv_nmos w=4u l=8u ng=8
@@ -114,11 +114,11 @@ xnvb nvb dref vss vss sg13_lv_nmos w=4u l=8u ng=8
 xgl sensel va rsl vss sg13_lv_nmos w=16u l=1u ng=4
 * four of the OTA's eight fingers
 xgr senser vb rsr vss sg13_lv_nmos w=16u l=1u ng=4
-xrl1 rsl rgate rl vss sg13_lv_nmos w=1u l=6u
+xrl1 rsl rgate rl vss sg13_lv_nmos w=1u l=4u
 * each half is two OTA half-MR devices in series, so the chain has half the OTA's conductance
-xrl2 rl rgate rm vss sg13_lv_nmos w=1u l=6u
-xrr1 rm rgate rr vss sg13_lv_nmos w=1u l=6u
-xrr2 rr rgate rsr vss sg13_lv_nmos w=1u l=6u
+xrl2 rl rgate rm vss sg13_lv_nmos w=1u l=4u
+xrr1 rm rgate rr vss sg13_lv_nmos w=1u l=4u
+xrr2 rr rgate rsr vss sg13_lv_nmos w=1u l=4u
 xrd rgate rgate rm vss sg13_lv_nmos w=1u l=80u
 * one finger of the OTA's gate diode at half its current
 xrp rgate vtune vdd vdd sg13_lv_pmos w=1u l=10u
@@ -145,7 +145,9 @@ xpxr err senser vdd vdd sg13_lv_pmos w=4u l=8u ng=4
 * when G is low, so vtune falls and the gate diodes get more current
 
 * second stage drives vtune
-xamp vtune err vss vss sg13_lv_nmos w=2u l=4u
+xamp vtune err vss vss sg13_lv_nmos w=0.8u l=4u
+* narrow, so err sits near nsl and xnxl copies at its diode's V_DS. At w=2u err sat 0.1 V
+* lower and the loop settled 7 to 13 % above its target at ff_hot.
 xload vtune pg vdd vdd sg13_lv_pmos w=2u l=8u ng=2
 * 0.5 uA
 xcc vtune err cap_cmim w=40u l=40u

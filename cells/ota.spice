@@ -17,10 +17,10 @@ xmnr dl inn sr vss sg13_lv_nmos w=4u l=1u
 xmmr vdd inn sr vss sg13_lv_nmos w=4u l=1u
 
 * degeneration MR, two halves about the midpoint mid
-xmra sl gate mid vss sg13_lv_nmos w=1u l=6u
-* W/L 1/12 in all, G16 at about 0.27 V of overdrive, because a gate that follows mid compresses
-* by about (V/V_ov)^2/8 and the shorter 1/8 gave 0.66 % HD3 at 100 mV
-xmrb mid gate sr vss sg13_lv_nmos w=1u l=6u
+xmra sl gate mid vss sg13_lv_nmos w=1u l=4u
+* W/L 1/8 in all, so the gate stays below vdd - 0.1 V at code 31 at ff_hot (1/12 needed 1.40 V there).
+* A gate that follows mid compresses by about (V/V_ov)^2/8, so 1/8 costs HD3 against 1/12.
+xmrb mid gate sr vss sg13_lv_nmos w=1u l=4u
 
 * MR gate, a diode above mid
 xsd gate gate mid vss sg13_lv_nmos w=2u l=80u ng=2
