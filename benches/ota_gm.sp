@@ -29,7 +29,7 @@ xcm outp outn vcm cmfb vbias vdd 0 cmfb
 
 .control
 set num_threads=1
-save vtune vcm vdd i(vop) i(von)
+save vtune vcm vdd outp i(vop) i(von)
 
 * one code at a time, since three bias blocks in one matrix made the operating point fragile
 op
@@ -81,5 +81,14 @@ ac lin 1 1 1
 let gout = mag(i(vop) - i(von)) / 2
 let rout_mohm = 1 / real(gout) / 1e6
 echo "rout_mohm = $&rout_mohm"
+
+* output floor: node a at vcm - 0.27 V on one side and vcm + 0.27 V on the other, code 16
+alter vop dc = -0.27
+alter von dc = 0.27
+op
+let out_low_v = v(outp)
+let floor_error_na = (i(vop) - i(von)) / 2 * 1e9
+print out_low_v
+echo "floor_error_na = $&floor_error_na"
 .endc
 .end

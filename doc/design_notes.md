@@ -73,38 +73,57 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   ss_cold (it reports 1e6 us, the value it gives when I_S stays below half its tt value). The start-up device
   fired near 0.3 V of supply, n1 floated up to 0.31 V through xp1 while vcas was still at 0.05 V, so both
   cascodes stayed off, and n1 then held the start-up off for good. Fix: xsd senses vcas instead of n1, so the
-  pull-down on pg stays on until the cascodes conduct. startup bench: 8.3 us at ss_cold, 9.0 us at tt,
-  6.7 us at ff_hot and 13.8 us at ss_hot, with the 10 ms ramp settled before its end at every corner.
+  pull-down on pg stays on until the cascodes conduct. startup bench (schematic, with the core
+  cascodes below): 10.3 us at ss_cold, 9.5 us at tt, 10.1 us at ff_hot and 18.5 us at ss_hot, with the 10 ms
+  ramp settled before its end at every corner.
 - **DAC leakage at ff_hot.** At code 0 the off bit switches (V_GS = 0, V_DS about 0.37 V) leaked 0.11 uA
   into sum, so I_DAC at code 0 was 0.56 of its code-16 value instead of 0.50, and ota_gm gave -40.0% at ff_hot.
   Fix: each off unit is steered to vdd through a switch driven by the inverted bit, so the off switch sees a
-  negative V_GS. ota_gm at ff_hot: -45.2% (schematic). The DAC now draws its 47 units at every code.
+  negative V_GS. ota_gm at ff_hot with this change alone: -45.2% (schematic). The DAC now draws its 47 units at every code.
 - **ota_gm operating point.** The outputs sat on a copy of vcm, so the cmfb net had no DC path and the code-16
   OTA's output carried -0.49 uA of common-mode current at ss_cold. The outputs now meet through the two 0 V
-  sources at a node that only the CMFB holds, as in the filter. The operating point at ss_cold still falls
-  back to a transient one (below).
-- **gm_tune_high at ff_hot and ss_hot.** +34.9% at ff_hot with the first OTA (vtune reached 1.12 V at code
-  31), +17.7% with the midpoint-referred MR, whose gate runs out of headroom at code 31 (1.25 V of 1.32 V), and
-  -46.9% at ss_hot, where G falls at code 31. With the steered DAC, ota_gm gives +21.4% at ff_hot and -46.8%
-  at ss_hot (schematic). Two causes remain. First, vcm follows I_DAC, so it rises from 0.35 to 0.39 V at code 0 to
-  0.68 V at code 31 at both hot corners, and mid rises with it. At ss_hot code 31 this leaves M1 with
-  dl - sl = 0.07 V (dl sits one PMOS V_SG below 1.08 V), so M1 leaves saturation and G collapses to 0.53 of
-  G16. Second, the gate must reach mid + V_th + V_ov, and with MR at W/L 1/12 a gate swept from an ideal
-  source needs about 1.40 V at ff_hot for 1.4 x G16 at code 31, and at ss_hot about 1.2 V already at code 16's mid.
-- **Attempts at gm_tune_high.** MR at W/L 1/8 in the OTA and the replica, with xamp narrowed to w=0.8u so err
-  sits near nsl (at w=2u err sits 0.1 V lower, and the replica settles 7 to 13% above its target at ff_hot),
-  gave -46.6%/+41.8% at ff_hot and -48.1%/+44.5% at tt (ota_gm, schematic), with G16 trimmed back to
-  3.97 uS at tt through V_R, but the whole
-  filter's AC operating point at tt then failed at codes 15 to 17 (KLU reports a singular matrix), so the
-  change was not kept. The narrower xamp and V_R without the MR change also broke it at code 16. At ss_hot, MR at W/L 1/6 still gave
-  G at code 31 9.6% below code 16 (3.12 against 3.45 uS, M1 out of saturation as above). A vcm that does not move with the
-  code (for example held at its code-16 value) would give back about 0.13 V of gate and M1 headroom at
-  code 31. This has not been simulated.
-- **Operating points at ss_cold.** The bias cell alone converges only through source stepping at ss_cold, and
-  with an OTA on vtune (ota_gm, cmfb_loop, the 3 kHz phase deck) neither gmin nor source stepping converges
-  at code 31, so ngspice falls back to a transient operating point. Forcing vtune or pdac makes gmin stepping
-  converge, so the replica loop with the DAC is the hard part. A nodeset on vtune, pg, n1, vcas, pdac or sum
-  did not help. Not fixed yet, so the ss_cold figures of ota_gm and cmfb_loop are not results.
+  sources at a node that only the CMFB holds, as in the filter.
+- **Bias core in triode at ss_cold.** vcas sat only 0.12 V above n1 at ss_cold, so the narrow cascodes (w=1u)
+  left xn1 with 0.085 V of V_DS and xn2 with 0.02 V over its source, both below V_DSsat. The core current
+  fell to 0.59 uA, and every operating point that held the bias with an OTA on vtune (ota_gm, cmfb_loop, the
+  3 kHz phase deck) needed ngspice's transient fallback at ss_cold. Fix: xc1 at w=4u and xc2 at 16u, so n1s
+  sits at 0.16 V and n2s 0.04 V higher, and xrcore at 187u to keep 0.97 uA at tt. The bias cell with an
+  OTA now converges by gmin stepping at codes 0, 16 and 31 at ss_cold, and the whole filter's AC operating
+  point at tt converges in about 5 s instead of 13 s.
+- **gm_tune_high at ff_hot.** +34.9% with the first OTA (vtune reached 1.12 V at code 31), then +17.7% with
+  the midpoint-referred MR, whose gate ran out of headroom at code 31 (1.25 V of 1.32 V). Two changes close
+  it. MR is now W/L 1/8 (l=4u a half, the replica's chain likewise), since with 1/12 a gate swept from an
+  ideal source needed 1.40 V for 1.4 x G16 at code 31. And xamp is narrowed to w=0.8u so err sits near nsl.
+  At w=2u err sat 0.1 V lower, xnxl copied 3% short, and the replica settled 7 to 13% above its target at
+  ff_hot, which compressed the code range. G16 at tt is trimmed back to 3.97 uS through V_R (xrva and xrvb
+  at 355u). ota_gm (schematic): tt -48.1%/+44.5%, ss_cold -49.3%/+45.9%, ff_hot -46.7%/+42.0%. The whole
+  filter's AC at tt gives 2885, 2988 and 3066 Hz at codes 15, 16 and 17. The excess phase of the OTA at
+  3 kHz on the bias cell is -0.008, +0.007, -0.002 and -0.028 degree at tt, ff_hot, ss_hot and ss_cold.
+  Before the core fix this change made the filter's AC operating point at tt fail (singular matrix), so it
+  depends on that fix.
+- **gm_tune_high at ss_hot.** -46.9% at first, -32.9% now (ota_gm, schematic), with vtune at the rail at
+  code 31. vcm follows I_DAC, so at ss_hot it rises from 0.39 V at code 0 to 0.68 V at code 31, and mid
+  rises with it. At code 31 this leaves M1 with dl - sl = 0.07 V (dl sits one PMOS V_SG below 1.08 V), so
+  M1 leaves saturation, and the gate would need about mid + 0.68 V, above the supply. MR at W/L 1/6 still
+  gave G at code 31 9.6% below code 16 (3.12 against 3.45 uS). A vcm that does not move with the code (for
+  example held at its code-16 value) would give back about 0.13 V of gate and M1 headroom at code 31. This
+  has not been simulated. Not met yet.
+- **ota_gm bench.** The three bias blocks now run one at a time (the code bits are set between runs), since
+  three in one matrix made the operating point fragile even where each converged alone. Every operating
+  point of ota_gm converges without the transient fallback at tt, ss_cold, ff_hot and ss_hot.
+- **Output stack over +-0.27 V a side.** ota_gm's floor_error_na holds the outputs at -0.27 V and +0.27 V
+  about the node that the CMFB regulates (code 16) and prints the differential output current, and
+  out_low_v the low output. The budget is 4 nA, 1% of G x Vref = 0.4 uA. ota_gm (schematic): tt 0.5 nA
+  (0.221 V), ff_hot 3.5 nA (0.254 V), tt at 1.08 V 1.2 nA, ss_cold 30.5 nA (0.173 V), ss_hot 187 nA and
+  ff_hot at 1.08 V 209 nA. At ss_cold the sink node sits at xal's V_GS (0.245 V), so the cascode xcl leaves
+  saturation below about 0.35 V and the common mode sags 40 mV. At ss_hot and at 1.08 V the high side is the
+  limit: vcm + 0.27 V reaches 0.82 V at ss_hot, while the PMOS output stack (xpol at about 0.26 V of V_SD,
+  then xcol) tops out near 0.72 V. A 0.54 V window inside 1.08 V needs a sink reference near 0.12 V (an
+  amplifier against a fixed reference instead of xal's V_GS), a PMOS mirror V_SD near 0.12 V, and vcm near
+  0.47 V. Not fixed yet.
+- **cmfb_loop at ss_cold.** Its operating point still falls back to a transient one at ss_cold, also with
+  the scalers removed. With two OTAs on node a it converges, with four it does not. Not fixed yet, so its
+  ss_cold margin (76.9 deg) is not a result.
 
 ## Comparator and logic
 
