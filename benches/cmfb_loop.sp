@@ -4,16 +4,18 @@ vdd vdd 0 {vdd}
 xbias 0 0 0 0 vdd_code vtune vtail vcas vbn vbp vbias vcm vdd 0 bias
 rcode vdd_code vdd 1k
 
-* node a: Gin (two units), Gaa and Gba, inputs at vcm
+* node a: Gin (two units), Gaa and Gba. Gaa takes its inputs from node a as in the filter, so the
+* scaler's differential DC error cannot push one side of node a against its rail.
 xgin1 vcm vcm ap an cmfba vtail vtune vcas vdd 0 ota
 xgin2 vcm vcm ap an cmfba vtail vtune vcas vdd 0 ota
-xgaa vcm vcm an ap cmfba vtail vtune vcas vdd 0 ota
+xgaa ap an an ap cmfba vtail vtune vcas vdd 0 ota
 xgba vcm vcm an ap cmfba vtail vtune vcas vdd 0 ota
 xcma ap an vcm cmfbdrva vbias vdd 0 cmfb
 
-* node b: Gab and Gcb, the loop with the fewest OTA outputs
+* node b: Gab and Gcb, the loop with the fewest OTA outputs. Gcb takes its inputs from node b, which
+* at low frequency stands for the loop through node c (a conductance G across node b).
 xgab vcm vcm bp bn cmfbb vtail vtune vcas vdd 0 ota
-xgcb vcm vcm bn bp cmfbb vtail vtune vcas vdd 0 ota
+xgcb bp bn bn bp cmfbb vtail vtune vcas vdd 0 ota
 xcmb bp bn vcm cmfbdrvb vbias vdd 0 cmfb
 
 * scalers across the nodes, reset open
