@@ -30,6 +30,11 @@ xwbn bn 0 cparasitic c=40f
 xwcma cmfba 0 cparasitic c=20f
 xwcmb cmfbb 0 cparasitic c=20f
 
+* The nodes sit at GOhm levels at ss_cold, and with four OTA outputs on node a no operating point
+* converged at reltol=1e-4 without ngspice's transient fallback. The default 1e-3 lets source stepping
+* converge, and the loop figures at tt move by less than 0.1 deg.
+.options reltol=1e-3
+
 * loop breaks: vinj in series, iinj into the CMFB side
 vinja cmfba cmfbdrva dc 0 ac 0
 iinja 0 cmfbdrva dc 0 ac 0
