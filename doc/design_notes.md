@@ -74,8 +74,8 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   fired near 0.3 V of supply, n1 floated up to 0.31 V through xp1 while vcas was still at 0.05 V, so both
   cascodes stayed off, and n1 then held the start-up off for good. Fix: xsd senses vcas instead of n1, so the
   pull-down on pg stays on until the cascodes conduct. startup bench (schematic, with the core
-  cascodes below): 10.3 us at ss_cold, 9.5 us at tt, 10.1 us at ff_hot and 18.5 us at ss_hot, with the 10 ms
-  ramp settled before its end at every corner.
+  cascodes, MR and xamp below): 20.3 us at ss_cold, 18.1 us at tt, 19.2 us at ff_hot and 13.9 us at ss_hot,
+  with the 10 ms ramp settled before its end at every corner.
 - **DAC leakage at ff_hot.** At code 0 the off bit switches (V_GS = 0, V_DS about 0.37 V) leaked 0.11 uA
   into sum, so I_DAC at code 0 was 0.56 of its code-16 value instead of 0.50, and ota_gm gave -40.0% at ff_hot.
   Fix: each off unit is steered to vdd through a switch driven by the inverted bit, so the off switch sees a
@@ -100,7 +100,8 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   filter's AC at tt gives 2885, 2988 and 3066 Hz at codes 15, 16 and 17. The excess phase of the OTA at
   3 kHz on the bias cell is -0.008, +0.007, -0.002 and -0.028 degree at tt, ff_hot, ss_hot and ss_cold.
   Before the core fix this change made the filter's AC operating point at tt fail (singular matrix), so it
-  depends on that fix.
+  depends on that fix. The linearity cost is visible but inside the row: thd at tt gives 0.37% at code 16
+  (schematic), against 0.24% with MR at 1/12.
 - **gm_tune_high at ss_hot.** -46.9% at first, -32.9% now (ota_gm, schematic), with vtune at the rail at
   code 31. vcm follows I_DAC, so at ss_hot it rises from 0.39 V at code 0 to 0.68 V at code 31, and mid
   rises with it. At code 31 this leaves M1 with dl - sl = 0.07 V (dl sits one PMOS V_SG below 1.08 V), so
@@ -121,9 +122,20 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   then xcol) tops out near 0.72 V. A 0.54 V window inside 1.08 V needs a sink reference near 0.12 V (an
   amplifier against a fixed reference instead of xal's V_GS), a PMOS mirror V_SD near 0.12 V, and vcm near
   0.47 V. Not fixed yet.
-- **cmfb_loop at ss_cold.** Its operating point still falls back to a transient one at ss_cold, also with
-  the scalers removed. With two OTAs on node a it converges, with four it does not. Not fixed yet, so its
-  ss_cold margin (76.9 deg) is not a result.
+- **cmfb_loop at ss_hot.** Gaa and Gcb took their inputs from vcm, so nothing held the nodes differentially.
+  At ss_hot the scaler's DC error pushed node a to 0.41 V and 0.80 V, the high side ran into the PMOS output
+  stack, and the bench reported 51 mV and 61 mV of common-mode offset and 60 dB of loop gain. Fix: Gaa takes
+  its inputs from node a as in the filter, and Gcb from node b, which at low frequency stands for the loop
+  through node c. cm_offset at ss_hot is now 0.33 mV and 0.13 mV.
+- **cmfb_loop at ss_cold.** Its operating point fell back to a transient one at ss_cold, also with the
+  scalers removed. With three OTAs on node a it converged, with four it did not, and nodesets, gminsteps,
+  srcsteps and itl1 did not help. At GOhm node resistances reltol=1e-4 asks more of Newton than the nodes
+  can give, so the deck runs at ngspice's default reltol=1e-3, and source stepping converges. The loop
+  figures at tt are unchanged to 0.01 deg. cmfb_loop (schematic): phase margin 76.8 deg at tt, 76.8 deg at
+  ss_cold, 73.3 deg at ff_hot and 76.9 deg at ss_hot.
+- **noise at ss_cold.** The whole filter's operating point at ss_cold still falls back to a transient one,
+  also at reltol=1e-3, because the scaler has no working operating point at that corner yet. tt, ff_hot and
+  ss_hot converge (noise, schematic: 238, 280 and 280 uVrms input-referred).
 
 ## Comparator and logic
 
