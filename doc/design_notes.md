@@ -137,6 +137,33 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   also at reltol=1e-3, because the scaler has no working operating point at that corner yet. tt, ff_hot and
   ss_hot converge (noise, schematic: 238, 280 and 280 uVrms input-referred).
 
+- **Offset budget.** A gate-source sensitivity run (each OTA gate stepped 1 mV through a 0 V source in the
+  ota_gm setting at code 16, times 3.9 mV um/sqrt(WL) for NMOS and 2.2 for PMOS) gave a differential
+  output DC error of 27.3 nA sigma at ss_hot (31.4 nA at tt): sinks 11.3 nA each, MN 9.8, M1 8.8, tails 6.3,
+  MM 5.4, output mirrors 1.0 and xal 0.9. The sinks now take 227 um2 (w=18.9u l=12u, xnm and xno in the CMFB
+  likewise), and the input groups double W and L (8u fingers at l=2u, the replica's groups likewise). This
+  gives 15.1 nA at ss_hot: tails 6.5 nA each, MN 5.2, M1 4.5, sinks 3.8 and MM 2.7. The larger sinks left
+  node b's common-mode loop 39.4 deg of margin at ff_hot, so the Miller caps grew from 0.38 pF to 0.8 pF a
+  side, which gives 68.4 deg. V_R (xrva and xrvb at 361u) brings G16 at tt back to 3.99 uS. Not met yet
+  (8 nA): the tails need area and a degeneration of gm R near 1, and the groups and sinks about twice
+  their present area again.
+
+The figures below come from the schematic at the present state of the cells.
+
+| Bench, figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| ota_gm g16_us | 3.99 | 3.45 | 4.53 | 3.49 |
+| ota_gm tune_low_pct | -47.3 | -48.1 | -46.2 | -49.1 |
+| ota_gm tune_high_pct | +44.4 | +45.7 | +42.3 | -85.8 |
+| ota_gm rout_mohm | 1590 | 2646 | 158 | 634 |
+| ota_gm floor_error_na | 0.44 | 23.4 | 3.5 | 200 |
+| cmfb_loop phase_margin_deg | 75.6 | 76.8 | 68.4 | 75.8 |
+| startup settle_us | 23.6 | 21.1 | 22.5 | 11.7 |
+| OTA excess phase at 3 kHz on the bias cell (deg) | -0.007 | -0.025 | +0.008 | -0.001 |
+
+Every operating point behind this table converges without the transient fallback. At tt the whole
+filter's AC gives 2894, 2995 and 3075 Hz at codes 15, 16 and 17, and thd gives 0.38% at code 16.
+
 ## Comparator and logic
 
 - **NAND latch on the StrongARM nodes.** The latch state loaded xp and xn unequally, so the comparator repeated its
