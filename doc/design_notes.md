@@ -102,8 +102,8 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   Before the core fix this change made the filter's AC operating point at tt fail (singular matrix), so it
   depends on that fix. The linearity cost is visible but inside the row: thd at tt gives 0.37% at code 16
   (schematic), against 0.24% with MR at 1/12.
-- **gm_tune_high at ss_hot.** -46.9% at first, -32.9% now (ota_gm, schematic), with vtune at the rail at
-  code 31. vcm follows I_DAC, so at ss_hot it rises from 0.39 V at code 0 to 0.68 V at code 31, and mid
+- **gm_tune_high at ss_hot.** -46.9% at first, -32.9% with MR at 1/8, and -85.8% with the larger input
+  groups of the offset budget (ota_gm, schematic). In every case vtune sits at the rail at code 31. vcm follows I_DAC, so at ss_hot it rises from 0.39 V at code 0 to 0.68 V at code 31, and mid
   rises with it. At code 31 this leaves M1 with dl - sl = 0.07 V (dl sits one PMOS V_SG below 1.08 V), so
   M1 leaves saturation, and the gate would need about mid + 0.68 V, above the supply. MR at W/L 1/6 still
   gave G at code 31 9.6% below code 16 (3.12 against 3.45 uS). A vcm that does not move with the code (for
