@@ -38,9 +38,9 @@ xsk mid sinkg vss vss sg13_lv_nmos w=2u l=4u
 * takes the diode current back out of mid, so the groups keep their tail current at every code
 
 * tails
-xtl sl vtail vss vss sg13_lv_nmos w=4u l=4u ng=2
-* two vtail units, 2 uA
-xtr sr vtail vss vss sg13_lv_nmos w=4u l=4u ng=2
+xtl sl vtail vss vss sg13_lv_nmos w=8u l=8u ng=4
+* two vtail units, 2 uA, 64 um2 for matching (no headroom for degeneration at ss_cold code 0)
+xtr sr vtail vss vss sg13_lv_nmos w=8u l=8u ng=4
 
 * PMOS cascode bias, a self-cascode diode
 xbt vpc vtail vss vss sg13_lv_nmos w=1u l=8u
