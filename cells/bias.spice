@@ -103,17 +103,17 @@ xvcmd vcmd vcmd vss vss sg13_lv_nmos w=1u l=4u
 * replica drive, va - vb = V_R about vcm
 xpva va pg vdd vdd sg13_lv_pmos w=1u l=8u
 * 0.25 uA, the mismatch against xnvb flows into vcm
-xrva va vcm vss rppd w=0.5u l=361u
-* 2 x 184 kOhm gives V_R = 85 mV at 0.24 uA, G16 = 4 uS
-xrvb vcm vb vss rppd w=0.5u l=361u
+xrva va vcm vss rppd w=0.5u l=371u
+* 2 x 189 kOhm gives V_R = 87 mV at 0.24 uA, G16 = 4 uS
+xrvb vcm vb vss rppd w=0.5u l=371u
 xcvb vb vcas nvb vss sg13_lv_nmos w=1u l=2u
 * cascode keeps V_R steady while vcm moves with the code
 xnvb nvb dref vss vss sg13_lv_nmos w=4u l=8u ng=8
 
 * master replica, half of one OTA input stage
-xgl sensel va rsl vss sg13_lv_nmos w=32u l=2u ng=4
+xgl sensel va rsl vss sg13_lv_nmos w=32u l=4u ng=4
 * four of the OTA's eight fingers
-xgr senser vb rsr vss sg13_lv_nmos w=32u l=2u ng=4
+xgr senser vb rsr vss sg13_lv_nmos w=32u l=4u ng=4
 xrl1 rsl rgate rl vss sg13_lv_nmos w=1u l=4u
 * each half is two OTA half-MR devices in series, so the chain has half the OTA's conductance
 xrl2 rl rgate rm vss sg13_lv_nmos w=1u l=4u

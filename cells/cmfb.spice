@@ -27,9 +27,9 @@ xpr ref ref vdd vdd sg13_lv_pmos w=2u l=8u
 xpo cmfb sense vdd vdd sg13_lv_pmos w=2u l=8u
 xpm refm ref vdd vdd sg13_lv_pmos w=2u l=8u
 * xpo and xpm see the same drain voltage, so their mirror errors cancel
-xnm refm refm vss vss sg13_lv_nmos w=5.7u l=12u ng=3
+xnm refm refm vss vss sg13_lv_nmos w=8u l=17u ng=3
 * the current density and L of the OTA sinks put refm at the cmfb voltage
-xno cmfb refm vss vss sg13_lv_nmos w=5.7u l=12u ng=3
+xno cmfb refm vss vss sg13_lv_nmos w=8u l=17u ng=3
 * cmfb is a high-impedance node, so the loop gain is about 65 dB and the scaler's
 * common-mode current leaves well under 1 mV at the node. The Miller caps sit in the OTA.
 

@@ -6,16 +6,16 @@
 * vcas is not used inside since the output cascodes bias themselves
 
 * input groups, eight 8u fingers a side sharing one source node
-xm1l dl inp sl vss sg13_lv_nmos w=48u l=2u ng=6
-* M1: six fingers, wide for weak inversion so the group gm stays high. W and L doubled from 4u/1u
-* for area, since the groups set about a third of the differential DC error.
-xmnl dr inp sl vss sg13_lv_nmos w=8u l=2u
+xm1l dl inp sl vss sg13_lv_nmos w=48u l=4u ng=6
+* M1: six fingers, wide for weak inversion so the group gm stays high. 8u fingers at l=4u (4u at 1u
+* before) for area, since the groups set about half of the differential DC error.
+xmnl dr inp sl vss sg13_lv_nmos w=8u l=4u
 * MN: one finger, N = 1/6, cancels into the far side
-xmml vdd inp sl vss sg13_lv_nmos w=8u l=2u
+xmml vdd inp sl vss sg13_lv_nmos w=8u l=4u
 * MM: one finger, M = 1/6, current dumped to vdd
-xm1r dr inn sr vss sg13_lv_nmos w=48u l=2u ng=6
-xmnr dl inn sr vss sg13_lv_nmos w=8u l=2u
-xmmr vdd inn sr vss sg13_lv_nmos w=8u l=2u
+xm1r dr inn sr vss sg13_lv_nmos w=48u l=4u ng=6
+xmnr dl inn sr vss sg13_lv_nmos w=8u l=4u
+xmmr vdd inn sr vss sg13_lv_nmos w=8u l=4u
 
 * degeneration MR, two halves about the midpoint mid
 xmra sl gate mid vss sg13_lv_nmos w=1u l=4u
@@ -68,9 +68,9 @@ xpor orc dr vdd vdd sg13_lv_pmos w=20u l=16u ng=5
 xcor outn vpc orc vdd sg13_lv_pmos w=20u l=2u ng=5
 
 * output sinks set by cmfb, regulated cascodes
-xsl sinkl cmfb vss vss sg13_lv_nmos w=18.9u l=12u ng=9
+xsl sinkl cmfb vss vss sg13_lv_nmos w=26.6u l=17u ng=10
 * 2.2 uA, trimmed against xnm in the cmfb cell for zero common-mode offset at sinkl = 0.17 V.
-* 227 um2 for matching, the largest share of the differential DC error at 25 um2
+* 452 um2 for matching, the largest share of the differential DC error at 25 um2
 xcl outp gl sinkl vss sg13_lv_nmos w=16u l=2u ng=4
 * wide, so the output can fall to about 0.1 V above sinkl
 xal gl sinkl vss vss sg13_lv_nmos w=4u l=4u
@@ -79,7 +79,7 @@ xal gl sinkl vss vss sg13_lv_nmos w=4u l=4u
 xql gl vpc vqlx vdd sg13_lv_pmos w=1u l=2u
 xqlx vqlx vpc vdd vdd sg13_lv_pmos w=1u l=32u
 * half the self-cascode diode, about 0.15 uA
-xsr sinkr cmfb vss vss sg13_lv_nmos w=18.9u l=12u ng=9
+xsr sinkr cmfb vss vss sg13_lv_nmos w=26.6u l=17u ng=10
 xcr outn gr sinkr vss sg13_lv_nmos w=16u l=2u ng=4
 xar gr sinkr vss vss sg13_lv_nmos w=4u l=4u
 xqr gr vpc vqrx vdd sg13_lv_pmos w=1u l=2u

@@ -102,7 +102,7 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   Before the core fix this change made the filter's AC operating point at tt fail (singular matrix), so it
   depends on that fix. The linearity cost is visible but inside the row: thd at tt gives 0.37% at code 16
   (schematic), against 0.24% with MR at 1/12.
-- **gm_tune_high at ss_hot.** -46.9% at first, -32.9% with MR at 1/8, and -86.3% with the larger input
+- **gm_tune_high at ss_hot.** -46.9% at first, -32.9% with MR at 1/8, and -81.3% with the larger input
   groups of the offset budget (ota_gm, schematic). In every case vtune sits at the rail at code 31. vcm follows I_DAC, so at ss_hot it rises from 0.39 V at code 0 to 0.68 V at code 31, and mid
   rises with it. At code 31 this leaves M1 with dl - sl = 0.07 V (dl sits one PMOS V_SG below 1.08 V), so
   M1 leaves saturation, and the gate would need about mid + 0.68 V, above the supply. MR at W/L 1/6 still
@@ -140,31 +140,32 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
 - **Offset budget.** A gate-source sensitivity run (each OTA gate stepped 1 mV through a 0 V source in the
   ota_gm setting at code 16, times 3.9 mV um/sqrt(WL) for NMOS and 2.2 for PMOS) gave a differential
   output DC error of 27.3 nA sigma at ss_hot (31.4 nA at tt): sinks 11.3 nA each, MN 9.8, M1 8.8, tails 6.3,
-  MM 5.4, output mirrors 1.0 and xal 0.9. The sinks now take 227 um2 (w=18.9u l=12u, xnm and xno in the CMFB
-  likewise), the input groups double W and L (8u fingers at l=2u, the replica's groups likewise), and the
-  tails take 64 um2 (w=8u l=8u, xntail and the replica's tails likewise). This gives 12.9 nA at ss_hot:
-  MN 5.1 nA each, M1 4.5, sinks 3.8, tails 3.3 and MM 2.7. The larger sinks left node b's common-mode loop
-  39.4 deg of margin at ff_hot, so the Miller caps grew from 0.38 pF to 0.8 pF a side. V_R (xrva and xrvb
-  at 361u) brings G16 at tt back to 3.99 uS. The tails have no headroom for degeneration at ss_cold code 0
-  (sl sits at 0.15 V). Widening xbt to 1.2u to give back the output resistance that the longer vtail diode
-  took made the cmfb_loop operating point at ss_cold fall back again, so xbt stays at 1u. Not met yet
-  (8 nA): the groups and sinks need about twice their present area again.
+  MM 5.4, output mirrors 1.0 and xal 0.9. The sinks now take 452 um2 (w=26.6u l=17u, xnm and xno in the
+  CMFB at the same finger width and L, so the 3.32 ratio holds), the input groups use 8u fingers at l=4u
+  (the replica's groups likewise), and the tails take 64 um2 (w=8u l=8u, xntail and the replica's tails
+  likewise). This gives 9.7 nA at ss_hot: MN 3.6 nA each, tails 3.4, M1 3.1, sinks 2.7 and MM 1.6. With
+  the sinks at 227 um2 and the Miller caps at 0.38 pF, node b's common-mode loop had 39.4 deg of margin at
+  ff_hot, so the Miller caps grew to 0.8 pF a side. V_R (xrva and xrvb at 371u) brings G16 at tt back to
+  3.99 uS. The tails have no headroom for degeneration at ss_cold code 0 (sl sits near 0.15 V). Widening
+  xbt to 1.2u, to give back the output resistance that the longer vtail diode took, made the cmfb_loop
+  operating point at ss_cold fall back again, so xbt stays at 1u. Not met yet (8 nA).
 
 The figures below come from the schematic at the present state of the cells.
 
 | Bench, figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
-| ota_gm g16_us | 3.99 | 3.44 | 4.53 | 3.48 |
-| ota_gm tune_low_pct | -47.2 | -48.0 | -46.2 | -49.0 |
-| ota_gm tune_high_pct | +44.4 | +45.5 | +42.3 | -86.3 |
-| ota_gm rout_mohm | 1103 | 1176 | 142 | 424 |
-| ota_gm floor_error_na | 0.59 | 21.4 | 3.9 | 206 |
-| cmfb_loop phase_margin_deg | 75.7 | 77.0 | 68.0 | 75.8 |
-| startup settle_us | 23.6 | 21.2 | 22.4 | 9.1 |
-| OTA excess phase at 3 kHz on the bias cell (deg) | -0.011 | -0.032 | +0.005 | -0.007 |
+| ota_gm g16_us | 3.99 | 3.44 | 4.55 | 3.56 |
+| ota_gm tune_low_pct | -47.3 | -47.9 | -46.5 | -49.2 |
+| ota_gm tune_high_pct | +44.7 | +45.6 | +43.4 | -81.3 |
+| ota_gm rout_mohm | 1099 | 1130 | 140 | 401 |
+| ota_gm floor_error_na | 0.60 | 19.8 | 4.0 | 215 |
+| cmfb_loop phase_margin_deg | 66.9 | 69.7 | 53.0 | 67.0 |
+| startup settle_us | 23.8 | 24.3 | 26.6 | 11.1 |
+| OTA excess phase at 3 kHz on the bias cell (deg) | -0.013 | -0.033 | +0.003 | -0.008 |
+| OTA differential DC error, sensitivity sum (nA) | | | | 9.7 |
 
 Every operating point behind this table converges without the transient fallback. At tt the whole
-filter's AC gives 2891, 2993 and 3072 Hz at codes 15, 16 and 17, and thd gives 0.38% at code 16.
+filter's AC gives 2892, 2994 and 3074 Hz at codes 15, 16 and 17, and thd gives 0.38% at code 16.
 
 ## Comparator and logic
 
