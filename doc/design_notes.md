@@ -133,9 +133,10 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   can give, so the deck runs at ngspice's default reltol=1e-3, and source stepping converges. The loop
   figures at tt are unchanged to 0.01 deg. cmfb_loop (schematic): phase margin 76.8 deg at tt, 76.8 deg at
   ss_cold, 73.3 deg at ff_hot and 76.9 deg at ss_hot.
-- **noise at ss_cold.** The whole filter's operating point at ss_cold still falls back to a transient one,
-  also at reltol=1e-3, because the scaler has no working operating point at that corner yet. tt, ff_hot and
-  ss_hot converge (noise, schematic: 238, 280 and 280 uVrms input-referred).
+- **noise at ss_cold.** The whole filter's operating point at ss_cold falls back to a transient one, also at
+  reltol=1e-3, and with the present OTA sizes even the fallback fails (timestep too small). The scaler has
+  no working operating point at that corner yet. tt, ff_hot and ss_hot converge (noise, schematic, present
+  cells: 227, 269 and 254 uVrms input-referred).
 
 - **Offset budget.** A gate-source sensitivity run (each OTA gate stepped 1 mV through a 0 V source in the
   ota_gm setting at code 16, times 3.9 mV um/sqrt(WL) for NMOS and 2.2 for PMOS) gave a differential
