@@ -103,8 +103,9 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   depends on that fix. The linearity cost is visible but inside the row: thd at tt gives 0.37% at code 16
   (schematic), against 0.24% with MR at 1/12.
 - **gm_tune_high at ss_hot.** -46.9% at first, -32.9% with MR at 1/8, and -81.3% with the larger input
-  groups of the offset budget (ota_gm, schematic). In every case vtune sits at the rail at code 31. vcm follows I_DAC, so at ss_hot it rises from 0.39 V at code 0 to 0.68 V at code 31, and mid
-  rises with it. At code 31 this leaves M1 with dl - sl = 0.07 V (dl sits one PMOS V_SG below 1.08 V), so
+  groups of the offset budget (ota_gm, schematic). In every case vtune sits at the rail at code 31.
+  vcm follows I_DAC, so at ss_hot it rises from 0.39 V at code 0 to 0.68 V at code 31, and mid rises
+  with it. At code 31 this leaves M1 with dl - sl = 0.07 V (dl sits one PMOS V_SG below 1.08 V), so
   M1 leaves saturation, and the gate would need about mid + 0.68 V, above the supply. MR at W/L 1/6 still
   gave G at code 31 9.6% below code 16 (3.12 against 3.45 uS). A vcm that does not move with the code (for
   example held at its code-16 value) would give back about 0.13 V of gate and M1 headroom at code 31. This
@@ -114,7 +115,7 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   point of ota_gm converges without the transient fallback at tt, ss_cold, ff_hot and ss_hot.
 - **Output stack over +-0.27 V a side.** ota_gm's floor_error_na holds the outputs at -0.27 V and +0.27 V
   about the node that the CMFB regulates (code 16) and prints the differential output current, and
-  out_low_v the low output. The budget is 4 nA, 1% of G x Vref = 0.4 uA. ota_gm (schematic): tt 0.5 nA
+  out_low_v the low output. The budget is 4 nA, 1% of G x Vref = 0.4 uA. ota_gm (schematic, before the offset sizing): tt 0.5 nA
   (0.221 V), ff_hot 3.5 nA (0.254 V), tt at 1.08 V 1.2 nA, ss_cold 30.5 nA (0.173 V), ss_hot 187 nA and
   ff_hot at 1.08 V 209 nA. At ss_cold the sink node sits at xal's V_GS (0.245 V), so the cascode xcl leaves
   saturation below about 0.35 V and the common mode sags 40 mV. At ss_hot and at 1.08 V the high side is the
@@ -131,20 +132,19 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   scalers removed. With three OTAs on node a it converged, with four it did not, and nodesets, gminsteps,
   srcsteps and itl1 did not help. At GOhm node resistances reltol=1e-4 asks more of Newton than the nodes
   can give, so the deck runs at ngspice's default reltol=1e-3, and source stepping converges. The loop
-  figures at tt are unchanged to 0.01 deg. cmfb_loop (schematic): phase margin 76.8 deg at tt, 76.8 deg at
+  figures at tt are unchanged to 0.01 deg. cmfb_loop (schematic, before the offset sizing): phase margin 76.8 deg at tt, 76.8 deg at
   ss_cold, 73.3 deg at ff_hot and 76.9 deg at ss_hot.
 - **noise at ss_cold.** The whole filter's operating point at ss_cold falls back to a transient one, also at
   reltol=1e-3, and with the present OTA sizes even the fallback fails (timestep too small). The scaler has
   no working operating point at that corner yet. tt, ff_hot and ss_hot converge (noise, schematic, present
   cells: 227, 269 and 254 uVrms input-referred).
-
 - **Offset budget.** A gate-source sensitivity run (each OTA gate stepped 1 mV through a 0 V source in the
   ota_gm setting at code 16, times 3.9 mV um/sqrt(WL) for NMOS and 2.2 for PMOS) gave a differential
   output DC error of 27.3 nA sigma at ss_hot (31.4 nA at tt): sinks 11.3 nA each, MN 9.8, M1 8.8, tails 6.3,
   MM 5.4, output mirrors 1.0 and xal 0.9. The sinks now take 452 um2 (w=26.6u l=17u, xnm and xno in the
   CMFB at the same finger width and L, so the 3.32 ratio holds), the input groups use 8u fingers at l=4u
   (the replica's groups likewise), and the tails take 64 um2 (w=8u l=8u, xntail and the replica's tails
-  likewise). This gives 9.7 nA at ss_hot: MN 3.6 nA each, tails 3.4, M1 3.1, sinks 2.7 and MM 1.6. With
+  likewise). This gives 9.7 nA at ss_hot (16.0 nA at ff_hot, the worst corner): MN 3.6 nA each, tails 3.4, M1 3.1, sinks 2.7 and MM 1.6. With
   the sinks at 227 um2 and the Miller caps at 0.38 pF, node b's common-mode loop had 39.4 deg of margin at
   ff_hot, so the Miller caps grew to 0.8 pF a side. V_R (xrva and xrvb at 371u) brings G16 at tt back to
   3.99 uS. The tails have no headroom for degeneration at ss_cold code 0 (sl sits near 0.15 V). Widening
@@ -163,7 +163,7 @@ The figures below come from the schematic at the present state of the cells.
 | cmfb_loop phase_margin_deg | 66.9 | 69.7 | 53.0 | 67.0 |
 | startup settle_us | 23.8 | 24.3 | 26.6 | 11.1 |
 | OTA excess phase at 3 kHz on the bias cell (deg) | -0.013 | -0.033 | +0.003 | -0.008 |
-| OTA differential DC error, sensitivity sum (nA) | | | | 9.7 |
+| OTA differential DC error, sensitivity sum (nA) | 11.2 | 9.7 | 16.0 | 9.7 |
 
 Every operating point behind this table converges without the transient fallback. At tt the whole
 filter's AC gives 2892, 2994 and 3074 Hz at codes 15, 16 and 17, and thd gives 0.38% at code 16.
