@@ -69,12 +69,104 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   0.4 V times any ratio error, so holding 5 mV over corners needs a high-gain CMFB output.
 - **ota_gm bench.** Tying the outputs to vcm through 0 V sources put the OTA's DC output current into vcm, which
   moved 0.3 V. Fix: the outputs sit on a buffered copy of vcm.
-- **Start-up at ss_cold.** With the 10 ms supply ramp the startup bench finds the bias generator dead at
-  ss_cold (it reports 1e6 us, the value it gives when I_S stays below half its tt value). The 10 us ramp starts
-  it, as the second review of the plan predicted. Not fixed yet.
-- **gm_tune_high at ff_hot and ss_hot.** +34.9% at ff_hot with the first OTA (vtune reached 1.12 V at code
-  31), +17.7% with the midpoint-referred MR, whose gate runs out of headroom at code 31 (1.25 V of 1.32 V), and
-  -46.9% at ss_hot, where G falls at code 31. Not fixed yet.
+- **Start-up at ss_cold.** With the 10 ms supply ramp the startup bench found the bias generator dead at
+  ss_cold (it reports 1e6 us, the value it gives when I_S stays below half its tt value). The start-up device
+  fired near 0.3 V of supply, n1 floated up to 0.31 V through xp1 while vcas was still at 0.05 V, so both
+  cascodes stayed off, and n1 then held the start-up off for good. Fix: xsd senses vcas instead of n1, so the
+  pull-down on pg stays on until the cascodes conduct. startup bench (schematic, with the core
+  cascodes, MR and xamp below): 20.3 us at ss_cold, 18.1 us at tt, 19.2 us at ff_hot and 13.9 us at ss_hot,
+  with the 10 ms ramp settled before its end at every corner.
+- **DAC leakage at ff_hot.** At code 0 the off bit switches (V_GS = 0, V_DS about 0.37 V) leaked 0.11 uA
+  into sum, so I_DAC at code 0 was 0.56 of its code-16 value instead of 0.50, and ota_gm gave -40.0% at ff_hot.
+  Fix: each off unit is steered to vdd through a switch driven by the inverted bit, so the off switch sees a
+  negative V_GS. ota_gm at ff_hot with this change alone: -45.2% (schematic). The DAC now draws its 47 units at every code.
+- **ota_gm operating point.** The outputs sat on a copy of vcm, so the cmfb net had no DC path and the code-16
+  OTA's output carried -0.49 uA of common-mode current at ss_cold. The outputs now meet through the two 0 V
+  sources at a node that only the CMFB holds, as in the filter.
+- **Bias core in triode at ss_cold.** vcas sat only 0.12 V above n1 at ss_cold, so the narrow cascodes (w=1u)
+  left xn1 with 0.085 V of V_DS and xn2 with 0.02 V over its source, both below V_DSsat. The core current
+  fell to 0.59 uA, and every operating point that held the bias with an OTA on vtune (ota_gm, cmfb_loop, the
+  3 kHz phase deck) needed ngspice's transient fallback at ss_cold. Fix: xc1 at w=4u and xc2 at 16u, so n1s
+  sits at 0.16 V and n2s 0.04 V higher, and xrcore at 187u to keep 0.97 uA at tt. The bias cell with an
+  OTA now converges by gmin stepping at codes 0, 16 and 31 at ss_cold, and the whole filter's AC operating
+  point at tt converges in about 5 s instead of 13 s.
+- **gm_tune_high at ff_hot.** +34.9% with the first OTA (vtune reached 1.12 V at code 31), then +17.7% with
+  the midpoint-referred MR, whose gate ran out of headroom at code 31 (1.25 V of 1.32 V). Two changes close
+  it. MR is now W/L 1/8 (l=4u a half, the replica's chain likewise), since with 1/12 a gate swept from an
+  ideal source needed 1.40 V for 1.4 x G16 at code 31. And xamp is narrowed to w=0.8u so err sits near nsl.
+  At w=2u err sat 0.1 V lower, xnxl copied 3% short, and the replica settled 7 to 13% above its target at
+  ff_hot, which compressed the code range. G16 at tt is trimmed back to 3.97 uS through V_R (xrva and xrvb
+  at 355u). ota_gm (schematic): tt -48.1%/+44.5%, ss_cold -49.3%/+45.9%, ff_hot -46.7%/+42.0%. The whole
+  filter's AC at tt gives 2885, 2988 and 3066 Hz at codes 15, 16 and 17. The excess phase of the OTA at
+  3 kHz on the bias cell is -0.008, +0.007, -0.002 and -0.028 degree at tt, ff_hot, ss_hot and ss_cold.
+  Before the core fix this change made the filter's AC operating point at tt fail (singular matrix), so it
+  depends on that fix. The linearity cost is visible but inside the row: thd at tt gives 0.37% at code 16
+  (schematic), against 0.24% with MR at 1/12.
+- **gm_tune_high at ss_hot.** -46.9% at first, -32.9% with MR at 1/8, and -81.3% with the larger input
+  groups of the offset budget (ota_gm, schematic). In every case vtune sits at the rail at code 31.
+  vcm follows I_DAC, so at ss_hot it rises from 0.39 V at code 0 to 0.68 V at code 31, and mid rises
+  with it. At code 31 this leaves M1 with dl - sl = 0.07 V (dl sits one PMOS V_SG below 1.08 V), so
+  M1 leaves saturation, and the gate would need about mid + 0.68 V, above the supply. MR at W/L 1/6 still
+  gave G at code 31 9.6% below code 16 (3.12 against 3.45 uS). A vcm that does not move with the code (for
+  example held at its code-16 value) would give back about 0.13 V of gate and M1 headroom at code 31. This
+  has not been simulated. Not met yet.
+- **ota_gm bench.** The three bias blocks now run one at a time (the code bits are set between runs), since
+  three in one matrix made the operating point fragile even where each converged alone. Every operating
+  point of ota_gm converges without the transient fallback at tt, ss_cold, ff_hot and ss_hot.
+- **Output stack over +-0.27 V a side.** ota_gm's floor_error_na holds the outputs at -0.27 V and +0.27 V
+  about the node that the CMFB regulates (code 16) and prints the differential output current, and
+  out_low_v the low output. The budget is 4 nA, 1% of G x Vref = 0.4 uA. ota_gm (schematic, before the offset sizing): tt 0.5 nA
+  (0.221 V), ff_hot 3.5 nA (0.254 V), tt at 1.08 V 1.2 nA, ss_cold 30.5 nA (0.173 V), ss_hot 187 nA and
+  ff_hot at 1.08 V 209 nA. At ss_cold the sink node sits at xal's V_GS (0.245 V), so the cascode xcl leaves
+  saturation below about 0.35 V and the common mode sags 40 mV. At ss_hot and at 1.08 V the high side is the
+  limit: vcm + 0.27 V reaches 0.82 V at ss_hot, while the PMOS output stack (xpol at about 0.26 V of V_SD,
+  then xcol) tops out near 0.72 V. A 0.54 V window inside 1.08 V needs a sink reference near 0.12 V (an
+  amplifier against a fixed reference instead of xal's V_GS), a PMOS mirror V_SD near 0.12 V, and vcm near
+  0.47 V. Not fixed yet.
+- **cmfb_loop at ss_hot.** Gaa and Gcb took their inputs from vcm, so nothing held the nodes differentially.
+  At ss_hot the scaler's DC error pushed node a to 0.41 V and 0.80 V, the high side ran into the PMOS output
+  stack, and the bench reported 51 mV and 61 mV of common-mode offset and 60 dB of loop gain. Fix: Gaa takes
+  its inputs from node a as in the filter, and Gcb from node b, which at low frequency stands for the loop
+  through node c. cm_offset at ss_hot is now 0.33 mV and 0.13 mV.
+- **cmfb_loop at ss_cold.** Its operating point fell back to a transient one at ss_cold, also with the
+  scalers removed. With three OTAs on node a it converged, with four it did not, and nodesets, gminsteps,
+  srcsteps and itl1 did not help. At GOhm node resistances reltol=1e-4 asks more of Newton than the nodes
+  can give, so the deck runs at ngspice's default reltol=1e-3, and source stepping converges. The loop
+  figures at tt are unchanged to 0.01 deg. cmfb_loop (schematic, before the offset sizing): phase margin 76.8 deg at tt, 76.8 deg at
+  ss_cold, 73.3 deg at ff_hot and 76.9 deg at ss_hot.
+- **noise at ss_cold.** The whole filter's operating point at ss_cold falls back to a transient one, also at
+  reltol=1e-3, and with the present OTA sizes even the fallback fails (timestep too small). The scaler has
+  no working operating point at that corner yet. tt, ff_hot and ss_hot converge (noise, schematic, present
+  cells: 227, 269 and 254 uVrms input-referred).
+- **Offset budget.** A gate-source sensitivity run (each OTA gate stepped 1 mV through a 0 V source in the
+  ota_gm setting at code 16, times 3.9 mV um/sqrt(WL) for NMOS and 2.2 for PMOS) gave a differential
+  output DC error of 27.3 nA sigma at ss_hot (31.4 nA at tt): sinks 11.3 nA each, MN 9.8, M1 8.8, tails 6.3,
+  MM 5.4, output mirrors 1.0 and xal 0.9. The sinks now take 452 um2 (w=26.6u l=17u, xnm and xno in the
+  CMFB at the same finger width and L, so the 3.32 ratio holds), the input groups use 8u fingers at l=4u
+  (the replica's groups likewise), and the tails take 64 um2 (w=8u l=8u, xntail and the replica's tails
+  likewise). This gives 9.7 nA at ss_hot (16.0 nA at ff_hot, the worst corner): MN 3.6 nA each, tails 3.4, M1 3.1, sinks 2.7 and MM 1.6. With
+  the sinks at 227 um2 and the Miller caps at 0.38 pF, node b's common-mode loop had 39.4 deg of margin at
+  ff_hot, so the Miller caps grew to 0.8 pF a side. V_R (xrva and xrvb at 371u) brings G16 at tt back to
+  3.99 uS. The tails have no headroom for degeneration at ss_cold code 0 (sl sits near 0.15 V). Widening
+  xbt to 1.2u, to give back the output resistance that the longer vtail diode took, made the cmfb_loop
+  operating point at ss_cold fall back again, so xbt stays at 1u. Not met yet (8 nA).
+
+The figures below come from the schematic at the present state of the cells.
+
+| Bench, figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| ota_gm g16_us | 3.99 | 3.44 | 4.55 | 3.56 |
+| ota_gm tune_low_pct | -47.3 | -47.9 | -46.5 | -49.2 |
+| ota_gm tune_high_pct | +44.7 | +45.6 | +43.4 | -81.3 |
+| ota_gm rout_mohm | 1099 | 1130 | 140 | 401 |
+| ota_gm floor_error_na | 0.60 | 19.8 | 4.0 | 215 |
+| cmfb_loop phase_margin_deg | 66.9 | 69.7 | 53.0 | 67.0 |
+| startup settle_us | 23.8 | 24.3 | 26.6 | 11.1 |
+| OTA excess phase at 3 kHz on the bias cell (deg) | -0.013 | -0.033 | +0.003 | -0.008 |
+| OTA differential DC error, sensitivity sum (nA) | 11.2 | 9.7 | 16.0 | 9.7 |
+
+Every operating point behind this table converges without the transient fallback. At tt the whole
+filter's AC gives 2892, 2994 and 3074 Hz at codes 15, 16 and 17, and thd gives 0.38% at code 16.
 
 ## Comparator and logic
 
