@@ -71,10 +71,12 @@ xpdac pdac pdac vdd vdd sg13_lv_pmos w=8u l=8u ng=8
 xpbn vbn pdac vdd vdd sg13_lv_pmos w=4u l=8u ng=4
 xnbn vbn vbn vss vss sg13_lv_nmos w=1u l=4u
 xnbp vbp vbn vss vss sg13_lv_nmos w=1u l=4u
-xpbp vbp vbp vdd vdd sg13_lv_pmos w=2u l=4u
+xpbp vbp vbp vdd vdd sg13_lv_pmos w=8u l=4u
+* wide, so the scaler's MY copies stay in weak inversion for headroom
 
 * vcm
-xpvcm vcm pdac vdd vdd sg13_lv_pmos w=4u l=8u ng=4
+xpvcm vcm pg vdd vdd sg13_lv_pmos w=2u l=8u ng=2
+* half a core unit, so vcm stays put when the code moves I_S
 xrvcm vcm vcmd vss rppd w=0.5u l={vcm_drop_l}
 xvcmd vcmd vcmd vss vss sg13_lv_nmos w=1u l=4u
 

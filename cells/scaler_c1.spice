@@ -24,34 +24,68 @@ xrn srca rst srcb vss sg13_lv_nmos w=4u l=0.5u
 xrp srca rstb srcb vdd sg13_lv_pmos w=4u l=0.5u
 * short switches, R_on about 3 kOhm at ss_cold through the NMOS alone
 
+* level-shift servo, shared
+* The replica half copies MY, the shift supply, the shift resistor, the shift sink and M2, so its high
+* node hr sits where drna and drnb sit. xps compares hr with a fixed V_SD below vdd and moves the shift
+* current until they meet, so the shift is that target less V_GS of M2 at every corner and code.
+xmyr hr vbp vdd vdd sg13_lv_pmos w=4u l=8u
+* copy of MY
+xmtr hr vsp vdd vdd sg13_lv_pmos w=4u l=8u
+* copy of the shift supply
+xrsr1 hr shiftr1 vss rppd w=0.5u l=2250u
+xrsr2 shiftr1 shiftr2 vss rppd w=0.5u l=2250u
+xrsr3 shiftr2 shiftr3 vss rppd w=0.5u l=2250u
+xrsr4 shiftr3 gr vss rppd w=0.5u l=2250u
+xcsr hr gr cap_cmim w=36u l=36u
+* copy of the shift bypass, so the servo loop loses its gain above 20 kHz
+xmsr gr vsh vss vss sg13_lv_nmos w=1u l=4u
+* copy of the shift sink
+xm2r hr gr vss vss sg13_lv_nmos w=7u l=2u ng=7
+* copy of M2, drain on hr, which moves its V_GS by about 10 mV
+xpw vtar vtar vdd vdd sg13_lv_pmos w=1u l=10u
+xnw vtar vbn vss vss sg13_lv_nmos w=0.5u l=16u
+* weak diode, about I_S/8
+xpst sensed vtar hr hr sg13_lv_pmos w=10u l=1u
+* Strong device in its own well, so hr settles V_SG(xpw) - V_SG(xpst) below vdd. The thresholds cancel,
+* and the rest grows with temperature as the V_SDsat of MY does.
+xnm sensed sensed vss vss sg13_lv_nmos w=0.5u l=16u
+xnm2 vsh sensed vss vss sg13_lv_nmos w=0.5u l=16u
+* narrow and long, so the 30 nA diode keeps its V_DSsat
+xpref vsh vbp vdd vdd sg13_lv_pmos w=0.5u l=8u
+* about 30 nA, the current xpst settles at
+xmyr2 hr vbp vdd vdd sg13_lv_pmos w=0.5u l=8u
+* returns what xpst draws from hr, so M2r carries I1
+xcs vsh vss cap_cmim w=60u l=60u
+* dominant pole of the servo, 5.4 pF
+xpd vsp vsp vdd vdd sg13_lv_pmos w=4u l=8u
+xnd vsp vsh vss vss sg13_lv_nmos w=1u l=4u
+* vsp carries the sink current, so each shift supply feeds its own sink and M2 keeps I1
+
 * cascode gate, shared
-xmb bcas vbp vdd vdd sg13_lv_pmos w=2u l=4u
-xrb bcas bdiode vss rppd w=0.5u l=2300u
-xmd bdiode bdiode vss vss sg13_lv_nmos w=1u l=4u
-* V_GS(unit) plus 0.6 V puts M1's drain above the follower output at +270 mV
-xcbd bcas vss cap_cmim w=26u l=26u
+* hr is the servoed node itself, so MC's V_DS equals its own V_GS and casca tracks drna.
+xcbd hr vss cap_cmim w=26u l=26u
 
 * follower a
 xm1a casca inp srca vss sg13_lv_nmos w=14u l=2u ng=7
 * wide and weak, so V_GS stays small
-xmca drna bcas casca vss sg13_lv_nmos w=14u l=1u ng=7
-* holds M1's drain still, since NMOS output conductance here is about I/1V
+xmca drna hr casca vss sg13_lv_nmos w=2u l=1u
+* holds M1's drain still, narrow so its V_GS puts casca between M1's and its own saturation
 xm2a srca gatea vss vss sg13_lv_nmos w=7u l=2u ng=7
-* 7 units against 9 in M4
-xmya drna vbp vdd vdd sg13_lv_pmos w=2.45u l=8u
-* I1 plus the shift current, long for output resistance
+* 7 units against 9 in M4, wide for the follower loop's gain
+xmya drna vbp vdd vdd sg13_lv_pmos w=4u l=8u
+* I1, long for output resistance, weak inversion for headroom
 
 * level shift a
+xmta drna vsp vdd vdd sg13_lv_pmos w=4u l=8u
+* shift supply, matched to the sink below
 xrsa1 drna shifta1 vss rppd w=0.5u l=2250u
 xrsa2 shifta1 shifta2 vss rppd w=0.5u l=2250u
 xrsa3 shifta2 shifta3 vss rppd w=0.5u l=2250u
 xrsa4 shifta3 gatea vss rppd w=0.5u l=2250u
-* 4.7 MOhm at 0.16 uA gives about 0.7 V
 xcsa drna gatea cap_cmim w=36u l=36u
 * bypass, sized for 54 deg in the follower loop at tt
-xmsa1 gatea vbn sinka vss sg13_lv_nmos w=0.67u l=4u
-xmsa2 sinka vbn vss vss sg13_lv_nmos w=0.67u l=4u
-* stacked pair, about I_S/3
+xmsa gatea vsh vss vss sg13_lv_nmos w=1u l=4u
+* shift sink, servoed
 
 * replica a
 xm4a repa gatea vss vss sg13_lv_nmos w=9u l=2u ng=9
@@ -99,24 +133,24 @@ xnoca inp vcas sinkoa vss sg13_lv_nmos w=2u l=4u
 * follower b
 xm1b cascb inn srcb vss sg13_lv_nmos w=14u l=2u ng=7
 * wide and weak, so V_GS stays small
-xmcb drnb bcas cascb vss sg13_lv_nmos w=14u l=1u ng=7
-* holds M1's drain still, since NMOS output conductance here is about I/1V
+xmcb drnb hr cascb vss sg13_lv_nmos w=2u l=1u
+* holds M1's drain still, narrow so its V_GS puts cascb between M1's and its own saturation
 xm2b srcb gateb vss vss sg13_lv_nmos w=7u l=2u ng=7
-* 7 units against 9 in M4
-xmyb drnb vbp vdd vdd sg13_lv_pmos w=2.45u l=8u
-* I1 plus the shift current, long for output resistance
+* 7 units against 9 in M4, wide for the follower loop's gain
+xmyb drnb vbp vdd vdd sg13_lv_pmos w=4u l=8u
+* I1, long for output resistance, weak inversion for headroom
 
 * level shift b
+xmtb drnb vsp vdd vdd sg13_lv_pmos w=4u l=8u
+* shift supply, matched to the sink below
 xrsb1 drnb shiftb1 vss rppd w=0.5u l=2250u
 xrsb2 shiftb1 shiftb2 vss rppd w=0.5u l=2250u
 xrsb3 shiftb2 shiftb3 vss rppd w=0.5u l=2250u
 xrsb4 shiftb3 gateb vss rppd w=0.5u l=2250u
-* 4.7 MOhm at 0.16 uA gives about 0.7 V
 xcsb drnb gateb cap_cmim w=36u l=36u
 * bypass, sized for 54 deg in the follower loop at tt
-xmsb1 gateb vbn sinkb vss sg13_lv_nmos w=0.67u l=4u
-xmsb2 sinkb vbn vss vss sg13_lv_nmos w=0.67u l=4u
-* stacked pair, about I_S/3
+xmsb gateb vsh vss vss sg13_lv_nmos w=1u l=4u
+* shift sink, servoed
 
 * replica b
 xm4b repb gateb vss vss sg13_lv_nmos w=9u l=2u ng=9
