@@ -40,11 +40,37 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   bias cell, gives a 1-degree band of 162 Hz to 34.6 kHz at tt.
 - **Follower loop margin.** With a 0.5 pF shift bypass the follower loop had 38 deg of phase margin. Fix: 1.94 pF
   (54 deg at tt).
-- **Corners.** At ss_cold the follower's high node sits at 0.99 V and its PMOS source leaves saturation. At
-  ff_hot M2's V_GS is 0.06 V and the node sits at 0.55 V, which squeezes the cascode. V_GS2 plus I_S*R moves
-  0.43 V between the corners. Not fixed yet. A draft with a shift current of I0 - V_GS/Rm (slope 1.5) held the
-  high node within 0.80 to 0.92 V over the four corners, but lost the follower loop's margin at tt (42.5 deg)
-  and the band at ss_cold.
+- **Corners.** At ss_cold the follower's high node sat at 0.99 V and its PMOS source left saturation. At
+  ff_hot M2's V_GS is 0.06 V and the node sat at 0.55 V, which squeezed the cascode. V_GS2 plus I_S*R moved
+  0.43 V between the corners, because the shift and bcas were bias currents times resistors. Fix: a servo. A
+  replica half (copies of MY, the shift supply, the shift resistor with its bypass, the shift sink and M2) has
+  its high node hr held V_SG(xpw) - V_SG(xpst) below vdd, a difference of two PMOS in weak inversion whose
+  thresholds cancel (about 0.25 V at tt, 0.19 V at ss_cold, 0.30 V at ff_hot). The servo moves the shift
+  current, so the shift is that target less V_GS of M2 at every corner and code. The shift current has its own
+  PMOS supply (xmta, xmtb) matched to its sink, so MY carries I1 alone and the shift current no longer comes
+  out of I1. bcas is hr itself, and MC is narrow (2u/1u) so its V_GS puts casca between M1's and its own
+  saturation. vcm now takes half a core unit instead of I_DAC/2, so it stays put over codes (0.483 V at tt).
+  On the schematic at tt (scaler_op), drna sits at 0.989, 0.965 and 0.949 V at codes 0, 16 and 31, and at
+  0.79 to 1.06 V over ff_hot, ss_hot and ff_hot at 1.08 V.
+- **Servo target from a PMOS V_SG alone.** With hr held one PMOS V_SG below vdd the target spans 0.18 V (ff_hot)
+  to 0.39 V (ss_cold), too little for MY at the first and too much for M1 at the second. A PMOS V_SG less an
+  NMOS follower's V_GS fell to 0.02 V at ss_cold through the follower's body effect, and the servo ran into the
+  rail. Fix: the PMOS pair above.
+- **Servo loop.** Without a bypass across the replica's shift resistor the servo rang at ss_cold (hr 0.64 V at
+  100 us, 0.94 V at 200 us of a power-up transient). Fix: the replica copies the 2 pF bypass, which takes the
+  servo's gain away above 20 kHz, and 5.4 pF on vsh.
+- **M2 long for the shift sink's headroom.** M2 and M4 at 1.75u/16u (to raise V_GS2 so that the shift sink keeps
+  its V_DS at ff_hot) cut the follower loop gain to 26 dB at 3 kHz and gave the scaler a loss of 1.0 deg at
+  3 kHz and 7.4 deg at 20 kHz (scaler_ac, tt). Fix: M2 and M4 back at 7u/2u and 9u/2u, and MY at 4u/8u
+  (I1 = 0.15 uA at tt): 31.7 dB at 3 kHz, 26.7 dB at 20 kHz, 57.7 deg (fvf_loop, tt), band 20.8 Hz to
+  30.1 kHz, Ceq 330.6 pF and -0.26% at +-210 mV (scaler_ac, tt). The shift sink then works below its V_DSsat
+  at ff_hot (-69 mV margin at code 16), which is not closed.
+- **Open at the corners (schematic).** scaler_ac at ff_hot gives Ceq 244 pF (-27%) and no band, and at ss_hot
+  310 pF with 12.8 deg at 100 Hz. scaler_op shows why: mirror 3's low-voltage cascode (its gate drop is a
+  mirror current times xr3a) is 242 mV out of saturation at ff_hot, and mirror 2's cascode (gate on vcas) is
+  129 mV out at ss_hot, both at code 16. At ss_cold the operating point is found only by a power-up transient
+  (drna 0.905 V, hr 0.894 V), and gmin and source stepping both fail. The mirror chain's stacks need the same
+  treatment as the follower: no gate drop that is a bias current times a resistor.
 - **Shift sink against the output sink.** A better shift sink (higher output resistance) moved band_low from
   15 Hz to 250 Hz, because the output sink's 20 to 47 nS of output conductance had been cancelled only by the
   stacked shift sink's finite output resistance. To try: a scaled copy of the output sink on the replica source.
