@@ -52,6 +52,21 @@ if margin < worst
   let worst = margin
   set worst_device = xmsr
 end
+let margin = @n.xdut.xm1r1.nsg13_lv_nmos[vds] - @n.xdut.xm1r1.nsg13_lv_nmos[vdss]
+if margin < worst
+  let worst = margin
+  set worst_device = xm1r1
+end
+let margin = @n.xdut.xm1r2.nsg13_lv_nmos[vds] - @n.xdut.xm1r2.nsg13_lv_nmos[vdss]
+if margin < worst
+  let worst = margin
+  set worst_device = xm1r2
+end
+let margin = @n.xdut.xmcr.nsg13_lv_nmos[vds] - @n.xdut.xmcr.nsg13_lv_nmos[vdss]
+if margin < worst
+  let worst = margin
+  set worst_device = xmcr
+end
 let margin = @n.xdut.xm2r.nsg13_lv_nmos[vds] - @n.xdut.xm2r.nsg13_lv_nmos[vdss]
 if margin < worst
   let worst = margin
@@ -87,10 +102,20 @@ if margin < worst
   let worst = margin
   set worst_device = xpref
 end
-let margin = @n.xdut.xmyr2.nsg13_lv_pmos[vds] - @n.xdut.xmyr2.nsg13_lv_pmos[vdss]
+let margin = @n.xdut.xnm3.nsg13_lv_nmos[vds] - @n.xdut.xnm3.nsg13_lv_nmos[vdss]
 if margin < worst
   let worst = margin
-  set worst_device = xmyr2
+  set worst_device = xnm3
+end
+let margin = @n.xdut.xpr1.nsg13_lv_pmos[vds] - @n.xdut.xpr1.nsg13_lv_pmos[vdss]
+if margin < worst
+  let worst = margin
+  set worst_device = xpr1
+end
+let margin = @n.xdut.xpr2.nsg13_lv_pmos[vds] - @n.xdut.xpr2.nsg13_lv_pmos[vdss]
+if margin < worst
+  let worst = margin
+  set worst_device = xpr2
 end
 let margin = @n.xdut.xpd.nsg13_lv_pmos[vds] - @n.xdut.xpd.nsg13_lv_pmos[vdss]
 if margin < worst
@@ -101,6 +126,41 @@ let margin = @n.xdut.xnd.nsg13_lv_nmos[vds] - @n.xdut.xnd.nsg13_lv_nmos[vdss]
 if margin < worst
   let worst = margin
   set worst_device = xnd
+end
+let margin = @n.xdut.xmyc.nsg13_lv_pmos[vds] - @n.xdut.xmyc.nsg13_lv_pmos[vdss]
+if margin < worst
+  let worst = margin
+  set worst_device = xmyc
+end
+let margin = @n.xdut.xm2c.nsg13_lv_nmos[vds] - @n.xdut.xm2c.nsg13_lv_nmos[vdss]
+if margin < worst
+  let worst = margin
+  set worst_device = xm2c
+end
+let margin = @n.xdut.xpc.nsg13_lv_pmos[vds] - @n.xdut.xpc.nsg13_lv_pmos[vdss]
+if margin < worst
+  let worst = margin
+  set worst_device = xpc
+end
+let margin = @n.xdut.xnc.nsg13_lv_nmos[vds] - @n.xdut.xnc.nsg13_lv_nmos[vdss]
+if margin < worst
+  let worst = margin
+  set worst_device = xnc
+end
+let margin = @n.xdut.xnc2.nsg13_lv_nmos[vds] - @n.xdut.xnc2.nsg13_lv_nmos[vdss]
+if margin < worst
+  let worst = margin
+  set worst_device = xnc2
+end
+let margin = @n.xdut.xpr3.nsg13_lv_pmos[vds] - @n.xdut.xpr3.nsg13_lv_pmos[vdss]
+if margin < worst
+  let worst = margin
+  set worst_device = xpr3
+end
+let margin = @n.xdut.xpr4.nsg13_lv_pmos[vds] - @n.xdut.xpr4.nsg13_lv_pmos[vdss]
+if margin < worst
+  let worst = margin
+  set worst_device = xpr4
 end
 let margin = @n.xdut.xm1a.nsg13_lv_nmos[vds] - @n.xdut.xm1a.nsg13_lv_nmos[vdss]
 if margin < worst

@@ -25,10 +25,10 @@ xrp srca rstb srcb vdd sg13_lv_pmos w=4u l=0.5u
 * short switches, R_on about 3 kOhm at ss_cold through the NMOS alone
 
 * level-shift servo, shared
-* The replica half copies MY, the shift supply, the shift resistor, the shift sink and M2, so its high
+* The replica half copies the follower, the shift supply, the shift resistor and the shift sink, so its high
 * node hr sits where drna and drnb sit. xps compares hr with a fixed V_SD below vdd and moves the shift
 * current until they meet, so the shift is that target less V_GS of M2 at every corner and code.
-xmyr hr vbp vdd vdd sg13_lv_pmos w=4u l=8u
+xmyr hr vbp vdd vdd sg13_lv_pmos w=5.5u l=8u
 * copy of MY
 xmtr hr vsp vdd vdd sg13_lv_pmos w=4u l=8u
 * copy of the shift supply
@@ -40,8 +40,13 @@ xcsr hr gr cap_cmim w=36u l=36u
 * copy of the shift bypass, so the servo loop loses its gain above 20 kHz
 xmsr gr vsh vss vss sg13_lv_nmos w=1u l=4u
 * copy of the shift sink
-xm2r hr gr vss vss sg13_lv_nmos w=7u l=2u ng=7
-* copy of M2, drain on hr, which moves its V_GS by about 10 mV
+xm1r1 casr inp srcr vss sg13_lv_nmos w=7u l=2u ng=7
+xm1r2 casr inn srcr vss sg13_lv_nmos w=7u l=2u ng=7
+* copy of M1 split over both inputs, so the replica follows the common mode and not the signal
+xmcr hr hr casr vss sg13_lv_nmos w=2u l=1u
+* copy of MC, its gate on hr like MC's
+xm2r srcr gr vss vss sg13_lv_nmos w=3.5u l=5u ng=7
+* copy of M2 with M2's V_DS, so the replica's shift is the halves' to a few mV
 xpw vtar vtar vdd vdd sg13_lv_pmos w=1u l=10u
 xnw vtar vbn vss vss sg13_lv_nmos w=0.5u l=16u
 * weak diode, about I_S/8
@@ -53,26 +58,44 @@ xnm2 vsh sensed vss vss sg13_lv_nmos w=0.5u l=16u
 * narrow and long, so the 30 nA diode keeps its V_DSsat
 xpref vsh vbp vdd vdd sg13_lv_pmos w=0.5u l=8u
 * about 30 nA, the current xpst settles at
-xmyr2 hr vbp vdd vdd sg13_lv_pmos w=0.5u l=8u
-* returns what xpst draws from hr, so M2r carries I1
+xnm3 ret1 sensed vss vss sg13_lv_nmos w=0.5u l=16u
+xpr1 ret1 ret1 vdd vdd sg13_lv_pmos w=1u l=8u
+xpr2 hr ret1 vdd vdd sg13_lv_pmos w=1u l=8u
+* returns what xpst draws from hr, so the replica's currents are those of a half
 xcs vsh vss cap_cmim w=60u l=60u
 * dominant pole of the servo, 5.4 pF
 xpd vsp vsp vdd vdd sg13_lv_pmos w=4u l=8u
-xnd vsp vsh vss vss sg13_lv_nmos w=1u l=4u
-* vsp carries the sink current, so each shift supply feeds its own sink and M2 keeps I1
+xnd vsp nbal vss vss sg13_lv_nmos w=1u l=4u
+* vsp sets the shift supplies
+xmyc nbal vbp vdd vdd sg13_lv_pmos w=5.5u l=8u
+xm2c nbal gr vss vss sg13_lv_nmos w=3.5u l=5u ng=7
+* M2r's current against a copy of MY. At ff_hot the shift sinks sit below their V_DSsat, so a supply
+* matched to a saturated sink put 0.12 uA more into I1. This balance makes the supplies feed exactly
+* what the sinks take, so M2 carries I1 at every corner.
+xcbal nbal vss cap_cmim w=40u l=40u
 
 * cascode gate, shared
 * hr is the servoed node itself, so MC's V_DS equals its own V_GS and casca tracks drna.
 xcbd hr vss cap_cmim w=26u l=26u
+
+* mirror 3 cascode gate, shared
+xpc vc3 vc3 hr hr sg13_lv_pmos w=1u l=3u
+* mirror 3's density at I_S/4, in its own well on hr, so mirror 3's V_SD is hr's V_SD target
+xnc vc3 vbn vss vss sg13_lv_nmos w=1u l=16u
+xnc2 ret2 vbn vss vss sg13_lv_nmos w=1u l=16u
+xpr3 ret2 ret2 vdd vdd sg13_lv_pmos w=1u l=8u
+xpr4 hr ret2 vdd vdd sg13_lv_pmos w=1u l=8u
+* returns what xpc draws from hr
+xcc3 vc3 vdd cap_cmim w=20u l=20u
 
 * follower a
 xm1a casca inp srca vss sg13_lv_nmos w=14u l=2u ng=7
 * wide and weak, so V_GS stays small
 xmca drna hr casca vss sg13_lv_nmos w=2u l=1u
 * holds M1's drain still, narrow so its V_GS puts casca between M1's and its own saturation
-xm2a srca gatea vss vss sg13_lv_nmos w=7u l=2u ng=7
-* 7 units against 9 in M4, wide for the follower loop's gain
-xmya drna vbp vdd vdd sg13_lv_pmos w=4u l=8u
+xm2a srca gatea vss vss sg13_lv_nmos w=3.5u l=5u ng=7
+* 7 units against 9 in M4, long enough that V_GS2 leaves the shift sink its V_DS at ff_hot
+xmya drna vbp vdd vdd sg13_lv_pmos w=5.5u l=8u
 * I1, long for output resistance, weak inversion for headroom
 
 * level shift a
@@ -88,7 +111,7 @@ xmsa gatea vsh vss vss sg13_lv_nmos w=1u l=4u
 * shift sink, servoed
 
 * replica a
-xm4a repa gatea vss vss sg13_lv_nmos w=9u l=2u ng=9
+xm4a repa gatea vss vss sg13_lv_nmos w=4.5u l=5u ng=9
 * 9:7 against M2 makes up for M1's body effect (gain 1/n)
 xm3a in1a inp repa vss sg13_lv_nmos w=18u l=2u ng=9
 * same density as M1, so its source tracks the follower output
@@ -96,16 +119,15 @@ xm3a in1a inp repa vss sg13_lv_nmos w=18u l=2u ng=9
 * mirror 1 a, gain 2
 xp1a in1a in1a deg1a vdd sg13_lv_pmos w=1u l=1u
 * uncascoded weak-inversion diode
-xr1a vdd deg1a vss rppd w=0.5u l=1500u
-* gm*R near 2.5
+xr1a vdd deg1a vss rppd w=0.5u l=750u
+* gm*R near 1.3, half the first cut's, so M3 keeps its V_DS at ss_hot
 xp1aa in2a in1a deg1aa vdd sg13_lv_pmos w=1u l=1u
-xr1aa vdd deg1aa vss rppd w=0.5u l=1500u
-xz1aa vdd deg1aa cap_cmim w=24u l=24u
+xr1aa vdd deg1aa vss rppd w=0.5u l=750u
+xz1aa vdd deg1aa cap_cmim w=39u l=39u
 xp1ab in2a in1a deg1ab vdd sg13_lv_pmos w=1u l=1u
-xr1ab vdd deg1ab vss rppd w=0.5u l=1500u
-xz1ab vdd deg1ab cap_cmim w=24u l=24u
-* the bypass caps (0.87 pF) place a zero near 240 kHz that offsets the follower's lag at 20 kHz.
-* 1.35 pF over-compensated: the scaler led 0.27 degree at 3 kHz on the real bias and raised Q.
+xr1ab vdd deg1ab vss rppd w=0.5u l=750u
+xz1ab vdd deg1ab cap_cmim w=39u l=39u
+* the bypass caps (2.3 pF) place a zero near 180 kHz that offsets the follower's lag at 20 kHz
 
 * mirror 2 a, gain 2
 xn2a in2a in2a deg2a vss sg13_lv_nmos w=1u l=1u
@@ -115,29 +137,27 @@ xn2aa cas2a in2a deg2aa vss sg13_lv_nmos w=1u l=1u
 xr2aa deg2aa vss vss rppd w=0.5u l=250u
 xn2ab cas2a in2a deg2ab vss sg13_lv_nmos w=1u l=1u
 xr2ab deg2ab vss vss rppd w=0.5u l=250u
-xn2ac in3ac vcas cas2a vss sg13_lv_nmos w=4u l=1u
+xn2ac in3a vcas cas2a vss sg13_lv_nmos w=8u l=1u
 
-* mirror 3 a, gain 2, low-voltage cascode
+* mirror 3 a, gain 2, low-voltage cascode on vc3
 xp3a mid3a in3a vdd vdd sg13_lv_pmos w=2u l=1u
-xp3ac in3a in3ac mid3a vdd sg13_lv_pmos w=2u l=1u
-xr3a in3a in3ac vss rppd w=0.5u l=700u
-* about 0.2 V between the two gates
+xp3ac in3a vc3 mid3a vdd sg13_lv_pmos w=2u l=1u
 xp3ao out3a in3a vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-xp3aoc inp in3ac out3a vdd sg13_lv_pmos w=4u l=1u ng=2
+xp3aoc inp vc3 out3a vdd sg13_lv_pmos w=4u l=1u ng=2
 
 * output sink a
-xnoa sinkoa vbn vss vss sg13_lv_nmos w=2.76u l=4u
-* balances the mirror output, about 1.5 uA
-xnoca inp vcas sinkoa vss sg13_lv_nmos w=2u l=4u
+xnoa sinkoa vbn vss vss sg13_lv_nmos w=3.6u l=4u
+* balances the mirror output, about 2 uA
+xnoca inp vcas sinkoa vss sg13_lv_nmos w=4u l=4u
 
 * follower b
 xm1b cascb inn srcb vss sg13_lv_nmos w=14u l=2u ng=7
 * wide and weak, so V_GS stays small
 xmcb drnb hr cascb vss sg13_lv_nmos w=2u l=1u
 * holds M1's drain still, narrow so its V_GS puts cascb between M1's and its own saturation
-xm2b srcb gateb vss vss sg13_lv_nmos w=7u l=2u ng=7
-* 7 units against 9 in M4, wide for the follower loop's gain
-xmyb drnb vbp vdd vdd sg13_lv_pmos w=4u l=8u
+xm2b srcb gateb vss vss sg13_lv_nmos w=3.5u l=5u ng=7
+* 7 units against 9 in M4, long enough that V_GS2 leaves the shift sink its V_DS at ff_hot
+xmyb drnb vbp vdd vdd sg13_lv_pmos w=5.5u l=8u
 * I1, long for output resistance, weak inversion for headroom
 
 * level shift b
@@ -153,7 +173,7 @@ xmsb gateb vsh vss vss sg13_lv_nmos w=1u l=4u
 * shift sink, servoed
 
 * replica b
-xm4b repb gateb vss vss sg13_lv_nmos w=9u l=2u ng=9
+xm4b repb gateb vss vss sg13_lv_nmos w=4.5u l=5u ng=9
 * 9:7 against M2 makes up for M1's body effect (gain 1/n)
 xm3b in1b inn repb vss sg13_lv_nmos w=18u l=2u ng=9
 * same density as M1, so its source tracks the follower output
@@ -161,16 +181,15 @@ xm3b in1b inn repb vss sg13_lv_nmos w=18u l=2u ng=9
 * mirror 1 b, gain 2
 xp1b in1b in1b deg1b vdd sg13_lv_pmos w=1u l=1u
 * uncascoded weak-inversion diode
-xr1b vdd deg1b vss rppd w=0.5u l=1500u
-* gm*R near 2.5
+xr1b vdd deg1b vss rppd w=0.5u l=750u
+* gm*R near 1.3, half the first cut's, so M3 keeps its V_DS at ss_hot
 xp1ba in2b in1b deg1ba vdd sg13_lv_pmos w=1u l=1u
-xr1ba vdd deg1ba vss rppd w=0.5u l=1500u
-xz1ba vdd deg1ba cap_cmim w=24u l=24u
+xr1ba vdd deg1ba vss rppd w=0.5u l=750u
+xz1ba vdd deg1ba cap_cmim w=39u l=39u
 xp1bb in2b in1b deg1bb vdd sg13_lv_pmos w=1u l=1u
-xr1bb vdd deg1bb vss rppd w=0.5u l=1500u
-xz1bb vdd deg1bb cap_cmim w=24u l=24u
-* the bypass caps (0.87 pF) place a zero near 240 kHz that offsets the follower's lag at 20 kHz.
-* 1.35 pF over-compensated: the scaler led 0.27 degree at 3 kHz on the real bias and raised Q.
+xr1bb vdd deg1bb vss rppd w=0.5u l=750u
+xz1bb vdd deg1bb cap_cmim w=39u l=39u
+* the bypass caps (2.3 pF) place a zero near 180 kHz that offsets the follower's lag at 20 kHz
 
 * mirror 2 b, gain 2
 xn2b in2b in2b deg2b vss sg13_lv_nmos w=1u l=1u
@@ -180,19 +199,17 @@ xn2ba cas2b in2b deg2ba vss sg13_lv_nmos w=1u l=1u
 xr2ba deg2ba vss vss rppd w=0.5u l=250u
 xn2bb cas2b in2b deg2bb vss sg13_lv_nmos w=1u l=1u
 xr2bb deg2bb vss vss rppd w=0.5u l=250u
-xn2bc in3bc vcas cas2b vss sg13_lv_nmos w=4u l=1u
+xn2bc in3b vcas cas2b vss sg13_lv_nmos w=8u l=1u
 
-* mirror 3 b, gain 2, low-voltage cascode
+* mirror 3 b, gain 2, low-voltage cascode on vc3
 xp3b mid3b in3b vdd vdd sg13_lv_pmos w=2u l=1u
-xp3bc in3b in3bc mid3b vdd sg13_lv_pmos w=2u l=1u
-xr3b in3b in3bc vss rppd w=0.5u l=700u
-* about 0.2 V between the two gates
+xp3bc in3b vc3 mid3b vdd sg13_lv_pmos w=2u l=1u
 xp3bo out3b in3b vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-xp3boc inn in3bc out3b vdd sg13_lv_pmos w=4u l=1u ng=2
+xp3boc inn vc3 out3b vdd sg13_lv_pmos w=4u l=1u ng=2
 
 * output sink b
-xnob sinkob vbn vss vss sg13_lv_nmos w=2.76u l=4u
-* balances the mirror output, about 1.5 uA
-xnocb inn vcas sinkob vss sg13_lv_nmos w=2u l=4u
+xnob sinkob vbn vss vss sg13_lv_nmos w=3.6u l=4u
+* balances the mirror output, about 2 uA
+xnocb inn vcas sinkob vss sg13_lv_nmos w=4u l=4u
 
 .ends scaler_c1
