@@ -137,6 +137,36 @@ if margin < worst
   let worst = margin
   set worst_device = xm2c
 end
+let margin = @n.xdut.xpa.nsg13_lv_pmos[vds] - @n.xdut.xpa.nsg13_lv_pmos[vdss]
+if margin < worst
+  let worst = margin
+  set worst_device = xpa
+end
+let margin = @n.xdut.xna.nsg13_lv_nmos[vds] - @n.xdut.xna.nsg13_lv_nmos[vdss]
+if margin < worst
+  let worst = margin
+  set worst_device = xna
+end
+let margin = @n.xdut.xns.nsg13_lv_nmos[vds] - @n.xdut.xns.nsg13_lv_nmos[vdss]
+if margin < worst
+  let worst = margin
+  set worst_device = xns
+end
+let margin = @n.xdut.xcn1.nsg13_lv_nmos[vds] - @n.xdut.xcn1.nsg13_lv_nmos[vdss]
+if margin < worst
+  let worst = margin
+  set worst_device = xcn1
+end
+let margin = @n.xdut.xpcn.nsg13_lv_pmos[vds] - @n.xdut.xpcn.nsg13_lv_pmos[vdss]
+if margin < worst
+  let worst = margin
+  set worst_device = xpcn
+end
+let margin = @n.xdut.xcns.nsg13_lv_nmos[vds] - @n.xdut.xcns.nsg13_lv_nmos[vdss]
+if margin < worst
+  let worst = margin
+  set worst_device = xcns
+end
 let margin = @n.xdut.xpc.nsg13_lv_pmos[vds] - @n.xdut.xpc.nsg13_lv_pmos[vdss]
 if margin < worst
   let worst = margin

@@ -78,6 +78,19 @@ xcbal nbal vss cap_cmim w=40u l=40u
 * hr is the servoed node itself, so MC's V_DS equals its own V_GS and casca tracks drna.
 xcbd hr vss cap_cmim w=26u l=26u
 
+* NMOS cascode gate, shared
+xpa nref vbp vdd vdd sg13_lv_pmos w=1u l=4u
+xna nref nref vss vss sg13_lv_nmos w=0.5u l=16u
+* weak diode at about I_S/8
+xns vdd nref cn vss sg13_lv_nmos w=10u l=1u
+* strong follower, so cn sits V_GS(xna) - V_GS(xns) above vss, a few kT/q that track V_DSsat
+xcn1 vcn vcn cn vss sg13_lv_nmos w=0.5u l=8u
+* the output cascode's density, so the output sink sits at cn
+xpcn vcn vbp vdd vdd sg13_lv_pmos w=2u l=4u
+xcns cn vbn vss vss sg13_lv_nmos w=1u l=4u
+* takes xcn1's I_S/4 and about as much again from xns
+xccn vcn vss cap_cmim w=20u l=20u
+
 * mirror 3 cascode gate, shared
 xpc vc3 vc3 hr hr sg13_lv_pmos w=1u l=3u
 * mirror 3's density at I_S/4, in its own well on hr, so mirror 3's V_SD is hr's V_SD target
@@ -137,7 +150,7 @@ xn2aa cas2a in2a deg2aa vss sg13_lv_nmos w=1u l=1u
 xr2aa deg2aa vss vss rppd w=0.5u l=250u
 xn2ab cas2a in2a deg2ab vss sg13_lv_nmos w=1u l=1u
 xr2ab deg2ab vss vss rppd w=0.5u l=250u
-xn2ac in3a vcas cas2a vss sg13_lv_nmos w=8u l=1u
+xn2ac in3a vcn cas2a vss sg13_lv_nmos w=8u l=1u
 
 * mirror 3 a, gain 2, low-voltage cascode on vc3
 xp3a mid3a in3a vdd vdd sg13_lv_pmos w=2u l=1u
@@ -148,7 +161,7 @@ xp3aoc inp vc3 out3a vdd sg13_lv_pmos w=4u l=1u ng=2
 * output sink a
 xnoa sinkoa vbn vss vss sg13_lv_nmos w=3.6u l=4u
 * balances the mirror output, about 2 uA
-xnoca inp vcas sinkoa vss sg13_lv_nmos w=4u l=4u
+xnoca inp vcn sinkoa vss sg13_lv_nmos w=4u l=4u
 
 * follower b
 xm1b cascb inn srcb vss sg13_lv_nmos w=14u l=2u ng=7
@@ -199,7 +212,7 @@ xn2ba cas2b in2b deg2ba vss sg13_lv_nmos w=1u l=1u
 xr2ba deg2ba vss vss rppd w=0.5u l=250u
 xn2bb cas2b in2b deg2bb vss sg13_lv_nmos w=1u l=1u
 xr2bb deg2bb vss vss rppd w=0.5u l=250u
-xn2bc in3b vcas cas2b vss sg13_lv_nmos w=8u l=1u
+xn2bc in3b vcn cas2b vss sg13_lv_nmos w=8u l=1u
 
 * mirror 3 b, gain 2, low-voltage cascode on vc3
 xp3b mid3b in3b vdd vdd sg13_lv_pmos w=2u l=1u
@@ -210,6 +223,6 @@ xp3boc inn vc3 out3b vdd sg13_lv_pmos w=4u l=1u ng=2
 * output sink b
 xnob sinkob vbn vss vss sg13_lv_nmos w=3.6u l=4u
 * balances the mirror output, about 2 uA
-xnocb inn vcas sinkob vss sg13_lv_nmos w=4u l=4u
+xnocb inn vcn sinkob vss sg13_lv_nmos w=4u l=4u
 
 .ends scaler_c1
