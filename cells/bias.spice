@@ -67,8 +67,9 @@ xcdac pdac vcas sum vss sg13_lv_nmos w=4u l=1u
 xpdac pdac pdac vdd vdd sg13_lv_pmos w=8u l=8u ng=8
 * I_DAC = (16 + code) * 31 nA, 1 uA at code 16
 
-* scaler bias, I_S = I_DAC / 2
-xpbn vbn pdac vdd vdd sg13_lv_pmos w=4u l=8u ng=4
+* scaler bias, I_S = half a core unit at every code
+xpbn vbn pg vdd vdd sg13_lv_pmos w=2u l=8u ng=2
+* The follower's bandwidth went with I_DAC (band top 3.6 kHz at code 0 at tt), so I_S leaves the code out.
 xnbn vbn vbn vss vss sg13_lv_nmos w=1u l=4u
 xnbp vbp vbn vss vss sg13_lv_nmos w=1u l=4u
 xpbp vbp vbp vdd vdd sg13_lv_pmos w=8u l=4u
