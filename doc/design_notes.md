@@ -43,40 +43,67 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
 - **Corners.** At ss_cold the follower's high node sat at 0.99 V and its PMOS source left saturation. At
   ff_hot M2's V_GS is 0.06 V and the node sat at 0.55 V, which squeezed the cascode. V_GS2 plus I_S*R moved
   0.43 V between the corners, because the shift and bcas were bias currents times resistors. Fix: a servo. A
-  replica half (copies of MY, the shift supply, the shift resistor with its bypass, the shift sink and M2) has
-  its high node hr held V_SG(xpw) - V_SG(xpst) below vdd, a difference of two PMOS in weak inversion whose
-  thresholds cancel (about 0.25 V at tt, 0.19 V at ss_cold, 0.30 V at ff_hot). The servo moves the shift
-  current, so the shift is that target less V_GS of M2 at every corner and code. The shift current has its own
-  PMOS supply (xmta, xmtb) matched to its sink, so MY carries I1 alone and the shift current no longer comes
-  out of I1. bcas is hr itself, and MC is narrow (2u/1u) so its V_GS puts casca between M1's and its own
-  saturation. vcm now takes half a core unit instead of I_DAC/2, so it stays put over codes (0.483 V at tt).
-  On the schematic at tt (scaler_op), drna sits at 0.989, 0.965 and 0.949 V at codes 0, 16 and 31, and at
-  0.79 to 1.06 V over ff_hot, ss_hot and ff_hot at 1.08 V.
-- **Servo target from a PMOS V_SG alone.** With hr held one PMOS V_SG below vdd the target spans 0.18 V (ff_hot)
-  to 0.39 V (ss_cold), too little for MY at the first and too much for M1 at the second. A PMOS V_SG less an
-  NMOS follower's V_GS fell to 0.02 V at ss_cold through the follower's body effect, and the servo ran into the
-  rail. Fix: the PMOS pair above.
+  replica half (copies of M1 with its gates split over inp and inn, MC, M2, MY, the shift supply, the shift
+  resistor with its bypass and the shift sink) has its high node hr held V_SG(xpw) - V_SG(xpst) below vdd. That
+  is the difference of two PMOS in weak inversion, so the thresholds cancel and the rest grows with temperature
+  as MY's V_DSsat does (0.19 V at ss_cold, 0.24 V at tt, 0.30 V at ff_hot). The servo moves the shift current
+  (vsh), so the shift is that target less V_GS of M2 at every corner. bcas is hr itself.
+- **Shift current out of I1.** With MY feeding both I1 and the shift current, the shift current needed 0.1 to
+  0.25 uA over the corners, more than MY gives at low I_S. Fix: own PMOS supplies (xmta, xmtb) for the shift
+  current. Matched to a saturated copy of the sink they put 0.12 uA more into I1 at ff_hot, where the sinks sit
+  near their V_DSsat. Fix: a second loop (nbal) sets the supplies so that the replica's M2 carries exactly a
+  copy of MY's current. With M2r's drain on hr instead of a follower source, CLM alone made the replica 18 mV
+  off the halves; the replica now has its own M1 and MC.
+- **Servo target.** hr one PMOS V_SG below vdd spans 0.18 V (ff_hot) to 0.39 V (ss_cold), too little for MY
+  at the first and too much for M1 at the second. A PMOS V_SG less an NMOS follower's V_GS fell to 0.02 V at
+  ss_cold through the follower's body effect, and the servo ran into the rail. Fix: the PMOS pair above.
 - **Servo loop.** Without a bypass across the replica's shift resistor the servo rang at ss_cold (hr 0.64 V at
-  100 us, 0.94 V at 200 us of a power-up transient). Fix: the replica copies the 2 pF bypass, which takes the
-  servo's gain away above 20 kHz, and 5.4 pF on vsh.
-- **M2 long for the shift sink's headroom.** M2 and M4 at 1.75u/16u (to raise V_GS2 so that the shift sink keeps
-  its V_DS at ff_hot) cut the follower loop gain to 26 dB at 3 kHz and gave the scaler a loss of 1.0 deg at
-  3 kHz and 7.4 deg at 20 kHz (scaler_ac, tt). Fix: M2 and M4 back at 7u/2u and 9u/2u, and MY at 4u/8u
-  (I1 = 0.15 uA at tt): 31.7 dB at 3 kHz, 26.7 dB at 20 kHz, 57.7 deg (fvf_loop, tt), band 20.8 Hz to
-  30.1 kHz, Ceq 330.6 pF and -0.26% at +-210 mV (scaler_ac, tt). The shift sink then works below its V_DSsat
-  at ff_hot (-69 mV margin at code 16), which is not closed.
-- **Open at the corners (schematic).** scaler_ac at ff_hot gives Ceq 244 pF (-27%) and no band, and at ss_hot
-  310 pF with 12.8 deg at 100 Hz. scaler_op shows why: mirror 3's low-voltage cascode (its gate drop is a
-  mirror current times xr3a) is 242 mV out of saturation at ff_hot, and mirror 2's cascode (gate on vcas) is
-  129 mV out at ss_hot, both at code 16. At ss_cold the operating point is found only by a power-up transient
-  (drna 0.905 V, hr 0.894 V), and gmin and source stepping both fail. The mirror chain's stacks need the same
-  treatment as the follower: no gate drop that is a bias current times a resistor.
+  100 us and 0.94 V at 200 us of a power-up transient). Fix: the replica copies the 2 pF bypass, and vsh has
+  5.4 pF.
+- **Shift sink headroom.** The sink's V_DS is M2's V_GS, about 0.1 V at ff_hot, so the sink left saturation
+  (-90 mV) and its 1 uS of output conductance cut the follower loop to 18 dB at 3 kHz and Ceq to 275 pF (-18%)
+  at ff_hot. M2 and M4 at 1.75u/16u raised V_GS2 enough but cut the loop gain to 26 dB at tt (loss of 7.4 deg
+  at 20 kHz). Fix: M2 and M4 at 3.5u/5u and 4.5u/5u with the mirror-1 bypass at 2.3 pF. ff_hot then gives Ceq
+  305.6 pF and a band of 105 Hz to 35.4 kHz. The sink still sits 18 mV below its V_DSsat at ff_hot.
+- **Mirror-chain headroom.** Mirror 3's cascode gate was its input current times 356 kOhm, 0.46 V at ff_hot, and
+  mirror 3 sat 242 mV out of saturation there. Fix: a shared vc3 from a diode at mirror 3's density whose
+  source is hr, so mirror 3's V_SD is the servo target. M3 lost its V_DS at ss_hot to mirror 1's degeneration.
+  Fix: 750u instead of 1500u of rppd (gm*R near 1.3). The mirror-2 and output cascodes took vcas, which does not
+  follow the scaler's currents.
+- **Operating point at ss_cold.** With the scaler on the bias cell, gmin and source stepping failed at ss_cold
+  (singular matrix at rppd-only nodes) and ngspice fell back on a transient operating point, while the scaler
+  alone on ideal bias voltages and the bias cell alone both converged. Buffering vcas alone with an ideal source
+  made the pair converge. Fix: the scaler makes its own NMOS cascode gate vcn (xcn1 on a level cn of
+  V_GS(xna) - V_GS(xns), a few kT/q: 0.11, 0.17, 0.19 and 0.23 V at ss_cold, tt, ss_hot and ff_hot) and leaves
+  the vcas port unused. Every scaler bench now converges at every corner without the fallback.
+- **Follower bandwidth against the code.** With I_S = I_DAC/2 the follower's gm followed the code: at tt the
+  band reached 3.6 kHz at code 0 and the scaler led 1.6 deg at 20 kHz at code 31. Fix: I_S from the core
+  (xpbn on pg), so scaler_ac is the same at every code. The output stage carries about 2 uA at tt and 1.1 uA at
+  ss_cold, against 0.77 uA for 1.3 times the largest trial current.
+- **scaler_c2 in place.** With the same mirror-1 bypass as scaler_c1 the smaller Cb left scaler_c2 leading 0.08
+  to 0.12 deg at 3 kHz in the filter, and with the bypass area scaled with Ceq it lagged 0.11 deg. Fix: area as
+  Ceq^0.4 in tools/make_scaler_c2.py.
+- **Figures (schematic, code 16).** scaler_ac at tt: band 87 Hz to 33.6 kHz, Ceq 342.1 pF, -0.68% at +-210 mV.
+  fvf_loop: 53.5, 53.0, 67.1 and 49.9 deg at tt, ss_cold, ff_hot and ss_hot, loop gain 31.6 dB at 3 kHz and
+  25.7 dB at 20 kHz at tt. scaler_step: ring_ratio below 5e-5 and collapsed = 0 at the four corners. In the
+  filter (0 V probes, code 16) scaler_c1 and scaler_c2 sit within 0.05 deg of a capacitor at 3 kHz at tt, ff_hot
+  and ss_hot. The filter's AC edge at tt is 2838, 2920 and 3013 Hz at codes 15, 16 and 17 with 0.50 dB of ripple.
+- **Open.** scaler_ac at ss_cold reaches only 8.9 kHz (2.96 deg at 20 kHz, loop gain 21 dB there). At +-210 mV
+  Ceq leaves its 5% at ss_cold (-10.6%), ff_hot and ss_hot: at ss_hot (1.08 V, vcm 0.54 V) M3 needs its drain
+  0.13 V above inp + 0.21 - V_GS3, more than mirror 1's diode leaves, and at ff_hot the output cascode has
+  0.29 V less its sink's V_DS at inn - 0.21. At ff_hot with 1.08 V, scaler_step collapses (both follower
+  sources drift down together after the kick, a common-mode runaway the four corners do not show). Worst
+  saturation margins (scaler_op at rest): 22 mV at tt (xcns), 6 mV at ss_cold (xcns), -18 mV at ff_hot and
+  -15 mV at ff_hot with 1.08 V (shift sinks), 16 mV at ss_hot (xcns). The whole filter's operating point still
+  fails at ss_cold (singular matrix at the bias cell's vcmd and the comparator), with the old scaler as well.
 - **Shift sink against the output sink.** A better shift sink (higher output resistance) moved band_low from
   15 Hz to 250 Hz, because the output sink's 20 to 47 nS of output conductance had been cancelled only by the
   stacked shift sink's finite output resistance. To try: a scaled copy of the output sink on the replica source.
 - **vcm law.** The default law (w=4u l=2u diode, 0.25 V drop) gave vcm of 0.445, 0.426 and 0.497 V at tt,
   ss_cold and ff_hot, the wrong way between tt and ss_cold. Fix: the V_GS of the scaler's unit NMOS (w=1u l=4u)
   at I_S plus 0.18 V, which gives 0.49, 0.58, 0.41 and 0.53 V at tt, ss_cold, ff_hot and ss_hot with an ideal I_S.
+  On the bias cell vcm followed I_DAC (0.36 V at code 0, 0.59 V at code 31, tt). Fix: half a core unit, so vcm
+  holds 0.483 V at tt at every code (0.478 V at ss_cold, 0.502 V at ff_hot, 0.539 V at ss_hot).
 
 ## OTA, CMFB and bias
 
