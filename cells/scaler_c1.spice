@@ -1,6 +1,8 @@
 * FVF symmetrical floating impedance scaler, Ceq = 8*Cb + Cd = 338.7 pF between inp and inn
 
 .subckt scaler_c1 inp inn rst rstb vbn vbp vcas vdd vss
+* vcas is left unconnected inside: the scaler makes its own NMOS cascode gate (vcn), because loading the
+* bias cell's vcas kept the operating point from converging at ss_cold.
 
 * base capacitor, 40.84 pF in six equal cap_cmim
 xcb1 srca srcb cap_cmim w=67.31u l=67.31u
@@ -26,8 +28,8 @@ xrp srca rstb srcb vdd sg13_lv_pmos w=4u l=0.5u
 
 * level-shift servo, shared
 * The replica half copies the follower, the shift supply, the shift resistor and the shift sink, so its high
-* node hr sits where drna and drnb sit. xps compares hr with a fixed V_SD below vdd and moves the shift
-* current until they meet, so the shift is that target less V_GS of M2 at every corner and code.
+* node hr sits where drna and drnb sit. xpst compares hr with a fixed V_SD below vdd and moves the shift
+* current until they meet, so the shift is that target less V_GS of M2 at every corner.
 xmyr hr vbp vdd vdd sg13_lv_pmos w=5.5u l=8u
 * copy of MY
 xmtr hr vsp vdd vdd sg13_lv_pmos w=4u l=8u
@@ -113,7 +115,7 @@ xmya drna vbp vdd vdd sg13_lv_pmos w=5.5u l=8u
 
 * level shift a
 xmta drna vsp vdd vdd sg13_lv_pmos w=4u l=8u
-* shift supply, matched to the sink below
+* shift supply, set by the balance loop to feed what the sink takes
 xrsa1 drna shifta1 vss rppd w=0.5u l=2250u
 xrsa2 shifta1 shifta2 vss rppd w=0.5u l=2250u
 xrsa3 shifta2 shifta3 vss rppd w=0.5u l=2250u
@@ -175,7 +177,7 @@ xmyb drnb vbp vdd vdd sg13_lv_pmos w=5.5u l=8u
 
 * level shift b
 xmtb drnb vsp vdd vdd sg13_lv_pmos w=4u l=8u
-* shift supply, matched to the sink below
+* shift supply, set by the balance loop to feed what the sink takes
 xrsb1 drnb shiftb1 vss rppd w=0.5u l=2250u
 xrsb2 shiftb1 shiftb2 vss rppd w=0.5u l=2250u
 xrsb3 shiftb2 shiftb3 vss rppd w=0.5u l=2250u
