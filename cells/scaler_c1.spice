@@ -30,7 +30,7 @@ xrp srca rstb srcb vdd sg13_lv_pmos w=4u l=0.5u
 * The replica half copies the follower, the shift supply, the shift resistor and the shift sink, so its high
 * node hr sits where drna and drnb sit. xpst compares hr with a fixed V_SD below vdd and moves the shift
 * current until they meet, so the shift is that target less V_GS of M2 at every corner.
-xmyr hr vbp vdd vdd sg13_lv_pmos w=5.5u l=8u
+xmyr hr vbp vdd vdd sg13_lv_pmos w=7u l=8u
 * copy of MY
 xmtr hr vsp vdd vdd sg13_lv_pmos w=4u l=8u
 * copy of the shift supply
@@ -69,7 +69,7 @@ xcs vsh vss cap_cmim w=60u l=60u
 xpd vsp vsp vdd vdd sg13_lv_pmos w=4u l=8u
 xnd vsp nbal vss vss sg13_lv_nmos w=1u l=4u
 * vsp sets the shift supplies
-xmyc nbal vbp vdd vdd sg13_lv_pmos w=5.5u l=8u
+xmyc nbal vbp vdd vdd sg13_lv_pmos w=7u l=8u
 xm2c nbal gr vss vss sg13_lv_nmos w=3.5u l=5u ng=7
 * M2r's current against a copy of MY. At ff_hot the shift sinks sit below their V_DSsat, so a supply
 * matched to a saturated sink put 0.12 uA more into I1. This balance makes the supplies feed exactly
@@ -110,7 +110,7 @@ xmca drna hr casca vss sg13_lv_nmos w=2u l=1u
 * holds M1's drain still, narrow so its V_GS puts casca between M1's and its own saturation
 xm2a srca gatea vss vss sg13_lv_nmos w=3.5u l=5u ng=7
 * 7 units against 9 in M4, long enough that V_GS2 leaves the shift sink its V_DS at ff_hot
-xmya drna vbp vdd vdd sg13_lv_pmos w=5.5u l=8u
+xmya drna vbp vdd vdd sg13_lv_pmos w=7u l=8u
 * I1, long for output resistance, weak inversion for headroom
 
 * level shift a
@@ -138,11 +138,11 @@ xr1a vdd deg1a vss rppd w=0.5u l=750u
 * gm*R near 1.3, half the first cut's, so M3 keeps its V_DS at ss_hot
 xp1aa in2a in1a deg1aa vdd sg13_lv_pmos w=1u l=1u
 xr1aa vdd deg1aa vss rppd w=0.5u l=750u
-xz1aa vdd deg1aa cap_cmim w=39u l=39u
+xz1aa vdd deg1aa cap_cmim w=33u l=33u
 xp1ab in2a in1a deg1ab vdd sg13_lv_pmos w=1u l=1u
 xr1ab vdd deg1ab vss rppd w=0.5u l=750u
-xz1ab vdd deg1ab cap_cmim w=39u l=39u
-* the bypass caps (2.3 pF) place a zero near 180 kHz that offsets the follower's lag at 20 kHz
+xz1ab vdd deg1ab cap_cmim w=33u l=33u
+* the bypass caps (1.65 pF) place a zero near 250 kHz that offsets the follower's lag at 20 kHz
 
 * mirror 2 a, gain 2
 xn2a in2a in2a deg2a vss sg13_lv_nmos w=1u l=1u
@@ -172,7 +172,7 @@ xmcb drnb hr cascb vss sg13_lv_nmos w=2u l=1u
 * holds M1's drain still, narrow so its V_GS puts cascb between M1's and its own saturation
 xm2b srcb gateb vss vss sg13_lv_nmos w=3.5u l=5u ng=7
 * 7 units against 9 in M4, long enough that V_GS2 leaves the shift sink its V_DS at ff_hot
-xmyb drnb vbp vdd vdd sg13_lv_pmos w=5.5u l=8u
+xmyb drnb vbp vdd vdd sg13_lv_pmos w=7u l=8u
 * I1, long for output resistance, weak inversion for headroom
 
 * level shift b
@@ -200,11 +200,11 @@ xr1b vdd deg1b vss rppd w=0.5u l=750u
 * gm*R near 1.3, half the first cut's, so M3 keeps its V_DS at ss_hot
 xp1ba in2b in1b deg1ba vdd sg13_lv_pmos w=1u l=1u
 xr1ba vdd deg1ba vss rppd w=0.5u l=750u
-xz1ba vdd deg1ba cap_cmim w=39u l=39u
+xz1ba vdd deg1ba cap_cmim w=33u l=33u
 xp1bb in2b in1b deg1bb vdd sg13_lv_pmos w=1u l=1u
 xr1bb vdd deg1bb vss rppd w=0.5u l=750u
-xz1bb vdd deg1bb cap_cmim w=39u l=39u
-* the bypass caps (2.3 pF) place a zero near 180 kHz that offsets the follower's lag at 20 kHz
+xz1bb vdd deg1bb cap_cmim w=33u l=33u
+* the bypass caps (1.65 pF) place a zero near 250 kHz that offsets the follower's lag at 20 kHz
 
 * mirror 2 b, gain 2
 xn2b in2b in2b deg2b vss sg13_lv_nmos w=1u l=1u
