@@ -138,11 +138,11 @@ xr1a vdd deg1a vss rppd w=0.5u l=750u
 * gm*R near 1.3, half the first cut's, so M3 keeps its V_DS at ss_hot
 xp1aa in2a in1a deg1aa vdd sg13_lv_pmos w=1u l=1u
 xr1aa vdd deg1aa vss rppd w=0.5u l=750u
-xz1aa vdd deg1aa cap_cmim w=33u l=33u
+xz1aa vdd deg1aa cap_cmim w=35u l=35u
 xp1ab in2a in1a deg1ab vdd sg13_lv_pmos w=1u l=1u
 xr1ab vdd deg1ab vss rppd w=0.5u l=750u
-xz1ab vdd deg1ab cap_cmim w=33u l=33u
-* the bypass caps (1.65 pF) place a zero near 250 kHz that offsets the follower's lag at 20 kHz
+xz1ab vdd deg1ab cap_cmim w=35u l=35u
+* the bypass caps (1.85 pF) place a zero near 230 kHz that offsets the follower's lag at 20 kHz
 
 * mirror 2 a, gain 2
 xn2a in2a in2a deg2a vss sg13_lv_nmos w=1u l=1u
@@ -200,11 +200,11 @@ xr1b vdd deg1b vss rppd w=0.5u l=750u
 * gm*R near 1.3, half the first cut's, so M3 keeps its V_DS at ss_hot
 xp1ba in2b in1b deg1ba vdd sg13_lv_pmos w=1u l=1u
 xr1ba vdd deg1ba vss rppd w=0.5u l=750u
-xz1ba vdd deg1ba cap_cmim w=33u l=33u
+xz1ba vdd deg1ba cap_cmim w=35u l=35u
 xp1bb in2b in1b deg1bb vdd sg13_lv_pmos w=1u l=1u
 xr1bb vdd deg1bb vss rppd w=0.5u l=750u
-xz1bb vdd deg1bb cap_cmim w=33u l=33u
-* the bypass caps (1.65 pF) place a zero near 250 kHz that offsets the follower's lag at 20 kHz
+xz1bb vdd deg1bb cap_cmim w=35u l=35u
+* the bypass caps (1.85 pF) place a zero near 230 kHz that offsets the follower's lag at 20 kHz
 
 * mirror 2 b, gain 2
 xn2b in2b in2b deg2b vss sg13_lv_nmos w=1u l=1u
