@@ -78,24 +78,39 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   the vcas port unused. Every scaler bench now converges at every corner without the fallback.
 - **Follower bandwidth against the code.** With I_S = I_DAC/2 the follower's gm followed the code: at tt the
   band reached 3.6 kHz at code 0 and the scaler led 1.6 deg at 20 kHz at code 31. Fix: I_S from the core
-  (xpbn on pg), so scaler_ac is the same at every code. The output stage carries about 2 uA at tt and 1.1 uA at
-  ss_cold, against 0.77 uA for 1.3 times the largest trial current.
+  (xpbn on pg), so scaler_ac is the same at every code. The output stage carries about 2.6 uA at tt and 1.4 uA
+  at ss_cold, against 0.77 uA for 1.3 times the largest trial current.
 - **scaler_c2 in place.** With the same mirror-1 bypass as scaler_c1 the smaller Cb left scaler_c2 leading 0.08
   to 0.12 deg at 3 kHz in the filter, and with the bypass area scaled with Ceq it lagged 0.11 deg. Fix: area as
   Ceq^0.4 in tools/make_scaler_c2.py.
-- **Figures (schematic, code 16).** scaler_ac at tt: band 87 Hz to 33.6 kHz, Ceq 342.1 pF, -0.68% at +-210 mV.
-  fvf_loop: 53.5, 53.0, 67.1 and 49.9 deg at tt, ss_cold, ff_hot and ss_hot, loop gain 31.6 dB at 3 kHz and
-  25.7 dB at 20 kHz at tt. scaler_step: ring_ratio below 5e-5 and collapsed = 0 at the four corners. In the
-  filter (0 V probes, code 16) scaler_c1 and scaler_c2 sit within 0.05 deg of a capacitor at 3 kHz at tt, ff_hot
-  and ss_hot. The filter's AC edge at tt is 2838, 2920 and 3013 Hz at codes 15, 16 and 17 with 0.50 dB of ripple.
-- **Open.** scaler_ac at ss_cold reaches only 8.9 kHz (2.96 deg at 20 kHz, loop gain 21 dB there). At +-210 mV
-  Ceq leaves its 5% at ss_cold (-10.6%), ff_hot and ss_hot: at ss_hot (1.08 V, vcm 0.54 V) M3 needs its drain
-  0.13 V above inp + 0.21 - V_GS3, more than mirror 1's diode leaves, and at ff_hot the output cascode has
-  0.29 V less its sink's V_DS at inn - 0.21. At ff_hot with 1.08 V, scaler_step collapses (both follower
-  sources drift down together after the kick, a common-mode runaway the four corners do not show). Worst
-  saturation margins (scaler_op at rest): 22 mV at tt (xcns), 6 mV at ss_cold (xcns), -18 mV at ff_hot and
-  -15 mV at ff_hot with 1.08 V (shift sinks), 16 mV at ss_hot (xcns). The whole filter's operating point still
-  fails at ss_cold (singular matrix at the bias cell's vcmd and the comparator), with the old scaler as well.
+- **Band top at ss_cold.** With MY at 5.5u/8u (I1 0.15 uA at tt) scaler_ac at ss_cold reached 11.9 kHz
+  (2.2 deg at 20 kHz) and, once I_S came from the core, ff_hot 16.3 kHz. Fix: MY at 7u/8u and the mirror-1
+  bypass at 1.85 pF (a zero near 230 kHz), which also holds both scalers within 0.04 deg of a capacitor at
+  3 kHz in place. scaler_c2's bypass area goes as Ceq^0.2 (Ceq^0.4 had scaler_c2 lagging 0.11 deg at ss_hot
+  with this zero). Each scaler now draws 12.3 uA at tt (scaler_ac, idd_ua), above the 6 uA of the budget.
+- **Figures (schematic, code 16, the same at every code).**
+
+  | Bench | tt | ss_cold | ff_hot | ss_hot |
+  |---|---|---|---|---|
+  | scaler_ac band, rest (Hz) | 109 to 45.2k | 88 to 20.7k | 18 to 45.5k | 309 to 43.9k |
+  | scaler_ac Ceq, rest (pF) | 341.9 | 369.5 | 307.3 | 365.2 |
+  | scaler_ac at +-210 mV | -1.14%, 0.76 deg at 3 kHz | -11.3%, -4.1 deg | +0.6%, 3.8 deg | +3.4%, -41.5 deg |
+  | fvf_loop margin (deg) | 53.9 | 51.5 | 63.8 | 50.7 |
+  | fvf_loop gain at 3 kHz / 20 kHz (dB) | 33.0 / 27.7 | 31.9 / 24.7 | 29.5 / 26.7 | 35.0 / 26.9 |
+  | scaler_step ring_ratio, collapsed | 2.2e-5, 0 | 1.3e-5, 0 | 3.1e-5, 0 | 3.1e-4, 0 |
+  | worst saturation margin, scaler_op (mV) | 22 (xcns) | 6 (xcns) | -5 (xmsa) | 5 (xm3a) |
+  | in place at 3 kHz, scaler_c1 / scaler_c2 (deg) | +0.02 / +0.04 | no operating point | -0.02 / +0.02 | +0.02 / 0.00 |
+
+  ff_hot with 1.08 V: fvf_loop 58.5 deg, scaler_step collapsed = 0, worst margin -2 mV (shift sink). The
+  filter's AC edge at tt is 2845, 2930 and 3021 Hz at codes 15, 16 and 17 (0.51 dB of ripple), and it rises
+  with the code at tt, ff_hot and ss_hot (ss_hot: 1202 Hz at code 0 to 2763 Hz at code 31, flat above code 24).
+- **Open.** At +-210 mV Ceq leaves its 5% or its 1-degree band at ss_cold, ff_hot and ss_hot. At ss_hot
+  (1.08 V, vcm 0.54 V) M3 needs its drain 0.13 V above inp + 0.21 - V_GS3, more than mirror 1's diode leaves,
+  and at ff_hot and ss_cold the output cascode at inn - 0.21 leaves its sink too little V_DS. band_low at ss_hot
+  is 309 Hz against 300 Hz. The shift sinks sit 5 mV below their V_DSsat at ff_hot. The scaler's differential
+  DC error is about 120 nA sigma over 8 samples at tt (scaler_ac, --samples 8), against 35 nA. The whole
+  filter's operating point still fails at ss_cold (singular matrix at the bias cell's vcmd and the comparator),
+  with the old scaler as well.
 - **Shift sink against the output sink.** A better shift sink (higher output resistance) moved band_low from
   15 Hz to 250 Hz, because the output sink's 20 to 47 nS of output conductance had been cancelled only by the
   stacked shift sink's finite output resistance. To try: a scaled copy of the output sink on the replica source.
