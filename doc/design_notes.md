@@ -108,7 +108,7 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   (1.08 V, vcm 0.54 V) M3 needs its drain 0.13 V above inp + 0.21 - V_GS3, more than mirror 1's diode leaves,
   and at ff_hot and ss_cold the output cascode at inn - 0.21 leaves its sink too little V_DS. band_low at ss_hot
   is 309 Hz against 300 Hz. The shift sinks sit 5 mV below their V_DSsat at ff_hot. The scaler's differential
-  DC error is about 120 nA sigma over 8 samples at tt (scaler_ac, --samples 8), against 35 nA. The whole
+  DC error was about 120 nA sigma over 8 samples at tt with MY at 5.5u (scaler_ac, --samples 8), against 35 nA. The whole
   filter's operating point still fails at ss_cold (singular matrix at the bias cell's vcmd and the comparator),
   with the old scaler as well.
 - **Shift sink against the output sink.** A better shift sink (higher output resistance) moved band_low from
