@@ -94,7 +94,7 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   |---|---|---|---|---|
   | scaler_ac band, rest (Hz) | 109 to 45.2k | 88 to 20.7k | 18 to 45.5k | 309 to 43.9k |
   | scaler_ac Ceq, rest (pF) | 341.9 | 369.5 | 307.3 | 365.2 |
-  | scaler_ac at +-210 mV | -1.14%, 0.76 deg at 3 kHz | -11.3%, -4.1 deg | +0.6%, 3.8 deg | +3.4%, -41.5 deg |
+  | scaler_ac at +-210 mV | -1.14%, 0.43 deg at 3 kHz | -11.3%, -4.1 deg | +0.6%, 3.8 deg | +3.4%, -41.5 deg |
   | fvf_loop margin (deg) | 53.9 | 51.5 | 63.8 | 50.7 |
   | fvf_loop gain at 3 kHz / 20 kHz (dB) | 33.0 / 27.7 | 31.9 / 24.7 | 29.5 / 26.7 | 35.0 / 26.9 |
   | scaler_step ring_ratio, collapsed | 2.2e-5, 0 | 1.3e-5, 0 | 3.1e-5, 0 | 3.1e-4, 0 |
@@ -108,8 +108,8 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   (1.08 V, vcm 0.54 V) M3 needs its drain 0.13 V above inp + 0.21 - V_GS3, more than mirror 1's diode leaves,
   and at ff_hot and ss_cold the output cascode at inn - 0.21 leaves its sink too little V_DS. band_low at ss_hot
   is 309 Hz against 300 Hz. The shift sinks sit 5 mV below their V_DSsat at ff_hot. The scaler's differential
-  DC error was about 120 nA sigma over 8 samples at tt with MY at 5.5u (scaler_ac, --samples 8), against 35 nA. The whole
-  filter's operating point still fails at ss_cold (singular matrix at the bias cell's vcmd and the comparator),
+  DC error was about 120 nA sigma over 8 samples at tt with MY at 5.5u (scaler_ac, --samples 8), against
+  35 nA. The whole filter's operating point still fails at ss_cold (singular matrix at the bias cell's vcmd and the comparator),
   with the old scaler as well.
 - **Shift sink against the output sink.** A better shift sink (higher output resistance) moved band_low from
   15 Hz to 250 Hz, because the output sink's 20 to 47 nS of output conductance had been cancelled only by the
