@@ -89,14 +89,17 @@ xcdac pdac vcas sum vss sg13_lv_nmos w=4u l=1u
 xpdac pdac pdac vdd vdd sg13_lv_pmos w=8u l=8u ng=8
 * I_DAC = (16 + code) * 31 nA, 1 uA at code 16
 
-* scaler bias, I_S = I_DAC / 2
-xpbn vbn pdac vdd vdd sg13_lv_pmos w=4u l=8u ng=4
+* scaler bias, I_S = half a core unit at every code
+xpbn vbn pg vdd vdd sg13_lv_pmos w=2u l=8u ng=2
+* The follower's bandwidth went with I_DAC (band top 3.6 kHz at code 0 at tt), so I_S leaves the code out.
 xnbn vbn vbn vss vss sg13_lv_nmos w=1u l=4u
 xnbp vbp vbn vss vss sg13_lv_nmos w=1u l=4u
-xpbp vbp vbp vdd vdd sg13_lv_pmos w=2u l=4u
+xpbp vbp vbp vdd vdd sg13_lv_pmos w=8u l=4u
+* wide, so the scaler's MY copies stay in weak inversion for headroom
 
 * vcm
-xpvcm vcm pdac vdd vdd sg13_lv_pmos w=4u l=8u ng=4
+xpvcm vcm pg vdd vdd sg13_lv_pmos w=2u l=8u ng=2
+* half a core unit, so vcm stays put when the code moves I_S
 xrvcm vcm vcmd vss rppd w=0.5u l={vcm_drop_l}
 xvcmd vcmd vcmd vss vss sg13_lv_nmos w=1u l=4u
 

@@ -1,6 +1,8 @@
 * FVF symmetrical floating impedance scaler, Ceq = 8*Cb + Cd = 338.7 pF between inp and inn
 
 .subckt scaler_c1 inp inn rst rstb vbn vbp vcas vdd vss
+* vcas is left unconnected inside: the scaler makes its own NMOS cascode gate (vcn), because loading the
+* bias cell's vcas kept the operating point from converging at ss_cold.
 
 * base capacitor, 40.84 pF in six equal cap_cmim
 xcb1 srca srcb cap_cmim w=67.31u l=67.31u
@@ -24,37 +26,107 @@ xrn srca rst srcb vss sg13_lv_nmos w=4u l=0.5u
 xrp srca rstb srcb vdd sg13_lv_pmos w=4u l=0.5u
 * short switches, R_on about 3 kOhm at ss_cold through the NMOS alone
 
+* level-shift servo, shared
+* The replica half copies the follower, the shift supply, the shift resistor and the shift sink, so its high
+* node hr sits where drna and drnb sit. xpst compares hr with a fixed V_SD below vdd and moves the shift
+* current until they meet, so the shift is that target less V_GS of M2 at every corner.
+xmyr hr vbp vdd vdd sg13_lv_pmos w=7u l=8u
+* copy of MY
+xmtr hr vsp vdd vdd sg13_lv_pmos w=4u l=8u
+* copy of the shift supply
+xrsr1 hr shiftr1 vss rppd w=0.5u l=2250u
+xrsr2 shiftr1 shiftr2 vss rppd w=0.5u l=2250u
+xrsr3 shiftr2 shiftr3 vss rppd w=0.5u l=2250u
+xrsr4 shiftr3 gr vss rppd w=0.5u l=2250u
+xcsr hr gr cap_cmim w=36u l=36u
+* copy of the shift bypass, so the servo loop loses its gain above 20 kHz
+xmsr gr vsh vss vss sg13_lv_nmos w=1u l=4u
+* copy of the shift sink
+xm1r1 casr inp srcr vss sg13_lv_nmos w=7u l=2u ng=7
+xm1r2 casr inn srcr vss sg13_lv_nmos w=7u l=2u ng=7
+* copy of M1 split over both inputs, so the replica follows the common mode and not the signal
+xmcr hr hr casr vss sg13_lv_nmos w=2u l=1u
+* copy of MC, its gate on hr like MC's
+xm2r srcr gr vss vss sg13_lv_nmos w=3.5u l=5u ng=7
+* copy of M2 with M2's V_DS, so the replica's shift is the halves' to a few mV
+xpw vtar vtar vdd vdd sg13_lv_pmos w=1u l=10u
+xnw vtar vbn vss vss sg13_lv_nmos w=0.5u l=16u
+* weak diode, about I_S/8
+xpst sensed vtar hr hr sg13_lv_pmos w=10u l=1u
+* Strong device in its own well, so hr settles V_SG(xpw) - V_SG(xpst) below vdd. The thresholds cancel,
+* and the rest grows with temperature as the V_SDsat of MY does.
+xnm sensed sensed vss vss sg13_lv_nmos w=0.5u l=16u
+xnm2 vsh sensed vss vss sg13_lv_nmos w=0.5u l=16u
+* narrow and long, so the 30 nA diode keeps its V_DSsat
+xpref vsh vbp vdd vdd sg13_lv_pmos w=0.5u l=8u
+* about 30 nA, the current xpst settles at
+xnm3 ret1 sensed vss vss sg13_lv_nmos w=0.5u l=16u
+xpr1 ret1 ret1 vdd vdd sg13_lv_pmos w=1u l=8u
+xpr2 hr ret1 vdd vdd sg13_lv_pmos w=1u l=8u
+* returns what xpst draws from hr, so the replica's currents are those of a half
+xcs vsh vss cap_cmim w=60u l=60u
+* dominant pole of the servo, 5.4 pF
+xpd vsp vsp vdd vdd sg13_lv_pmos w=4u l=8u
+xnd vsp nbal vss vss sg13_lv_nmos w=1u l=4u
+* vsp sets the shift supplies
+xmyc nbal vbp vdd vdd sg13_lv_pmos w=7u l=8u
+xm2c nbal gr vss vss sg13_lv_nmos w=3.5u l=5u ng=7
+* M2r's current against a copy of MY. At ff_hot the shift sinks sit below their V_DSsat, so a supply
+* matched to a saturated sink put 0.12 uA more into I1. This balance makes the supplies feed exactly
+* what the sinks take, so M2 carries I1 at every corner.
+xcbal nbal vss cap_cmim w=40u l=40u
+
 * cascode gate, shared
-xmb bcas vbp vdd vdd sg13_lv_pmos w=2u l=4u
-xrb bcas bdiode vss rppd w=0.5u l=2300u
-xmd bdiode bdiode vss vss sg13_lv_nmos w=1u l=4u
-* V_GS(unit) plus 0.6 V puts M1's drain above the follower output at +270 mV
-xcbd bcas vss cap_cmim w=26u l=26u
+* hr is the servoed node itself, so MC's V_DS equals its own V_GS and casca tracks drna.
+xcbd hr vss cap_cmim w=26u l=26u
+
+* NMOS cascode gate, shared
+xpa nref vbp vdd vdd sg13_lv_pmos w=1u l=4u
+xna nref nref vss vss sg13_lv_nmos w=0.5u l=16u
+* weak diode at about I_S/8
+xns vdd nref cn vss sg13_lv_nmos w=10u l=1u
+* strong follower, so cn sits V_GS(xna) - V_GS(xns) above vss, a few kT/q that track V_DSsat
+xcn1 vcn vcn cn vss sg13_lv_nmos w=0.5u l=8u
+* the output cascode's density, so the output sink sits at cn
+xpcn vcn vbp vdd vdd sg13_lv_pmos w=2u l=4u
+xcns cn vbn vss vss sg13_lv_nmos w=1u l=4u
+* takes xcn1's I_S/4 and about as much again from xns
+xccn vcn vss cap_cmim w=20u l=20u
+
+* mirror 3 cascode gate, shared
+xpc vc3 vc3 hr hr sg13_lv_pmos w=1u l=3u
+* mirror 3's density at I_S/4, in its own well on hr, so mirror 3's V_SD is hr's V_SD target
+xnc vc3 vbn vss vss sg13_lv_nmos w=1u l=16u
+xnc2 ret2 vbn vss vss sg13_lv_nmos w=1u l=16u
+xpr3 ret2 ret2 vdd vdd sg13_lv_pmos w=1u l=8u
+xpr4 hr ret2 vdd vdd sg13_lv_pmos w=1u l=8u
+* returns what xpc draws from hr
+xcc3 vc3 vdd cap_cmim w=20u l=20u
 
 * follower a
 xm1a casca inp srca vss sg13_lv_nmos w=14u l=2u ng=7
 * wide and weak, so V_GS stays small
-xmca drna bcas casca vss sg13_lv_nmos w=14u l=1u ng=7
-* holds M1's drain still, since NMOS output conductance here is about I/1V
-xm2a srca gatea vss vss sg13_lv_nmos w=7u l=2u ng=7
-* 7 units against 9 in M4
-xmya drna vbp vdd vdd sg13_lv_pmos w=2.45u l=8u
-* I1 plus the shift current, long for output resistance
+xmca drna hr casca vss sg13_lv_nmos w=2u l=1u
+* holds M1's drain still, narrow so its V_GS puts casca between M1's and its own saturation
+xm2a srca gatea vss vss sg13_lv_nmos w=3.5u l=5u ng=7
+* 7 units against 9 in M4, long enough that V_GS2 leaves the shift sink its V_DS at ff_hot
+xmya drna vbp vdd vdd sg13_lv_pmos w=7u l=8u
+* I1, long for output resistance, weak inversion for headroom
 
 * level shift a
+xmta drna vsp vdd vdd sg13_lv_pmos w=4u l=8u
+* shift supply, set by the balance loop to feed what the sink takes
 xrsa1 drna shifta1 vss rppd w=0.5u l=2250u
 xrsa2 shifta1 shifta2 vss rppd w=0.5u l=2250u
 xrsa3 shifta2 shifta3 vss rppd w=0.5u l=2250u
 xrsa4 shifta3 gatea vss rppd w=0.5u l=2250u
-* 4.7 MOhm at 0.16 uA gives about 0.7 V
 xcsa drna gatea cap_cmim w=36u l=36u
 * bypass, sized for 54 deg in the follower loop at tt
-xmsa1 gatea vbn sinka vss sg13_lv_nmos w=0.67u l=4u
-xmsa2 sinka vbn vss vss sg13_lv_nmos w=0.67u l=4u
-* stacked pair, about I_S/3
+xmsa gatea vsh vss vss sg13_lv_nmos w=1u l=4u
+* shift sink, servoed
 
 * replica a
-xm4a repa gatea vss vss sg13_lv_nmos w=9u l=2u ng=9
+xm4a repa gatea vss vss sg13_lv_nmos w=4.5u l=5u ng=9
 * 9:7 against M2 makes up for M1's body effect (gain 1/n)
 xm3a in1a inp repa vss sg13_lv_nmos w=18u l=2u ng=9
 * same density as M1, so its source tracks the follower output
@@ -62,16 +134,15 @@ xm3a in1a inp repa vss sg13_lv_nmos w=18u l=2u ng=9
 * mirror 1 a, gain 2
 xp1a in1a in1a deg1a vdd sg13_lv_pmos w=1u l=1u
 * uncascoded weak-inversion diode
-xr1a vdd deg1a vss rppd w=0.5u l=1500u
-* gm*R near 2.5
+xr1a vdd deg1a vss rppd w=0.5u l=750u
+* gm*R near 1.3, half the first cut's, so M3 keeps its V_DS at ss_hot
 xp1aa in2a in1a deg1aa vdd sg13_lv_pmos w=1u l=1u
-xr1aa vdd deg1aa vss rppd w=0.5u l=1500u
-xz1aa vdd deg1aa cap_cmim w=24u l=24u
+xr1aa vdd deg1aa vss rppd w=0.5u l=750u
+xz1aa vdd deg1aa cap_cmim w=35u l=35u
 xp1ab in2a in1a deg1ab vdd sg13_lv_pmos w=1u l=1u
-xr1ab vdd deg1ab vss rppd w=0.5u l=1500u
-xz1ab vdd deg1ab cap_cmim w=24u l=24u
-* the bypass caps (0.87 pF) place a zero near 240 kHz that offsets the follower's lag at 20 kHz.
-* 1.35 pF over-compensated: the scaler led 0.27 degree at 3 kHz on the real bias and raised Q.
+xr1ab vdd deg1ab vss rppd w=0.5u l=750u
+xz1ab vdd deg1ab cap_cmim w=35u l=35u
+* the bypass caps (1.85 pF) place a zero near 230 kHz that offsets the follower's lag at 20 kHz
 
 * mirror 2 a, gain 2
 xn2a in2a in2a deg2a vss sg13_lv_nmos w=1u l=1u
@@ -81,45 +152,43 @@ xn2aa cas2a in2a deg2aa vss sg13_lv_nmos w=1u l=1u
 xr2aa deg2aa vss vss rppd w=0.5u l=250u
 xn2ab cas2a in2a deg2ab vss sg13_lv_nmos w=1u l=1u
 xr2ab deg2ab vss vss rppd w=0.5u l=250u
-xn2ac in3ac vcas cas2a vss sg13_lv_nmos w=4u l=1u
+xn2ac in3a vcn cas2a vss sg13_lv_nmos w=8u l=1u
 
-* mirror 3 a, gain 2, low-voltage cascode
+* mirror 3 a, gain 2, low-voltage cascode on vc3
 xp3a mid3a in3a vdd vdd sg13_lv_pmos w=2u l=1u
-xp3ac in3a in3ac mid3a vdd sg13_lv_pmos w=2u l=1u
-xr3a in3a in3ac vss rppd w=0.5u l=700u
-* about 0.2 V between the two gates
+xp3ac in3a vc3 mid3a vdd sg13_lv_pmos w=2u l=1u
 xp3ao out3a in3a vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-xp3aoc inp in3ac out3a vdd sg13_lv_pmos w=4u l=1u ng=2
+xp3aoc inp vc3 out3a vdd sg13_lv_pmos w=4u l=1u ng=2
 
 * output sink a
-xnoa sinkoa vbn vss vss sg13_lv_nmos w=2.76u l=4u
-* balances the mirror output, about 1.5 uA
-xnoca inp vcas sinkoa vss sg13_lv_nmos w=2u l=4u
+xnoa sinkoa vbn vss vss sg13_lv_nmos w=3.6u l=4u
+* balances the mirror output, about 2 uA
+xnoca inp vcn sinkoa vss sg13_lv_nmos w=4u l=4u
 
 * follower b
 xm1b cascb inn srcb vss sg13_lv_nmos w=14u l=2u ng=7
 * wide and weak, so V_GS stays small
-xmcb drnb bcas cascb vss sg13_lv_nmos w=14u l=1u ng=7
-* holds M1's drain still, since NMOS output conductance here is about I/1V
-xm2b srcb gateb vss vss sg13_lv_nmos w=7u l=2u ng=7
-* 7 units against 9 in M4
-xmyb drnb vbp vdd vdd sg13_lv_pmos w=2.45u l=8u
-* I1 plus the shift current, long for output resistance
+xmcb drnb hr cascb vss sg13_lv_nmos w=2u l=1u
+* holds M1's drain still, narrow so its V_GS puts cascb between M1's and its own saturation
+xm2b srcb gateb vss vss sg13_lv_nmos w=3.5u l=5u ng=7
+* 7 units against 9 in M4, long enough that V_GS2 leaves the shift sink its V_DS at ff_hot
+xmyb drnb vbp vdd vdd sg13_lv_pmos w=7u l=8u
+* I1, long for output resistance, weak inversion for headroom
 
 * level shift b
+xmtb drnb vsp vdd vdd sg13_lv_pmos w=4u l=8u
+* shift supply, set by the balance loop to feed what the sink takes
 xrsb1 drnb shiftb1 vss rppd w=0.5u l=2250u
 xrsb2 shiftb1 shiftb2 vss rppd w=0.5u l=2250u
 xrsb3 shiftb2 shiftb3 vss rppd w=0.5u l=2250u
 xrsb4 shiftb3 gateb vss rppd w=0.5u l=2250u
-* 4.7 MOhm at 0.16 uA gives about 0.7 V
 xcsb drnb gateb cap_cmim w=36u l=36u
 * bypass, sized for 54 deg in the follower loop at tt
-xmsb1 gateb vbn sinkb vss sg13_lv_nmos w=0.67u l=4u
-xmsb2 sinkb vbn vss vss sg13_lv_nmos w=0.67u l=4u
-* stacked pair, about I_S/3
+xmsb gateb vsh vss vss sg13_lv_nmos w=1u l=4u
+* shift sink, servoed
 
 * replica b
-xm4b repb gateb vss vss sg13_lv_nmos w=9u l=2u ng=9
+xm4b repb gateb vss vss sg13_lv_nmos w=4.5u l=5u ng=9
 * 9:7 against M2 makes up for M1's body effect (gain 1/n)
 xm3b in1b inn repb vss sg13_lv_nmos w=18u l=2u ng=9
 * same density as M1, so its source tracks the follower output
@@ -127,16 +196,15 @@ xm3b in1b inn repb vss sg13_lv_nmos w=18u l=2u ng=9
 * mirror 1 b, gain 2
 xp1b in1b in1b deg1b vdd sg13_lv_pmos w=1u l=1u
 * uncascoded weak-inversion diode
-xr1b vdd deg1b vss rppd w=0.5u l=1500u
-* gm*R near 2.5
+xr1b vdd deg1b vss rppd w=0.5u l=750u
+* gm*R near 1.3, half the first cut's, so M3 keeps its V_DS at ss_hot
 xp1ba in2b in1b deg1ba vdd sg13_lv_pmos w=1u l=1u
-xr1ba vdd deg1ba vss rppd w=0.5u l=1500u
-xz1ba vdd deg1ba cap_cmim w=24u l=24u
+xr1ba vdd deg1ba vss rppd w=0.5u l=750u
+xz1ba vdd deg1ba cap_cmim w=35u l=35u
 xp1bb in2b in1b deg1bb vdd sg13_lv_pmos w=1u l=1u
-xr1bb vdd deg1bb vss rppd w=0.5u l=1500u
-xz1bb vdd deg1bb cap_cmim w=24u l=24u
-* the bypass caps (0.87 pF) place a zero near 240 kHz that offsets the follower's lag at 20 kHz.
-* 1.35 pF over-compensated: the scaler led 0.27 degree at 3 kHz on the real bias and raised Q.
+xr1bb vdd deg1bb vss rppd w=0.5u l=750u
+xz1bb vdd deg1bb cap_cmim w=35u l=35u
+* the bypass caps (1.85 pF) place a zero near 230 kHz that offsets the follower's lag at 20 kHz
 
 * mirror 2 b, gain 2
 xn2b in2b in2b deg2b vss sg13_lv_nmos w=1u l=1u
@@ -146,19 +214,17 @@ xn2ba cas2b in2b deg2ba vss sg13_lv_nmos w=1u l=1u
 xr2ba deg2ba vss vss rppd w=0.5u l=250u
 xn2bb cas2b in2b deg2bb vss sg13_lv_nmos w=1u l=1u
 xr2bb deg2bb vss vss rppd w=0.5u l=250u
-xn2bc in3bc vcas cas2b vss sg13_lv_nmos w=4u l=1u
+xn2bc in3b vcn cas2b vss sg13_lv_nmos w=8u l=1u
 
-* mirror 3 b, gain 2, low-voltage cascode
+* mirror 3 b, gain 2, low-voltage cascode on vc3
 xp3b mid3b in3b vdd vdd sg13_lv_pmos w=2u l=1u
-xp3bc in3b in3bc mid3b vdd sg13_lv_pmos w=2u l=1u
-xr3b in3b in3bc vss rppd w=0.5u l=700u
-* about 0.2 V between the two gates
+xp3bc in3b vc3 mid3b vdd sg13_lv_pmos w=2u l=1u
 xp3bo out3b in3b vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-xp3boc inn in3bc out3b vdd sg13_lv_pmos w=4u l=1u ng=2
+xp3boc inn vc3 out3b vdd sg13_lv_pmos w=4u l=1u ng=2
 
 * output sink b
-xnob sinkob vbn vss vss sg13_lv_nmos w=2.76u l=4u
-* balances the mirror output, about 1.5 uA
-xnocb inn vcas sinkob vss sg13_lv_nmos w=2u l=4u
+xnob sinkob vbn vss vss sg13_lv_nmos w=3.6u l=4u
+* balances the mirror output, about 2 uA
+xnocb inn vcn sinkob vss sg13_lv_nmos w=4u l=4u
 
 .ends scaler_c1

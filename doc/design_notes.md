@@ -40,17 +40,85 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   bias cell, gives a 1-degree band of 162 Hz to 34.6 kHz at tt.
 - **Follower loop margin.** With a 0.5 pF shift bypass the follower loop had 38 deg of phase margin. Fix: 1.94 pF
   (54 deg at tt).
-- **Corners.** At ss_cold the follower's high node sits at 0.99 V and its PMOS source leaves saturation. At
-  ff_hot M2's V_GS is 0.06 V and the node sits at 0.55 V, which squeezes the cascode. V_GS2 plus I_S*R moves
-  0.43 V between the corners. Not fixed yet. A draft with a shift current of I0 - V_GS/Rm (slope 1.5) held the
-  high node within 0.80 to 0.92 V over the four corners, but lost the follower loop's margin at tt (42.5 deg)
-  and the band at ss_cold.
+- **Corners.** At ss_cold the follower's high node sat at 0.99 V and its PMOS source left saturation. At
+  ff_hot M2's V_GS is 0.06 V and the node sat at 0.55 V, which squeezed the cascode. V_GS2 plus I_S*R moved
+  0.43 V between the corners, because the shift and bcas were bias currents times resistors. Fix: a servo. A
+  replica half (copies of M1 with its gates split over inp and inn, MC, M2, MY, the shift supply, the shift
+  resistor with its bypass and the shift sink) has its high node hr held V_SG(xpw) - V_SG(xpst) below vdd. That
+  is the difference of two PMOS in weak inversion, so the thresholds cancel and the rest grows with temperature
+  as MY's V_DSsat does (0.19 V at ss_cold, 0.24 V at tt, 0.30 V at ff_hot). The servo moves the shift current
+  (vsh), so the shift is that target less V_GS of M2 at every corner. bcas is hr itself.
+- **Shift current out of I1.** With MY feeding both I1 and the shift current, the shift current needed 0.1 to
+  0.25 uA over the corners, more than MY gives at low I_S. Fix: own PMOS supplies (xmta, xmtb) for the shift
+  current. Matched to a saturated copy of the sink they put 0.12 uA more into I1 at ff_hot, where the sinks sit
+  near their V_DSsat. Fix: a second loop (nbal) sets the supplies so that the replica's M2 carries exactly a
+  copy of MY's current. With M2r's drain on hr instead of a follower source, CLM alone made the replica 18 mV
+  off the halves; the replica now has its own M1 and MC.
+- **Servo target.** hr one PMOS V_SG below vdd spans 0.18 V (ff_hot) to 0.39 V (ss_cold), too little for MY
+  at the first and too much for M1 at the second. A PMOS V_SG less an NMOS follower's V_GS fell to 0.02 V at
+  ss_cold through the follower's body effect, and the servo ran into the rail. Fix: the PMOS pair above.
+- **Servo loop.** Without a bypass across the replica's shift resistor the servo rang at ss_cold (hr 0.64 V at
+  100 us and 0.94 V at 200 us of a power-up transient). Fix: the replica copies the 2 pF bypass, and vsh has
+  5.4 pF.
+- **Shift sink headroom.** The sink's V_DS is M2's V_GS, about 0.1 V at ff_hot, so the sink left saturation
+  (-90 mV) and its 1 uS of output conductance cut the follower loop to 18 dB at 3 kHz and Ceq to 275 pF (-18%)
+  at ff_hot. M2 and M4 at 1.75u/16u raised V_GS2 enough but cut the loop gain to 26 dB at tt (loss of 7.4 deg
+  at 20 kHz). Fix: M2 and M4 at 3.5u/5u and 4.5u/5u with the mirror-1 bypass at 2.3 pF. ff_hot then gives Ceq
+  305.6 pF and a band of 105 Hz to 35.4 kHz. The sink still sits 18 mV below its V_DSsat at ff_hot.
+- **Mirror-chain headroom.** Mirror 3's cascode gate was its input current times 356 kOhm, 0.46 V at ff_hot, and
+  mirror 3 sat 242 mV out of saturation there. Fix: a shared vc3 from a diode at mirror 3's density whose
+  source is hr, so mirror 3's V_SD is the servo target. M3 lost its V_DS at ss_hot to mirror 1's degeneration.
+  Fix: 750u instead of 1500u of rppd (gm*R near 1.3). The mirror-2 and output cascodes took vcas, which does not
+  follow the scaler's currents.
+- **Operating point at ss_cold.** With the scaler on the bias cell, gmin and source stepping failed at ss_cold
+  (singular matrix at rppd-only nodes) and ngspice fell back on a transient operating point, while the scaler
+  alone on ideal bias voltages and the bias cell alone both converged. Buffering vcas alone with an ideal source
+  made the pair converge. Fix: the scaler makes its own NMOS cascode gate vcn (xcn1 on a level cn of
+  V_GS(xna) - V_GS(xns), a few kT/q: 0.11, 0.17, 0.19 and 0.23 V at ss_cold, tt, ss_hot and ff_hot) and leaves
+  the vcas port unused. Every scaler bench now converges at every corner without the fallback.
+- **Follower bandwidth against the code.** With I_S = I_DAC/2 the follower's gm followed the code: at tt the
+  band reached 3.6 kHz at code 0 and the scaler led 1.6 deg at 20 kHz at code 31. Fix: I_S from the core
+  (xpbn on pg), so scaler_ac is the same at every code. The output stage carries about 2.6 uA at tt and 1.4 uA
+  at ss_cold, against 0.77 uA for 1.3 times the largest trial current.
+- **scaler_c2 in place.** With the same mirror-1 bypass as scaler_c1 the smaller Cb left scaler_c2 leading 0.08
+  to 0.12 deg at 3 kHz in the filter, and with the bypass area scaled with Ceq it lagged 0.11 deg. Fix: area as
+  Ceq^0.4 in tools/make_scaler_c2.py.
+- **Band top at ss_cold.** With MY at 5.5u/8u (I1 0.15 uA at tt) scaler_ac at ss_cold reached 11.9 kHz
+  (2.2 deg at 20 kHz) and, once I_S came from the core, ff_hot 16.3 kHz. Fix: MY at 7u/8u and the mirror-1
+  bypass at 1.85 pF (a zero near 230 kHz), which also holds both scalers within 0.04 deg of a capacitor at
+  3 kHz in place. scaler_c2's bypass area goes as Ceq^0.2 (Ceq^0.4 had scaler_c2 lagging 0.11 deg at ss_hot
+  with this zero). Each scaler now draws 12.3 uA at tt (scaler_ac, idd_ua), above the 6 uA of the budget.
+- **Figures (schematic, code 16, the same at every code).**
+
+  | Bench | tt | ss_cold | ff_hot | ss_hot |
+  |---|---|---|---|---|
+  | scaler_ac band, rest (Hz) | 109 to 45.2k | 88 to 20.7k | 18 to 45.5k | 309 to 43.9k |
+  | scaler_ac Ceq, rest (pF) | 341.9 | 369.5 | 307.3 | 365.2 |
+  | scaler_ac at +-210 mV | -1.14%, 0.43 deg at 3 kHz | -11.3%, -4.1 deg | +0.6%, 3.8 deg | +3.4%, -41.5 deg |
+  | fvf_loop margin (deg) | 53.9 | 51.5 | 63.8 | 50.7 |
+  | fvf_loop gain at 3 kHz / 20 kHz (dB) | 33.0 / 27.7 | 31.9 / 24.7 | 29.5 / 26.7 | 35.0 / 26.9 |
+  | scaler_step ring_ratio, collapsed | 2.2e-5, 0 | 1.3e-5, 0 | 3.1e-5, 0 | 3.1e-4, 0 |
+  | worst saturation margin, scaler_op (mV) | 22 (xcns) | 6 (xcns) | -5 (xmsa) | 5 (xm3a) |
+  | in place at 3 kHz, scaler_c1 / scaler_c2 (deg) | +0.02 / +0.04 | no operating point | -0.02 / +0.02 | +0.02 / 0.00 |
+
+  ff_hot with 1.08 V: fvf_loop 58.5 deg, scaler_step collapsed = 0, worst margin -2 mV (shift sink). The
+  filter's AC edge at tt is 2845, 2930 and 3021 Hz at codes 15, 16 and 17 (0.51 dB of ripple), and it rises
+  with the code at tt, ff_hot and ss_hot (ss_hot: 1202 Hz at code 0 to 2763 Hz at code 31, flat above code 24).
+- **Open.** At +-210 mV Ceq leaves its 5% or its 1-degree band at ss_cold, ff_hot and ss_hot. At ss_hot
+  (1.08 V, vcm 0.54 V) M3 needs its drain 0.13 V above inp + 0.21 - V_GS3, more than mirror 1's diode leaves,
+  and at ff_hot and ss_cold the output cascode at inn - 0.21 leaves its sink too little V_DS. band_low at ss_hot
+  is 309 Hz against 300 Hz. The shift sinks sit 5 mV below their V_DSsat at ff_hot. The scaler's differential
+  DC error was about 120 nA sigma over 8 samples at tt with MY at 5.5u (scaler_ac, --samples 8), against
+  35 nA. The whole filter's operating point still fails at ss_cold (singular matrix at the bias cell's vcmd and the comparator),
+  with the old scaler as well.
 - **Shift sink against the output sink.** A better shift sink (higher output resistance) moved band_low from
   15 Hz to 250 Hz, because the output sink's 20 to 47 nS of output conductance had been cancelled only by the
   stacked shift sink's finite output resistance. To try: a scaled copy of the output sink on the replica source.
 - **vcm law.** The default law (w=4u l=2u diode, 0.25 V drop) gave vcm of 0.445, 0.426 and 0.497 V at tt,
   ss_cold and ff_hot, the wrong way between tt and ss_cold. Fix: the V_GS of the scaler's unit NMOS (w=1u l=4u)
   at I_S plus 0.18 V, which gives 0.49, 0.58, 0.41 and 0.53 V at tt, ss_cold, ff_hot and ss_hot with an ideal I_S.
+  On the bias cell vcm followed I_DAC (0.36 V at code 0, 0.59 V at code 31, tt). Fix: half a core unit, so vcm
+  holds 0.483 V at tt at every code (0.478 V at ss_cold, 0.502 V at ff_hot, 0.539 V at ss_hot).
 
 ## OTA, CMFB and bias
 
