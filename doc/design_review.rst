@@ -135,8 +135,8 @@ corner; signoff/pending then lists the row.
      - Blocks the scaler rows and band_edge
      - scaler_ac, fvf_loop and scaler_step bias the scaler through cells/bias.spice at code 16; vcm reaches
        the inputs through a buffer, as the CMFB's gates read it. fvf_loop also prints its loop gain at 3 kHz
-       and 20 kHz. The codes 0 and 31 and the own row on the 3 kHz loop gain are not built yet.
-     - scaler_ac, fvf_loop, scaler_step, all four corners (the corners fail, see signoff/pending)
+       and 20 kHz, with an own row on the 3 kHz figure. The scaler's bias no longer moves with the code.
+     - scaler_ac, fvf_loop (own row fvf_loop_gain, 30 dB at 3 kHz), scaler_step, scaler_op, all four corners
    * - L-6
      - Found in review of the first landing: at tt the band edge was lifted (+3.3% at code 16, +6.49% after
        calibration) and the ripple was 0.74 dB, from integrator phase: the OTA lagged 0.325 deg at 3 kHz and
@@ -144,7 +144,56 @@ corner; signoff/pending then lists the row.
      - Blocks band_edge_tt and band_edge
      - An rppd from each OTA mirror diode's drain to its gate cancels the mirror pole (OTA alone -0.05 to
        +0.01 deg at 3 kHz over the corners); the scaler's mirror-1 bypass caps cut from 1.35 pF to 0.87 pF
-       (in place -0.04 deg at 3 kHz at tt). The inplace bench measures each integrator's excess phase in
-       the ladder and builds a ladder model from the parts it measures.
+       (in place -0.04 deg at 3 kHz at tt), retuned to 1.85 pF with the servoed scaler. The inplace bench
+       measures each integrator's excess phase in the ladder and builds a ladder model from the parts it
+       measures.
      - calibrated at tt (+2.41%, 0.51 dB); inplace (own rows integrator_phase, 0.1 deg, and
        ladder_model_error, 0.5%), all four corners; the corners stay open with the scaler's operating point
+   * - L-1, L-9, P-1
+     - Found in review of the first landing: the scaler's bias followed I_DAC and its level shift and cascode
+       gate were bias currents times resistors, so the follower's high node left its window at ss_hot and at
+       fast, hot, 1.08 V, and at ff_hot the band edge fell with the code, so the calibration ended at code 1.
+       A V_GS-referred shift moves the wrong way between the corners.
+     - Blocks every filter row at the corners
+     - A servo: a replica half holds its high node the difference of two weak-inversion PMOS V_SG below vdd,
+       the shift follows, and the cascode gates come from that node and from the scaler's own NMOS level.
+       The scaler's bias comes from the core, so it no longer moves with the code. The +-210 mV offsets at
+       ss_cold, ff_hot and ss_hot and the 50 mV saturation margin are still open.
+     - scaler_ac, scaler_op (own row scaler_saturation), fvf_loop, scaler_step, code_sweep (own row
+       band_edge_monotonic), all four corners
+   * - L-3
+     - Found in review of the first landing: the mismatch bench and the ota_gm, cmfb_loop and noise benches
+       read operating points that ngspice reached through its transient fallback.
+     - Makes output_offset_sigma and the block rows meaningless
+     - The bias core's cascodes keep xn1 and xn2 saturated at ss_cold, so the block benches converge. The
+       mismatch bench reads the output offset from a converged operating point or from a settled power-up
+       transient, and a sample with neither fails.
+     - ota_gm, cmfb_loop, noise, all four corners; mismatch at ss_hot, 20 samples
+   * - L-4, L-5, P-2 to P-5
+     - Found in review of the first landing and of the revised plan: 34 to 53 mV of output offset sigma at
+       tt, from the scaler's DC error (133 to 158 nA) and the OTAs' (62 nA), against a budget of 8 nA per OTA
+       and 35 nA per scaler; the OTA's sink node leaves no room below vcm - 0.27 V at ss_cold.
+     - Blocks output_offset_sigma and mc_band_edge
+     - OTA sinks, tails and input groups sized for matching (9.7 nA at ss_hot by the sensitivity sum).
+       The scaler's DC error, the OTA's output window at ss_cold and ss_hot, and node a's total are open.
+     - make sensitivity (doc/sensitivity.md), mismatch at ss_hot, ota_gm (floor_error_na)
+   * - L-7
+     - Found in review of the first landing: the thd bench took whatever band edge its code gave and passed
+       at ss_hot on a filter with its edge at -32%.
+     - thd reads green on a filter that does not filter
+     - thd prints the band edge and the 12 kHz attenuation at its code and fails outside +-5%.
+     - thd, all four corners
+   * - L-8
+     - Found in review of the first landing: straight-line interpolation on 40 points a decade reads an exact
+       0.5 dB Chebyshev edge 0.5% low.
+     - Costs band_edge margin
+     - A second sweep of 61 points between the two points around the crossing, and a cubic on the coarse
+       sweep where no second sweep is run.
+     - tests/test_response.py (exact third-order response on and off the grid, to 0.1% and 0.02%)
+   * - L-10
+     - Found in review of the first landing: ceq_error_pct compared Ceq, which holds the damping capacitor,
+       with 8*Cb alone.
+     - Flatters the multiplier by 3.7%
+     - ceq_error_pct is Ceq less what Cd adds at 3 kHz against 8*Cb; ceq_design_error_pct compares Ceq with
+       the ladder's value.
+     - scaler_ac, all four corners; tests/test_ceq.py

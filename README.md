@@ -53,8 +53,17 @@ make run     # the whole filter at tt: power-up calibration, its code and the ba
 make test    # unit tests of the measurement tools and the logic in d_cosim
 ```
 
+`make run` takes about 18 minutes and prints the simulated time as it goes. It ends with exit code 0 when
+every row it reads is met, 1 when a row is missed (the figure and its limit are printed) and 2 when the run
+itself failed (the logs are named).
+
 CI (`.ci/run`) installs what it needs, builds the d_cosim library, runs `make test` and then
 `signoff run` on each configuration in signoff/.
+
+Two more targets run outside CI. `make crossings` runs each block's shortest bench once where the ranges
+cross (slow and cold, fast and hot at 1.08 V, passives skewed against the transistors) and rewrites
+[doc/crossings.md](doc/crossings.md). `make sensitivity` steps every gate of the OTA and of scaler_c1 by 1 mV
+and rewrites the offset budget in [doc/sensitivity.md](doc/sensitivity.md).
 
 ## Tools
 
@@ -73,7 +82,8 @@ CI (`.ci/run`) installs what it needs, builds the d_cosim library, runs `make te
 | cells/ | one hand-written SPICE subcircuit a block; filter.spice and nano_scaler.spice connect them |
 | rtl/ | cal_sar.sv, the calibration sequencer, and its d_cosim wrapper |
 | benches/ | ngspice decks and the command benches of the whole filter |
-| tools/ | measurements (Ceq, band edge, THD) and the d_cosim build |
+| tools/ | measurements (Ceq, band edge, THD), the sensitivity run, the bench runner of `make run` and the d_cosim build |
+| crossings/ | the configuration and script of `make crossings` |
 | tests/ | unit tests; tests/cases holds the inputs the project writes, tests/faults the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review table |
+| doc/ | design notes, the design review table, the crossings and sensitivity tables |
