@@ -19,7 +19,7 @@ PELGROM_MV_UM = {"sg13_lv_nmos": 3.9, "sg13_lv_pmos": 2.2}
 
 # cell: its bench, the bench's instance of it, and the differential error current there
 SETTINGS = {
-    "ota": ("benches/ota_gm.sp", "xota16", "i(vop16) - i(von16)"),
+    "ota": ("benches/ota_gm.sp", "xota", "i(vop) - i(von)"),
     "scaler_c1": ("benches/scaler_ac.sp", "xdut", "i(vinp) - i(vinn)"),
 }
 
@@ -125,12 +125,15 @@ def bench(cell):
     copy_path.write_text(copy)
     path = folder / "sensitivity.sp"
     path.write_text(deck(cell, devices, copy_path))
+    # ngspice's notes go to stderr while the figures go to stdout, and one pipe for both split a figure's line
     log_path = folder / "sensitivity.log"
-    with open(log_path, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                              timeout=1200)
+    notes_path = folder / "sensitivity.notes"
+    with open(log_path, "w") as handle, open(notes_path, "w") as notes:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=notes, timeout=1200)
     log = log_path.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"^\s*(Error|Fatal)\b|Transient op|source stepping failed", log, re.M | re.I):
+    everything = log + notes_path.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"^\s*(Error|Fatal)\b|Transient op|source stepping failed", everything,
+                                         re.M | re.I):
         raise SenseError(f"ngspice failed or fell back to a transient operating point; see {log_path}")
     base = re.search(r"^base = (\S+)$", log, re.M)
     steps = dict(re.findall(r"^step (\S+) = (\S+)$", log, re.M))
@@ -205,7 +208,7 @@ Pelgrom sigma of the threshold voltage, 3.9 mV um / sqrt(W L) for sg13_lv_nmos a
 sg13_lv_pmos, with W of all fingers together. The root sum of squares of the shares is the sigma of the error
 current. Resistor and capacitor mismatch is not included.
 
-The OTA is taken in the setting of the ota_gm bench at code 16 (error current i(vop16) - i(von16) into its
+The OTA is taken in the setting of the ota_gm bench at code 16 (error current i(vop) - i(von) into its
 held outputs), and scaler_c1 in the setting of the scaler_ac bench (error current i(vinp) - i(vinn) into its
 inputs held at vcm).
 

@@ -18,36 +18,36 @@ row, or it is listed in signoff/pending.
 ## Results
 
 All figures come from the schematic, one `signoff sim crossings/nano_scaler_crossings.toml BENCH --corner CROSSING` run each, on commit
-3f832f1. "no row" means that no row of the specification reads the bench, so its figures are only
+23792c8 with changes to cells, benches, tools or signoff not yet committed. "no row" means that no row of the specification reads the bench, so its figures are only
 reported.
 
 | Bench | Block | Crossing | Figures | Rows |
 |---|---|---|---|---|
-| ota_gm | OTA and DAC | ss_cold | g16_us 3.459, tune_low_pct -40.73, tune_high_pct 45.43, rout_mohm 2455 | met (gm_tune_low, gm_tune_high, ota_rout) |
-| ota_gm | OTA and DAC | ff_hot_low | g16_us 4.444, tune_low_pct -40, tune_high_pct -65.11, rout_mohm 148.8 | missed: gm_tune_high -65.1138 % (at least 40) |
-| ota_gm | OTA and DAC | ss_bcs | g16_us 4.18, tune_low_pct -47.01, tune_high_pct 44.1, rout_mohm 1936 | met (gm_tune_low, gm_tune_high, ota_rout) |
-| ota_gm | OTA and DAC | ff_wcs | g16_us 3.802, tune_low_pct -38.76, tune_high_pct -1.368, rout_mohm 185.3 | missed: gm_tune_low -38.764 % (at most -40); gm_tune_high -1.36837 % (at least 40) |
-| cmfb_loop | CMFB | ss_cold | phase_margin_deg 76.25, cm_offset_mv 0.6777, cm_offset_b_mv 0.6742 | met (cmfb_phase_margin) |
-| cmfb_loop | CMFB | ff_hot_low | phase_margin_deg 73.63, cm_offset_mv 2.047, cm_offset_b_mv 2.805 | met (cmfb_phase_margin) |
-| cmfb_loop | CMFB | ss_bcs | phase_margin_deg 74.42, cm_offset_mv 0.5517, cm_offset_b_mv 0.5742 | met (cmfb_phase_margin) |
-| cmfb_loop | CMFB | ff_wcs | phase_margin_deg 75.77, cm_offset_mv 1.887, cm_offset_b_mv 2.813 | met (cmfb_phase_margin) |
-| startup | bias | ss_cold | settle_us 1e+06 | missed: bias_startup 1000000 us (at most 100) |
-| startup | bias | ff_hot_low | settle_us 32.52 | met (bias_startup) |
-| startup | bias | ss_bcs | settle_us 1e+06 | missed: bias_startup 1000000 us (at most 100) |
-| startup | bias | ff_wcs | settle_us 19.49 | met (bias_startup) |
+| ota_gm | OTA and DAC | ss_cold | g16_us 3.436, tune_low_pct -48.38, tune_high_pct 47.02, rout_mohm 1087 | met (gm_tune_low, gm_tune_high, ota_rout) |
+| ota_gm | OTA and DAC | ff_hot_low | g16_us 4.463, tune_low_pct -48.05, tune_high_pct 46.89, rout_mohm 123.3 | missed: ota_rout 123.334 MOhm (at least 125) |
+| ota_gm | OTA and DAC | ss_bcs | g16_us 4.172, tune_low_pct -48.57, tune_high_pct 47.29, rout_mohm 801 | met (gm_tune_low, gm_tune_high, ota_rout) |
+| ota_gm | OTA and DAC | ff_wcs | g16_us 3.702, tune_low_pct -47.5, tune_high_pct 46.44, rout_mohm 142.3 | met (gm_tune_low, gm_tune_high, ota_rout) |
+| cmfb_loop | CMFB | ss_cold | phase_margin_deg 65.4, cm_offset_mv 0.5201, cm_offset_b_mv 0.4917 | met (cmfb_phase_margin) |
+| cmfb_loop | CMFB | ff_hot_low | phase_margin_deg 49.26, cm_offset_mv 2.808, cm_offset_b_mv 3.047 | met (cmfb_phase_margin) |
+| cmfb_loop | CMFB | ss_bcs | phase_margin_deg 59.65, cm_offset_mv 0.5185, cm_offset_b_mv 0.4961 | met (cmfb_phase_margin) |
+| cmfb_loop | CMFB | ff_wcs | phase_margin_deg 55.66, cm_offset_mv 2.814, cm_offset_b_mv 3.066 | met (cmfb_phase_margin) |
+| startup | bias | ss_cold | settle_us 24.71 | met (bias_startup) |
+| startup | bias | ff_hot_low | settle_us 21.67 | met (bias_startup) |
+| startup | bias | ss_bcs | settle_us 23 | met (bias_startup) |
+| startup | bias | ff_wcs | settle_us 28.77 | met (bias_startup) |
 | comparator | comparator | ss_cold | decides_high 1, decides_low 1, decision_ns 16.5 | no row |
 | comparator | comparator | ff_hot_low | decides_high 1, decides_low 1, decision_ns 15.9 | no row |
 | comparator | comparator | ss_bcs | decides_high 1, decides_low 1, decision_ns 16.5 | no row |
 | comparator | comparator | ff_wcs | decides_high 1, decides_low 1, decision_ns 15.9 | no row |
-| scaler_ac | scaler_c1 | ss_cold |  | failed: the post of bench scaler_ac exited with 1: ceq: the phase near 3000 Hz is -108.45 deg, outside the band within 1 deg of -90; see build/crossings/scaler_ac/ss_cold/spec/scaler_ac/ss_cold/post.log |
-| scaler_ac | scaler_c1 | ff_hot_low |  | failed: the post of bench scaler_ac exited with 1: ceq: the phase near 3000 Hz is -86.62 deg, outside the band within 1 deg of -90; see build/crossings/scaler_ac/ff_hot_low/spec/scaler_ac/ff_hot_low/post.log |
-| scaler_ac | scaler_c1 | ss_bcs |  | failed: the post of bench scaler_ac exited with 1: ceq: the phase near 3000 Hz is -74.18 deg, outside the band within 1 deg of -90; see build/crossings/scaler_ac/ss_bcs/spec/scaler_ac/ss_bcs/post.log |
-| scaler_ac | scaler_c1 | ff_wcs |  | failed: the post of bench scaler_ac exited with 1: ceq: the phase near 3000 Hz is -86.61 deg, outside the band within 1 deg of -90; see build/crossings/scaler_ac/ff_wcs/spec/scaler_ac/ff_wcs/post.log |
-| fvf_loop | scaler_c1 follower loop | ss_cold | phase_margin_deg 36.2, loop_gain_3k_db 40.37, loop_gain_20k_db 24.66 | missed: fvf_phase_margin 36.2048 deg (at least 45) |
-| fvf_loop | scaler_c1 follower loop | ff_hot_low | phase_margin_deg 136.5, loop_gain_3k_db 5.237, loop_gain_20k_db 5.113 | met (fvf_phase_margin) |
-| fvf_loop | scaler_c1 follower loop | ss_bcs | phase_margin_deg 40.42, loop_gain_3k_db 40.65, loop_gain_20k_db 29.33 | missed: fvf_phase_margin 40.4244 deg (at least 45) |
-| fvf_loop | scaler_c1 follower loop | ff_wcs | phase_margin_deg 127.9, loop_gain_3k_db 11.93, loop_gain_20k_db 8.061 | met (fvf_phase_margin) |
-| scaler_step | scaler_c1 on a floating node | ss_cold | ring_ratio 9.578e-05, collapsed 0 | met (scaler_ring, scaler_collapse) |
-| scaler_step | scaler_c1 on a floating node | ff_hot_low | ring_ratio 0.003175, collapsed 0 | met (scaler_ring, scaler_collapse) |
-| scaler_step | scaler_c1 on a floating node | ss_bcs | ring_ratio 0.000148, collapsed 0 | met (scaler_ring, scaler_collapse) |
-| scaler_step | scaler_c1 on a floating node | ff_wcs | ring_ratio 0.003411, collapsed 0 | met (scaler_ring, scaler_collapse) |
+| scaler_ac | scaler_c1 | ss_cold |  | failed: the post of bench scaler_ac exited with 1: ceq: the phase near 3000 Hz is -92.34 deg, outside the band within 1 deg of -90; see build/crossings/scaler_ac/ss_cold/spec/scaler_ac/ss_cold/post.log |
+| scaler_ac | scaler_c1 | ff_hot_low |  | failed: the post of bench scaler_ac exited with 1: ceq: the phase near 3000 Hz is -113.49 deg, outside the band within 1 deg of -90; see build/crossings/scaler_ac/ff_hot_low/spec/scaler_ac/ff_hot_low/post.log |
+| scaler_ac | scaler_c1 | ss_bcs |  | failed: the post of bench scaler_ac exited with 1: ceq: the phase near 3000 Hz is -91.68 deg, outside the band within 1 deg of -90; see build/crossings/scaler_ac/ss_bcs/spec/scaler_ac/ss_bcs/post.log |
+| scaler_ac | scaler_c1 | ff_wcs |  | failed: the post of bench scaler_ac exited with 1: ceq: the phase near 3000 Hz is -88.47 deg, outside the band within 1 deg of -90; see build/crossings/scaler_ac/ff_wcs/spec/scaler_ac/ff_wcs/post.log |
+| fvf_loop | scaler_c1 follower loop | ss_cold | phase_margin_deg 51.64, loop_gain_3k_db 32.67, loop_gain_20k_db 25.76 | met (fvf_phase_margin, fvf_loop_gain) |
+| fvf_loop | scaler_c1 follower loop | ff_hot_low | phase_margin_deg 58.77, loop_gain_3k_db 31.72, loop_gain_20k_db 27.9 | met (fvf_phase_margin, fvf_loop_gain) |
+| fvf_loop | scaler_c1 follower loop | ss_bcs | phase_margin_deg 52.02, loop_gain_3k_db 33.31, loop_gain_20k_db 28.25 | met (fvf_phase_margin, fvf_loop_gain) |
+| fvf_loop | scaler_c1 follower loop | ff_wcs | phase_margin_deg 63.03, loop_gain_3k_db 29.19, loop_gain_20k_db 24.76 | missed: fvf_loop_gain 29.1871 dB (at least 30) |
+| scaler_step | scaler_c1 on a floating node | ss_cold | ring_ratio 1.631e-05, collapsed 0 | met (scaler_ring, scaler_collapse) |
+| scaler_step | scaler_c1 on a floating node | ff_hot_low | ring_ratio 8.93e-05, collapsed 0 | met (scaler_ring, scaler_collapse) |
+| scaler_step | scaler_c1 on a floating node | ss_bcs | ring_ratio 4.107e-05, collapsed 0 | met (scaler_ring, scaler_collapse) |
+| scaler_step | scaler_c1 on a floating node | ff_wcs | ring_ratio 2.911e-05, collapsed 0 | met (scaler_ring, scaler_collapse) |
