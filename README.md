@@ -17,31 +17,40 @@ the gm of every OTA through a 5-bit DAC so that the band edge holds over process
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet). The tt column comes from one-corner runs on
-this commit (`signoff sim signoff/nano_scaler.toml BENCH --corner tt`); the worst-corner column comes from the
-last full `signoff run signoff/nano_scaler.toml` (the run that CI makes), except where a row names its own
-run. Rows not met are listed with their reasons in signoff/pending.
+All figures come from the schematic (no layout is drawn yet), from one `signoff run signoff/nano_scaler.toml`
+(the run that CI makes) on commit 1650498, whose cells are those of this commit. Rows not met are listed with
+their reasons in signoff/pending.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Band edge after calibration (tt) | within +-5% | +2.41% (code 17 in both passes) | | met |
-| Band edge after calibration, every corner | within +-5% | +2.41% | -67.4% at ff_hot, no figure at ss_cold | missed |
-| Untrimmed band edge (code 16), reported | | 2995 Hz | 1137 Hz at ss_hot (scratch AC run) | |
-| Passband ripple | at most 1 dB | 0.51 dB | no figure at ss_cold | open |
-| Attenuation at 12 kHz | at least 30 dB | 38.2 dB | no figure at ss_cold | open |
-| THD, 50 mV peak differential at 1 kHz | at most 1.5% | 0.24% (code 16 by AC search) | no figure at ss_cold | open |
-| Supply current, calibration idle | at most 150 uA | 117.1 uA | (tt only) | met |
-| OTA gm at code 0 against code 16 | at most -40% | -46.5% | -40.0% at ff_hot | met |
-| OTA gm at code 31 against code 16 | at least +40% | +42.2% | -46.9% at ss_hot, +17.7% at ff_hot | missed |
-| CMFB loop phase margin | at least 45 deg | 77.1 deg | 72.5 deg at ff_hot | met |
-| FVF loop phase margin (bias cell) | at least 45 deg | 49.9 deg | not run at the corners on the bias cell yet | open |
-| Bias start-up, worse of 10 us and 10 ms ramps | at most 100 us | 11.8 us | dead at ss_cold | missed |
-| Scaler 1-degree band, low end (bias cell) | at most 300 Hz | 162 Hz | no figure at ss_cold, ff_hot, ss_hot | open |
-| Scaler 1-degree band, high end (bias cell) | at least 20 kHz | 34.6 kHz | as above | open |
-| Scaler Ceq against 8*Cb | within +-15% | +2.4% | as above | open |
-| Output offset sigma, 20 samples at ss_hot | below 10 mV | | 239 mV (19 of 20 samples) | missed |
-| Input-referred noise, 100 Hz to 3 kHz (stretch, estimate from .noise) | at most 100 uVrms | 236 uVrms | 279 uVrms at ss_hot | missed |
+| Band edge after calibration (tt) | within +-5% | +0.98% (codes 17 and 16, mean 17) | | met |
+| Band edge after calibration, every corner | within +-5% | +0.98% | -8.01% at ss_hot (code 20), no figure at ss_cold | missed |
+| Untrimmed band edge (code 16), reported | | 2940 Hz | 2443 Hz at ss_hot, 3699 Hz at ff_hot | |
+| Passband ripple | at most 1 dB | 0.52 dB | no figure at ss_cold | open |
+| Attenuation at 12 kHz | at least 30 dB | 38.6 dB | no figure at ss_cold | open |
+| THD, 50 mV peak differential at 1 kHz | at most 1.5% | 0.36% (code 17) | 0.89% at ss_hot, no figure at ss_cold | open |
+| Supply current, calibration idle | at most 150 uA | 129.4 uA | (tt only) | met |
+| OTA gm at code 0 against code 16 | at most -40% | -47.8% | -47.4% at ff_hot | met |
+| OTA gm at code 31 against code 16 | at least +40% | +46.7% | +46.4% at ff_hot | met |
+| CMFB loop phase margin | at least 45 deg | 62.7 deg | 47.7 deg at ff_hot | met |
+| FVF loop phase margin (bias cell) | at least 45 deg | 53.8 deg | 50.9 deg at ss_hot | met |
+| Bias start-up, worse of 10 us and 10 ms ramps | at most 100 us | 25.2 us | 26.6 us at ff_hot | met |
+| Scaler 1-degree band, low end | at most 300 Hz | 111 Hz | no figure at ss_cold, ff_hot, ss_hot (offset runs) | open |
+| Scaler 1-degree band, high end | at least 20 kHz | 46.0 kHz | as above | open |
+| Scaler multiplier (Ceq less Cd) against 8*Cb | within +-15% | +0.98% | as above | open |
+| Output offset sigma, 20 samples at ss_hot | below 10 mV | | 23.2 mV | missed |
+| Input-referred noise, 100 Hz to 3 kHz (stretch) | at most 100 uVrms | 287 uVrms | 1042 uVrms at ss_cold | missed |
+| Own: follower loop gain at 3 kHz | at least 30 dB | 33.1 dB | 29.2 dB at ff_hot | missed |
+| Own: worst scaler device saturation margin | at least 50 mV | 22.2 mV | -6.0 mV at ff_hot | missed |
+| Own: band edge reversals against code | none | 0 | no figure at ss_cold | open |
+| Own: integrator excess phase at 3 kHz | at most 0.1 deg | 0.094 deg | 0.122 deg at ff_hot | missed |
+| Own: ladder model of the parts in place against AC | at most 0.5% | 0.15% | 0.37% at ss_hot, no figure at ss_cold | open |
+| Own: node a common mode at the strobe | at most 5 mV | 27.4 mV | 85.5 mV at ss_hot | missed |
+| Own: OTA output resistance | at least 125 MOhm | 1108 MOhm | 138 MOhm at ff_hot | met |
 | Model band edge, calibration replay, logic bench, reset test, flow | | | | not built yet |
+
+The follower loop gain row was added after that run; its figures are the loop_gain_3k_db that fvf_loop printed
+in the same run.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. Every figure that is not met yet,
 and every part not built yet, is listed with its reason in [signoff/pending](signoff/pending), which CI prints.

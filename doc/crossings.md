@@ -18,7 +18,7 @@ row, or it is listed in signoff/pending.
 ## Results
 
 All figures come from the schematic, one `signoff sim crossings/nano_scaler_crossings.toml BENCH --corner CROSSING` run each, on commit
-23792c8 with changes to cells, benches, tools or signoff not yet committed. "no row" means that no row of the specification reads the bench, so its figures are only
+618385e. "no row" means that no row of the specification reads the bench, so its figures are only
 reported.
 
 | Bench | Block | Crossing | Figures | Rows |

@@ -296,6 +296,15 @@ filter's AC gives 2892, 2994 and 3074 Hz at codes 15, 16 and 17, and thd gives 0
   integrators' net excess phase is +0.048, -0.045 and +0.015 deg at nodes a, b and c. A ladder of these parts
   (|G| with a phase that grows with f, C with a loss that grows with f^2) gives 2990 Hz against 2996 Hz from the
   AC run (0.18%), and the integrator phase now moves the edge by -0.14%.
+- **Band edge after calibration at the hot corners, open.** With the servoed scaler and the reworked OTA and
+  bias (`signoff run` on commit 1650498, schematic) tt lands on code 17 (+0.98%), but ff_hot lands on code 8
+  (-6.33%) where the AC search finds code 10 (+1.0%), and ss_hot on code 20 (-8.01%) where it finds code 23.
+  Both passes agree, so the error is not a constant current on node a. Node a's common mode at the strobe is
+  27, 46 and 86 mV off vcm at tt, ff_hot and ss_hot (0.6 mV before the scaler's rework), and the servoed
+  scaler pushes 0.6 to 1.5 uA of common-mode current into its node (scaler_ac, dc_error_common_na), which the
+  CMFB must take from the OTA sinks. The next step is to bring that current back to the CMFB's range and to
+  check Gaa's large-signal G at the shifted common mode. At ss_cold the whole filter's operating point still
+  fails.
 - **Length of the calibrated run.** The first run took 22 minutes at tt (145,000 time points for 4.7 ms, about
   30 for each clock edge). KLU halves the time of a run. reltol 1e-3 cut it by a third more, but then the run
   stopped with 'timestep too small' at the second strobe, so it was taken out. In the sign-off run with the
