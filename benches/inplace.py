@@ -9,11 +9,11 @@ holds the scaler, the CMFB, the wires, the OTA inputs and outputs and the compar
 
 import cmath
 import math
-import re
 
 import numpy as np
 
 import filterbench as fb
+import response
 
 CODE = 16
 NODES = {"a": ("ap", "an"), "b": ("bp", "bn"), "c": ("outp", "outn")}
@@ -39,7 +39,7 @@ def probed_filter(text):
             probe = f"{name}_{node}"
             words[1 + index] = probe
             lines.append(f"v{probe} {probe} {node} 0")
-            probes.append((name, node, f"v{probe}"))
+            probes.append((name, node, f"v.xdut.xfilter.v{probe}#branch"))
         lines.append(" ".join(words) if pins else line)
     found = {name for name, _, _ in probes}
     missing = (set(OTAS) | set(SCALERS)) - found
@@ -56,7 +56,7 @@ def run_probed():
     deck = deck.replace(str(fb.ROOT / "cells" / "filter.spice"), str(here / "filter_probed.spice"))
     vectors = ["v(inp)", "v(inn)", "v(xdut.ap)", "v(xdut.an)", "v(xdut.xfilter.bp)", "v(xdut.xfilter.bn)",
                "v(outp)", "v(outn)"]
-    vectors += [f"{source}#branch".replace("v", "v.xdut.xfilter.v", 1) for _, _, source in probes]
+    vectors += [branch for _, _, branch in probes]
     deck = deck.replace("wrdata gain.txt gain", "wrdata gain.txt gain\nwrdata probes.txt " + " ".join(vectors))
     fb.run("probed", deck)
     rows = np.loadtxt(here / "probes.txt")
@@ -69,9 +69,7 @@ def run_probed():
                "a": value["v(xdut.ap)"] - value["v(xdut.an)"],
                "b": value["v(xdut.xfilter.bp)"] - value["v(xdut.xfilter.bn)"],
                "c": value["v(outp)"] - value["v(outn)"]}
-    current = {}
-    for name, node, source in probes:
-        current[(name, node)] = value[f"{source}#branch".replace("v", "v.xdut.xfilter.v", 1)]
+    current = {(name, node): value[branch] for name, node, branch in probes}
     return frequency, voltage, current
 
 
@@ -86,7 +84,7 @@ def ota_node(name):
     return OTAS[name][0]
 
 
-def response(frequency, gains, admittances):
+def ladder_response(frequency, gains, admittances):
     """V_c / V_in of the three-node ladder: Y_k V_k equals the sum of G_i V_source(i) into node k."""
     out = []
     index = {"a": 0, "b": 1, "c": 2}
@@ -105,14 +103,12 @@ def response(frequency, gains, admittances):
 
 
 def edge(frequency, gain):
-    """-0.5 dB point against the gain at the lowest frequency, last crossing, on a fine log grid."""
-    level = 20 * np.log10(np.abs(gain) / abs(gain[0]))
-    above = np.nonzero(level >= -0.5)[0]
-    if len(above) == 0 or above[-1] == len(level) - 1:
-        raise fb.BenchError("the ladder's gain never falls through -0.5 dB")
-    k = above[-1]
-    u = (-0.5 - level[k]) / (level[k + 1] - level[k])
-    return float(np.exp(np.log(frequency[k]) + u * np.log(frequency[k + 1] / frequency[k])))
+    """Band edge read as every bench reads it (tools/response.py)."""
+    rows = [(f, g.real, g.imag) for f, g in zip(frequency, gain)]
+    try:
+        return response.figures(rows)["band_edge_hz"]
+    except response.BadInput as error:
+        raise fb.BenchError(f"ladder: {error}") from None
 
 
 def at(frequency, series, hertz):
@@ -166,12 +162,12 @@ def main():
     print(f"integrator_phase_worst_deg = {worst:.6g}")
 
     ac_edge = edge(frequency, measured)
-    exact_edge = edge(fine, response(fine, {k: resample(v) for k, v in gains.items()},
+    exact_edge = edge(fine, ladder_response(fine, {k: resample(v) for k, v in gains.items()},
                                      {k: resample(v) for k, v in admittances.items()}))
-    parts_edge = edge(fine, response(fine, parts_gain, parts_admittance))
+    parts_edge = edge(fine, ladder_response(fine, parts_gain, parts_admittance))
     flat_gain = {name: np.sign(series[0].real) * np.abs(series) for name, series in parts_gain.items()}
     lossless = {node: 2j * math.pi * fine * capacitance for node, capacitance in capacitances.items()}
-    ideal_edge = edge(fine, response(fine, flat_gain, lossless))
+    ideal_edge = edge(fine, ladder_response(fine, flat_gain, lossless))
     print(f"ac_band_edge_hz = {ac_edge:.6g}")
     print(f"probed_ladder_edge_hz = {exact_edge:.6g}")
     print(f"parts_ladder_edge_hz = {parts_edge:.6g}")

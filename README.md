@@ -44,13 +44,14 @@ their reasons in signoff/pending.
 | Own: worst scaler device saturation margin | at least 50 mV | 22.2 mV | -6.0 mV at ff_hot | missed |
 | Own: band edge reversals against code | none | 0 | no figure at ss_cold | open |
 | Own: integrator excess phase at 3 kHz | at most 0.1 deg | 0.094 deg | 0.122 deg at ff_hot | missed |
-| Own: ladder model of the parts in place against AC | at most 0.5% | 0.15% | 0.37% at ss_hot, no figure at ss_cold | open |
+| Own: ladder model of the parts in place against AC | at most 0.5% | 0.19% | 0.42% at ss_hot, no figure at ss_cold | open |
 | Own: node a common mode at the strobe | at most 5 mV | 27.4 mV | 85.5 mV at ss_hot | missed |
 | Own: OTA output resistance | at least 125 MOhm | 1108 MOhm | 138 MOhm at ff_hot | met |
 | Model band edge, calibration replay, logic bench, reset test, flow | | | | not built yet |
 
 The follower loop gain row was added after that run; its figures are the loop_gain_3k_db that fvf_loop printed
-in the same run.
+in the same run. The ladder model's figures come from `signoff sim signoff/nano_scaler.toml inplace` at
+tt, ff_hot and ss_hot on this commit, after the bench took the project's own band-edge reading.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. Every figure that is not met yet,
 and every part not built yet, is listed with its reason in [signoff/pending](signoff/pending), which CI prints.

@@ -291,7 +291,7 @@ filter's AC gives 2892, 2994 and 3074 Hz at codes 15, 16 and 17, and thd gives 0
 - **Ladder model from the parts in place.** benches/inplace.py probes every OTA output and scaler input of the
   filter at code 16 and builds the ladder from what it measures: each OTA's G and phase against the node that
   feeds it, and each node's admittance (scaler, CMFB, wires, OTA ports and comparator together). At tt
-  (`signoff sim signoff/nano_scaler.toml inplace --corner tt`, schematic) the nodes are 0.4 to 0.6% below
+  (`signoff sim signoff/nano_scaler.toml inplace --corner tt`, schematic, before the scaler's servo) the nodes are 0.4 to 0.6% below
   their design capacitance, the OTAs sit at 3.973 to 3.980 uS with -0.08 to +0.06 deg at 3 kHz, and the
   integrators' net excess phase is +0.048, -0.045 and +0.015 deg at nodes a, b and c. A ladder of these parts
   (|G| with a phase that grows with f, C with a loss that grows with f^2) gives 2990 Hz against 2996 Hz from the
