@@ -97,6 +97,10 @@ def word(row, column, prefix, supply):
 
 
 def main():
+    # ngspice goes on without a d_cosim library it cannot load, and the run then ends in "done never rose"
+    if not fb.COSIM.is_file():
+        print(f"calibrated: no logic library {fb.COSIM}; build it with make cosim", file=sys.stderr)
+        return 1
     supply = fb.vdd()
     stop_us = RAMP_US + CLOCK_US * (SETTLE + TRIALS * (RESET + INTEGRATE + 2) + 8) + AFTER_DONE_US
     deck, saved = transient_deck(stop_us)
