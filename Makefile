@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/nano_scaler.toml
 COSIM := build/cosim/cal_sar_cosim.so
 
-.PHONY: all cosim run test signoff crossings sensitivity clean
+.PHONY: all cosim run test signoff crossings sensitivity layout layout-check clean
 
 all: cosim
 
@@ -25,6 +25,20 @@ crossings: cosim
 # Gate-source sensitivity of the OTA's and scaler_c1's DC error currents at tt and ss_hot: rewrites doc/sensitivity.md
 sensitivity:
 	python3 tools/sensitivity.py report
+
+# scaler_c1 drawn by Magic from its netlist, then the kit-rule scripts on it
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/scaler_c1.gds
+
+build/layout/scaler_c1.gds: layout/scaler_c1.tcl layout/add_extblock.py cells/scaler_c1.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/scaler_c1.tcl < /dev/null
+	$(PYTHON_EXE) layout/add_extblock.py $@
+
+layout-check: layout
+	$(PYTHON_EXE) tools/kit_rules/lu_b.py build/layout/scaler_c1.gds --cell scaler_c1
+	$(PYTHON_EXE) tools/kit_rules/wide_metal.py build/layout/scaler_c1.gds --cell scaler_c1
 
 test: cosim
 	python3 -m pytest -q tests

@@ -1,0 +1,530 @@
+# scaler_c1 layout, drawn by Magic from the kit's device generators.
+# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/scaler_c1.tcl
+#
+# Every size comes from cells/scaler_c1.spice. The devices sit in two rows, A above and B below a channel
+# in which every net has its own Metal4 track. Row A reaches its tracks on Metal3, row B on Metal5, so the
+# two rows never share a tap layer. Metal1 and Metal2 are kept for wiring inside a device.
+
+set netlist cells/scaler_c1.spice
+set cell scaler_c1
+set out_dir build/layout
+
+# Row contents, left to right. NAME is a whole device, NAME/K one of K equal units of it, and
+# dummy/NAME/K a dummy of that unit with every terminal on the device's body. Mirrors and the M2:M4
+# pairs are common-centroid arrays with a dummy at each end.
+set row_a {
+    xcb1 xcb2 xcb3 xcb4 xcb5 xcb6 xcda1 xcda2 xcsa xcsb xcsr xz1aa xz1ab xz1ba xz1bb
+    xcs xcbal xcbd xccn xcc3
+}
+set row_b {
+    xrda xrdb xrsa1 xrsa2 xrsa3 xrsa4 xrsb1 xrsb2 xrsb3 xrsb4 xrsr1 xrsr2 xrsr3 xrsr4
+    xr1a xr1aa xr1ab xr1b xr1ba xr1bb xr2a xr2aa xr2ab xr2b xr2ba xr2bb
+}
+set row_c {
+    xrn xrp
+    xm1a xmca xmya xmta xmsa
+    dummy/xm2a/7 xm2a/7 xm4a/9 xm2a/7 xm4a/9 xm4a/9 xm2a/7 xm4a/9 xm4a/9 dummy/xm2a/7
+    xm2a/7 xm4a/9 xm2a/7 xm4a/9 xm4a/9 xm2a/7 xm2a/7 xm4a/9 dummy/xm2a/7
+    xm3a
+    dummy/xp1a/1 xp1aa xp1a xp1ab dummy/xp1a/1
+    dummy/xn2a/1 xn2aa xn2a xn2ab dummy/xn2a/1
+    xn2ac
+    dummy/xp3a/1 xp3ao/2 xp3a xp3ao/2 dummy/xp3a/1
+    dummy/xp3ac/1 xp3aoc/2 xp3ac xp3aoc/2 dummy/xp3ac/1
+    xnoa xnoca
+    xmyr xmtr xmsr xm1r1 xm1r2 xmcr xm2r xpw xnw xpst xnm xnm2 xpref xnm3 xpr1 xpr2 xpd xnd xmyc xm2c
+    xpa xna xns xcn1 xpcn xcns xpc xnc xnc2 xpr3 xpr4
+    xm1b xmcb xmyb xmtb xmsb
+    dummy/xm2b/7 xm2b/7 xm4b/9 xm2b/7 xm4b/9 xm4b/9 xm2b/7 xm4b/9 xm4b/9 dummy/xm2b/7
+    xm2b/7 xm4b/9 xm2b/7 xm4b/9 xm4b/9 xm2b/7 xm2b/7 xm4b/9 dummy/xm2b/7
+    xm3b
+    dummy/xp1b/1 xp1ba xp1b xp1bb dummy/xp1b/1
+    dummy/xn2b/1 xn2ba xn2b xn2bb dummy/xn2b/1
+    xn2bc
+    dummy/xp3b/1 xp3bo/2 xp3b xp3bo/2 dummy/xp3b/1
+    dummy/xp3bc/1 xp3boc/2 xp3bc xp3boc/2 dummy/xp3bc/1
+    xnob xnocb
+}
+
+# Longest resistor segment (um). A resistor is drawn as an even number of equal straight segments in
+# series, so both its ends face the channel.
+set segment_max 100.0
+set segment_pitch 1.4
+set element_gap 2.0
+set track_pitch 0.8
+set track_width 0.3
+set tap_width 0.3
+set pad 0.4
+set cut 0.2
+
+# Grid and painting
+
+proc g {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set x [g $x]
+    set y [g $y]
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Magic turns a via back into metal where metal is painted over it, so every via waits in this list
+# until all metal is down.
+set vias {}
+
+proc via {level x y size} {
+    global vias
+    lappend vias [list $level $x $y $size]
+}
+
+# Via stack at one point, from metal level `from` up to level `to` (1 to 6, 6 is TopMetal1)
+proc stack {x y from to} {
+    global pad cut
+    for {set level $from} {$level <= $to} {incr level} {
+        square metal$level $x $y $pad
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x $y $cut
+    }
+}
+
+# Netlist
+
+proc value_um {text} {
+    set text [string tolower $text]
+    if {[string index $text end] eq "u"} {
+        return [expr {double([string range $text 0 end-1])}]
+    }
+    return [expr {double($text) * 1e6}]
+}
+
+proc read_netlist {path name} {
+    global devices ports
+    set handle [open $path]
+    set lines {}
+    foreach line [split [read $handle] "\n"] {
+        set line [string trim $line]
+        if {[string match "+*" $line]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $handle
+
+    set inside 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $name} {
+            set inside 1
+            set ports [lrange $words 2 end]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string index $first 0] eq "x"} {
+            set nodes {}
+            set params [dict create ng 1]
+            set model ""
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] > 0} {
+                    lassign [split $word =] key value
+                    dict set params [string tolower $key] $value
+                } elseif {$model eq ""} {
+                    lappend nodes $word
+                }
+            }
+            set model [lindex $nodes end]
+            set nodes [lrange $nodes 0 end-1]
+            dict set devices $first [dict create model $model nodes $nodes params $params]
+        }
+    }
+}
+
+# Elements: one device, unit, dummy or resistor, with its bounding box and its taps
+
+proc mos_element {entry side} {
+    global devices
+    set parts [split $entry /]
+    set dummy 0
+    if {[lindex $parts 0] eq "dummy"} {
+        set dummy 1
+        set parts [lrange $parts 1 end]
+    }
+    set name [lindex $parts 0]
+    set units [expr {[llength $parts] > 1 ? [lindex $parts 1] : 1}]
+    set device [dict get $devices $name]
+    set params [dict get $device params]
+    set ng [dict get $params ng]
+    set finger_w [expr {[value_um [dict get $params w]] / $ng}]
+    set l [value_um [dict get $params l]]
+    set nf [expr {$ng / $units}]
+    lassign [dict get $device nodes] drain gate source body
+    if {$dummy} {
+        lassign [list $body $body $body] drain gate source
+    }
+
+    set pitch [expr {$l + 0.38}]
+    set hw [expr {$nf * $pitch / 2.0 + 0.51}]
+    set hh [expr {$finger_w / 2.0 + 0.495}]
+    set stripes {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend stripes [expr {($i - $nf / 2.0) * $pitch}]
+    }
+    set drain_y [expr {-$hh - 0.15 - 0.5}]
+    set source_y [expr {$hh + 0.15 + 0.5}]
+    set gate_y [expr {$source_y + 0.7}]
+    set gate_x [expr {$hw + 0.15 + 0.7}]
+    set body_x [expr {-$gate_x}]
+
+    set taps [list \
+        [list $drain [lindex $stripes 0] $drain_y 2] \
+        [list $source [lindex $stripes 1] $source_y 2] \
+        [list $gate $gate_x $gate_y 1] \
+        [list $body $body_x 0.0 1]]
+    set bbox [list [expr {$body_x - 0.35}] [expr {$drain_y - 0.35}] [expr {$gate_x + 0.35}] [expr {$gate_y + 0.35}]]
+    set cellname [string map {/ _} "dev_$entry"]
+    return [dict create kind mos entry $entry cellname $cellname model [dict get $device model] \
+        finger_w $finger_w l $l nf $nf stripes $stripes hh $hh hw $hw finger_w $finger_w \
+        drain_y $drain_y source_y $source_y gate_y $gate_y gate_x $gate_x body_x $body_x \
+        taps $taps bbox $bbox]
+}
+
+proc res_element {name side} {
+    global devices segment_max segment_pitch
+    set device [dict get $devices $name]
+    set l [value_um [dict get $device params l]]
+    set w [value_um [dict get $device params w]]
+    set count [expr {2 * int(ceil($l / (2.0 * $segment_max)))}]
+    set length [expr {$l / $count}]
+    set head [expr {$length / 2.0 + 0.24}]
+    set near [expr {$side eq "b" ? $head : -$head}]
+    lassign [dict get $device nodes] first second
+    set last_x [expr {($count - 1) * $segment_pitch}]
+    set taps [list [list $first 0.0 $near 2] [list $second $last_x $near 2]]
+    set bbox [list -0.6 [expr {-$head - 0.5}] [expr {$last_x + 0.6}] [expr {$head + 0.5}]]
+    return [dict create kind res entry $name cellname dev_$name count $count length $length w $w \
+        head $head near $near taps $taps bbox $bbox]
+}
+
+proc cap_element {name side} {
+    global devices
+    set device [dict get $devices $name]
+    set size [value_um [dict get $device params w]]
+    set edge [expr {$size / 2.0 + 0.6}]
+    set sign [expr {$side eq "b" ? 1.0 : -1.0}]
+    lassign [dict get $device nodes] top bottom
+    set taps [list \
+        [list $top [expr {$size / 4.0}] [expr {$sign * ($edge + 3.0)}] 5] \
+        [list $bottom [expr {-$size / 4.0}] [expr {$sign * ($edge + 1.0)}] 5]]
+    set reach [expr {$edge + 4.3}]
+    if {$side eq "b"} {
+        set bbox [list [expr {-$edge}] [expr {-$edge}] $edge $reach]
+    } else {
+        set bbox [list [expr {-$edge}] [expr {-$reach}] $edge $edge]
+    }
+    return [dict create kind cap entry $name cellname dev_$name size $size edge $edge sign $sign \
+        taps $taps bbox $bbox]
+}
+
+proc make_element {entry side} {
+    global devices
+    set name [lindex [split [string map {dummy/ ""} $entry] /] 0]
+    set model [dict get $devices $name model]
+    switch -glob -- $model {
+        sg13_lv_* { return [mos_element $entry $side] }
+        rppd { return [res_element $name $side] }
+        cap_cmim { return [cap_element $name $side] }
+    }
+    error "no drawing for $name ($model)"
+}
+
+# Device cells from the kit's generators
+
+proc draw_device {element} {
+    set cellname [dict get $element cellname]
+    load $cellname -silent
+    box values 0 0 0 0
+    switch [dict get $element kind] {
+        mos {
+            set model [dict get $element model]
+            set params [dict merge [sg13g2::${model}_defaults] [dict create \
+                w [dict get $element finger_w] l [dict get $element l] nf [dict get $element nf] \
+                guard 1 gtc 0 botc 0 full_metal 0 conn_gates 1 viagate 0 doports 0]]
+            sg13g2::${model}_draw $params
+        }
+        res {
+            set params [dict merge [sg13g2::rppd_defaults] [dict create \
+                w [dict get $element w] l [dict get $element length] guard 0 bar 0 doports 0]]
+            sg13g2::rppd_draw $params
+        }
+        cap {
+            set size [dict get $element size]
+            set params [dict merge [sg13g2::cap_cmim_defaults] [dict create w $size l $size doports 0]]
+            sg13g2::cap_cmim_draw $params
+        }
+    }
+    save $cellname
+}
+
+# Wiring inside an element, in the top cell
+
+proc wire_mos {element ox oy} {
+    set stripes [dict get $element stripes]
+    set nf [dict get $element nf]
+    set finger_w [dict get $element finger_w]
+    set top [expr {$finger_w / 2.0 - 0.095}]
+    set bottom [expr {-$finger_w / 2.0 - 0.095}]
+    set drain_y [dict get $element drain_y]
+    set source_y [dict get $element source_y]
+    set gate_y [dict get $element gate_y]
+    set gate_x [dict get $element gate_x]
+    set body_x [dict get $element body_x]
+    set hw [dict get $element hw]
+
+    # drains down, sources up, on Metal2
+    set last_drain 0
+    set last_source 1
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$ox + [lindex $stripes $i]}]
+        if {$i % 2 == 0} {
+            rect metal2 [expr {$x - 0.1}] [expr {$oy + $drain_y}] [expr {$x + 0.1}] [expr {$oy + $bottom + 0.1}]
+            set last_drain $i
+        } else {
+            rect metal2 [expr {$x - 0.1}] [expr {$oy + $top - 0.1}] [expr {$x + 0.1}] [expr {$oy + $source_y}]
+            set last_source $i
+        }
+    }
+    rect metal2 [expr {$ox + [lindex $stripes 0] - 0.2}] [expr {$oy + $drain_y - 0.15}] \
+        [expr {$ox + [lindex $stripes $last_drain] + 0.2}] [expr {$oy + $drain_y + 0.15}]
+    rect metal2 [expr {$ox + [lindex $stripes 1] - 0.2}] [expr {$oy + $source_y - 0.15}] \
+        [expr {$ox + [lindex $stripes $last_source] + 0.2}] [expr {$oy + $source_y + 0.15}]
+
+    # gate riser through the open top of the ring, then out to the right
+    set riser_x [expr {$ox + [lindex $stripes end]}]
+    set bar_y [expr {$oy + $finger_w / 2.0 + 0.125}]
+    rect metal1 [expr {$riser_x - 0.1}] [expr {$bar_y - 0.08}] [expr {$riser_x + 0.1}] [expr {$oy + $gate_y + 0.15}]
+    rect metal1 [expr {$riser_x - 0.1}] [expr {$oy + $gate_y - 0.15}] [expr {$ox + $gate_x + 0.2}] [expr {$oy + $gate_y + 0.15}]
+
+    # body stub from the ring's left side
+    rect metal1 [expr {$ox + $body_x - 0.2}] [expr {$oy - 0.15}] [expr {$ox - $hw + 0.08}] [expr {$oy + 0.15}]
+}
+
+proc wire_res {element ox oy} {
+    global segment_pitch
+    set count [dict get $element count]
+    set head [dict get $element head]
+    set near [dict get $element near]
+    # joints alternate between the far and the near end
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set y [expr {$i % 2 == 0 ? -$near : $near}]
+        set x1 [expr {$ox + $i * $segment_pitch - 0.23}]
+        set x2 [expr {$ox + ($i + 1) * $segment_pitch + 0.23}]
+        rect metal1 $x1 [expr {$oy + $y - 0.145}] $x2 [expr {$oy + $y + 0.145}]
+    }
+}
+
+proc wire_cap {element ox oy} {
+    set size [dict get $element size]
+    set edge [dict get $element edge]
+    set sign [dict get $element sign]
+    set bottom_x [expr {$ox - $size / 4.0}]
+    set top_x [expr {$ox + $size / 4.0}]
+
+    # bottom plate tab on Metal5
+    rect metal5 [expr {$bottom_x - 0.5}] [expr {$oy + $sign * ($edge - 0.1)}] \
+        [expr {$bottom_x + 0.5}] [expr {$oy + $sign * ($edge + 1.5)}]
+
+    # top plate tab on TopMetal1, down to a Metal5 island through TopVia1
+    set inner [expr {$size / 2.0 - 0.2}]
+    set island_y [expr {$oy + $sign * ($edge + 3.0)}]
+    rect metal6 [expr {$top_x - 1.0}] [expr {$oy + $sign * ($inner - 0.1)}] \
+        [expr {$top_x + 1.0}] [expr {$oy + $sign * ($edge + 4.0)}]
+    square metal5 $top_x $island_y 1.6
+    # TopVia1 cuts are 0.42 um inside a 0.1 um border
+    via 5 $top_x $island_y 0.62
+}
+
+# Build
+
+read_netlist $netlist $cell
+file mkdir $out_dir
+cd $out_dir
+# start from nothing, since load would read cells left by an earlier run
+foreach old [glob -nocomplain *.mag] {
+    file delete $old
+}
+set elements {}
+foreach {row side entries} [list a a $row_a b b $row_b c b $row_c] {
+    set cursor 0.0
+    foreach entry $entries {
+        set element [make_element $entry $side]
+        lassign [dict get $element bbox] x1 y1 x2 y2
+        set ox [expr {$cursor - $x1}]
+        set cursor [expr {$ox + $x2 + $element_gap}]
+        dict set element row $row
+        dict set element side $side
+        dict set element ox [g $ox]
+        lappend elements $element
+    }
+    set row_width($row) $cursor
+}
+
+# Rows B and C share the lower side: C follows B
+set shift [expr {$row_width(b)}]
+set merged {}
+foreach element $elements {
+    if {[dict get $element row] eq "c"} {
+        dict set element ox [g [expr {[dict get $element ox] + $shift}]]
+    }
+    lappend merged $element
+}
+set elements $merged
+
+# Tracks: each net's span of taps, packed left edge first
+set spans [dict create]
+foreach element $elements {
+    foreach tap [dict get $element taps] {
+        lassign $tap net x
+        set x [expr {[dict get $element ox] + $x}]
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+}
+foreach port $ports {
+    if {![dict exists $spans $port]} {
+        dict set spans $port [list -4.0 -2.0]
+    }
+}
+set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
+set track_ends {}
+set track_of [dict create]
+foreach item $order {
+    set net [lindex $item 0]
+    lassign [dict get $spans $net] low high
+    set chosen -1
+    for {set t 0} {$t < [llength $track_ends]} {incr t} {
+        if {[lindex $track_ends $t] < $low - 1.0} {
+            set chosen $t
+            break
+        }
+    }
+    if {$chosen < 0} {
+        set chosen [llength $track_ends]
+        lappend track_ends $high
+    } else {
+        lset track_ends $chosen $high
+    }
+    dict set track_of $net $chosen
+}
+set tracks [llength $track_ends]
+set channel_top [expr {($tracks + 1) * $track_pitch}]
+proc track_y {index} {
+    global track_pitch
+    return [expr {($index + 1) * $track_pitch}]
+}
+
+# Vertical places: row A above the channel, rows B and C below it
+set placed {}
+foreach element $elements {
+    lassign [dict get $element bbox] x1 y1 x2 y2
+    if {[dict get $element side] eq "a"} {
+        set oy [expr {$channel_top + 2.0 - $y1}]
+    } else {
+        set oy [expr {-2.0 - $y2}]
+    }
+    dict set element oy [g $oy]
+    lappend placed $element
+}
+set elements $placed
+
+# Device cells
+set drawn {}
+foreach element $elements {
+    set cellname [dict get $element cellname]
+    if {[lsearch $drawn $cellname] < 0} {
+        draw_device $element
+        lappend drawn $cellname
+    }
+}
+
+# Top cell
+load $cell -silent
+foreach element $elements {
+    set ox [dict get $element ox]
+    set oy [dict get $element oy]
+    set copies [expr {[dict get $element kind] eq "res" ? [dict get $element count] : 1}]
+    for {set i 0} {$i < $copies} {incr i} {
+        set x [g [expr {$ox + $i * $segment_pitch}]]
+        box values ${x}um ${oy}um ${x}um ${oy}um
+        getcell [dict get $element cellname] child 0 0
+    }
+    wire_[dict get $element kind] $element $ox $oy
+}
+
+# Taps: Metal3 down from row A, Metal5 up from the lower rows
+foreach element $elements {
+    set ox [dict get $element ox]
+    set oy [dict get $element oy]
+    set side [dict get $element side]
+    foreach tap [dict get $element taps] {
+        lassign $tap net x y level
+        set x [expr {$ox + $x}]
+        set y [expr {$oy + $y}]
+        set ty [track_y [dict get $track_of $net]]
+        set half [expr {$tap_width / 2.0}]
+        if {$side eq "a"} {
+            if {$level <= 3} {
+                stack $x $y $level 3
+            } else {
+                for {set down $level} {$down > 3} {incr down -1} {
+                    stack $x $y [expr {$down - 1}] $down
+                }
+            }
+            rect metal3 [expr {$x - $half}] $ty [expr {$x + $half}] $y
+            stack $x $ty 3 4
+        } else {
+            stack $x $y $level 5
+            rect metal5 [expr {$x - $half}] $y [expr {$x + $half}] $ty
+            stack $x $ty 4 5
+        }
+    }
+}
+
+# Tracks and port labels
+set half [expr {$track_width / 2.0}]
+dict for {net span} $spans {
+    lassign $span low high
+    set y [track_y [dict get $track_of $net]]
+    rect metal4 [expr {$low - 0.2}] [expr {$y - $half}] [expr {$high + 0.2}] [expr {$y + $half}]
+}
+set index 0
+foreach port $ports {
+    lassign [dict get $spans $port] low high
+    set y [track_y [dict get $track_of $port]]
+    box values [g $low]um [g [expr {$y - $half}]]um [g [expr {$low + 0.3}]]um [g [expr {$y + $half}]]um
+    label $port c metal4
+    port make [incr index]
+}
+
+foreach item $vias {
+    lassign $item level x y size
+    square via$level $x $y $size
+}
+
+save $cell
+gds write $cell.gds
+puts "scaler_c1: [llength $elements] elements, $tracks tracks, rows [g $row_width(a)] and [g [expr {$row_width(b) + $row_width(c)}]] um"
+quit -noprompt
