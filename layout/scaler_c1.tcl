@@ -52,7 +52,7 @@ set segment_max 100.0
 set segment_pitch 1.4
 set element_gap 2.0
 set track_pitch 0.8
-set track_width 0.3
+set track_width 0.4
 set tap_width 0.3
 set pad 0.4
 set cut 0.2
@@ -174,7 +174,7 @@ proc mos_element {entry side} {
 
     set pitch [expr {$l + 0.38}]
     set hw [expr {$nf * $pitch / 2.0 + 0.51}]
-    set hh [expr {$finger_w / 2.0 + 0.495}]
+    set hh [expr {$finger_w / 2.0 + 0.59}]
     set stripes {}
     for {set i 0} {$i <= $nf} {incr i} {
         lappend stripes [expr {($i - $nf / 2.0) * $pitch}]
@@ -258,7 +258,7 @@ proc draw_device {element} {
             set model [dict get $element model]
             set params [dict merge [sg13g2::${model}_defaults] [dict create \
                 w [dict get $element finger_w] l [dict get $element l] nf [dict get $element nf] \
-                guard 1 gtc 0 botc 0 full_metal 0 conn_gates 1 viagate 0 doports 0]]
+                guard 1 gtc 0 full_metal 0 conn_gates 1 viagate 0 doports 0]]
             sg13g2::${model}_draw $params
         }
         res {
@@ -281,8 +281,8 @@ proc wire_mos {element ox oy} {
     set stripes [dict get $element stripes]
     set nf [dict get $element nf]
     set finger_w [dict get $element finger_w]
-    set top [expr {$finger_w / 2.0 - 0.095}]
-    set bottom [expr {-$finger_w / 2.0 - 0.095}]
+    set top [expr {$finger_w / 2.0}]
+    set bottom [expr {-$finger_w / 2.0}]
     set drain_y [dict get $element drain_y]
     set source_y [dict get $element source_y]
     set gate_y [dict get $element gate_y]
@@ -310,7 +310,7 @@ proc wire_mos {element ox oy} {
 
     # gate riser through the open top of the ring, then out to the right
     set riser_x [expr {$ox + [lindex $stripes end]}]
-    set bar_y [expr {$oy + $finger_w / 2.0 + 0.125}]
+    set bar_y [expr {$oy + $finger_w / 2.0 + 0.22}]
     rect metal1 [expr {$riser_x - 0.1}] [expr {$bar_y - 0.08}] [expr {$riser_x + 0.1}] [expr {$oy + $gate_y + 0.15}]
     rect metal1 [expr {$riser_x - 0.1}] [expr {$oy + $gate_y - 0.15}] [expr {$ox + $gate_x + 0.2}] [expr {$oy + $gate_y + 0.15}]
 
@@ -323,6 +323,13 @@ proc wire_res {element ox oy} {
     set count [dict get $element count]
     set head [dict get $element head]
     set near [dict get $element near]
+    # heads get Metal2 of the minimum area
+    for {set i 0} {$i < $count} {incr i} {
+        foreach y [list $head -$head] {
+            square metal2 [expr {$ox + $i * $segment_pitch}] [expr {$oy + $y}] 0.4
+        }
+    }
+
     # joints alternate between the far and the near end
     for {set i 0} {$i < $count - 1} {incr i} {
         set y [expr {$i % 2 == 0 ? -$near : $near}]
