@@ -15,6 +15,8 @@ set out_dir build/layout
 set row_a {
     xcb1 xcb2 xcb3 xcb4 xcb5 xcb6 xcda1 xcda2 xcsa xcsb xcsr xz1aa xz1ab xz1ba xz1bb
     xcs xcbal xcbd xccn xcc3
+    xmyr xmtr xmsr xm1r1 xm1r2 xmcr xm2r xpw xnw xpst xnm xnm2 xpref xnm3 xpr1 xpr2 xpd xnd xmyc xm2c
+    xpa xna xns xcn1 xpcn xcns xpc xnc xnc2 xpr3 xpr4
 }
 set row_b {
     xrda xrdb xrsa1 xrsa2 xrsa3 xrsa4 xrsb1 xrsb2 xrsb3 xrsb4 xrsr1 xrsr2 xrsr3 xrsr4
@@ -32,8 +34,6 @@ set row_c {
     dummy/xp3a/1 xp3ao/2 xp3a xp3ao/2 dummy/xp3a/1
     dummy/xp3ac/1 xp3aoc/2 xp3ac xp3aoc/2 dummy/xp3ac/1
     xnoa xnoca
-    xmyr xmtr xmsr xm1r1 xm1r2 xmcr xm2r xpw xnw xpst xnm xnm2 xpref xnm3 xpr1 xpr2 xpd xnd xmyc xm2c
-    xpa xna xns xcn1 xpcn xcns xpc xnc xnc2 xpr3 xpr4
     xm1b xmcb xmyb xmtb xmsb
     dummy/xm2b/7 xm2b/7 xm4b/9 xm2b/7 xm4b/9 xm4b/9 xm2b/7 xm4b/9 xm4b/9 dummy/xm2b/7
     xm2b/7 xm4b/9 xm2b/7 xm4b/9 xm4b/9 xm2b/7 xm2b/7 xm4b/9 dummy/xm2b/7
