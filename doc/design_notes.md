@@ -383,3 +383,66 @@ filter's AC gives 2892, 2994 and 3074 Hz at codes 15, 16 and 17, and thd gives 0
   ss_hot, against a budget of 8 nA. scaler_c1 gives 175 nA at tt (the mirror 2 input diodes 58.2 nA each, M2 50.2,
   M4 46.3, the mirror 3 input 42.6) and 189 nA at ss_hot, where the shift sinks lead with 87.9 nA each,
   against a budget of 35 nA. Not fixed yet.
+
+## Layout
+
+scaler_c1 is drawn by `make layout`, which runs layout/scaler_c1.tcl in Magic and writes
+build/layout/scaler_c1.gds. The script reads every size from cells/scaler_c1.spice at run time, so a change of
+w, l, ng or a capacitor's side needs no edit of the layout. A device that is added or removed needs its name
+in one of the three row lists at the top of the script. Every device is drawn by the kit's generator
+(sg13g2::*_draw) in a cell of its own, and the top cell only places them and wires them.
+
+The floorplan is one horizontal channel with a row above and a row below it. Every net has its own Metal4
+track in the channel (nets whose spans do not overlap share a track, left edge first). Devices above the
+channel reach their tracks by straight Metal3 taps and devices below it by Metal5 taps, so a tap never
+meets a tap of the other side. Inside a device we keep to Metal1 and Metal2: drains are strapped below the
+device, sources above it, and the gate leaves through the open top of the guard ring.
+
+| Row | Contents |
+| --- | --- |
+| above the channel | the six Cb units, Cd, the bypass capacitors, then the shared replica, servo and cascode-gate devices |
+| below the channel | every rppd, then half a, the reset gate and half b |
+
+Every MOS has its own guard ring (P+ for NMOS, an N+ ring in its own NWell for PMOS) tied to its body net,
+so every NMOS has a substrate tie within a micron and the PMOS wells on hr (xpst, xpc) stay apart from those
+on vdd. Each resistor is split into an even number of equal straight segments of at most 100 um, joined end
+to end on Metal1, so both of its ends face the channel. LVS merges the segments back into the schematic's
+resistor.
+
+Mirrors 1, 2 and 3 (and mirror 3's cascodes) are rows of unit devices with the diode in the middle and a
+dummy at each end. M2 and M4 of each half are 16 units of 0.5/5 um in one row of 17 places, M2 at places
+0, 2, 5, 9, 11, 14 and 15, M4 at 1, 3, 4, 6, 7, 10, 12, 13 and 16, and a dummy in place 8 and at both ends.
+With 7 and 9 units no mirror-symmetric order exists, so we chose this one because both centroids fall
+exactly on place 8. Dummies have gate, source and drain on the body net, so LVS drops them.
+
+### Checks
+
+| Check | Result | Command |
+| --- | --- | --- |
+| DRC, kit KLayout deck | 0 violations | `signoff run signoff/scaler_c1.toml --only drc` |
+| LVS, Magic and netgen | match | `signoff extract signoff/scaler_c1.toml scaler_c1` |
+| LU.b, own script | 0 violations | `make layout-check` |
+| M1.e, M1.f, Mn.e, Mn.f, TM2.bR, own script | 0 violations | `make layout-check` |
+| LVS fault (one M4 unit on M2's drain) | caught | `signoff run signoff/scaler_c1.toml --only faults` |
+
+The kit-rule scripts are tools/kit_rules/lu_b.py and tools/kit_rules/wide_metal.py. Their values are those of
+the kit deck (sg13g2_tech_default.json). Note that our LU.b is stricter than the deck's, which passes an N+
+area as soon as any part of it is near a tie, while ours measures every part of it.
+
+doc/scaler_c1_layout.png is drawn from the built GDS by `python3 layout/plot.py build/layout/scaler_c1.gds
+doc/scaler_c1_layout.png`.
+
+### Failures met while drawing
+
+- **Vias lost.** Magic turns a via back into plain metal where metal is painted over it later, so taps that
+  crossed a pad or a track came out open. Fix: the script queues every via and paints them after all metal.
+- **Cuts missing at some taps.** A via area centred off the 5 nm grid was rounded to 0.195 um, which is too
+  small for a cut, and Magic wrote none. Fix: the centre is put on the grid before the area is drawn.
+- **Stale cells.** A second run loaded the first run's .mag cells and placed new copies over old ones. Fix: the
+  script empties build/layout before it draws.
+- **pSD.i and pSD.j.** With the gate contact at the top only, the generator moves the diffusion down but not
+  the guard ring, which left the implant 0.22 um from the gate. Fix: gate contacts at both ends.
+- **rppd not extracted.** Magic writes rppd without EXTBlock (111/0), so LVS saw no resistor. Fix:
+  layout/add_extblock.py adds it over each resistor body and its heads, 0.18 um wider.
+- **M2.d and M4.b.** The generator's Metal2 on a resistor head is 0.133 um2 (0.144 needed), and 0.4 um pads on
+  0.3 um tracks left notches of 0.17 um. Fix: 0.4 um Metal2 on every head, and tracks as wide as their pads.
