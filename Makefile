@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/nano_scaler.toml
 COSIM := build/cosim/cal_sar_cosim.so
 
-.PHONY: all cosim run test signoff crossings sensitivity layout layout-check clean
+.PHONY: all cosim run test signoff crossings sensitivity layout layout-check layout-plot clean
 
 all: cosim
 
@@ -39,6 +39,9 @@ build/layout/scaler_c1.gds: layout/scaler_c1.tcl layout/add_extblock.py cells/sc
 layout-check: layout
 	$(PYTHON_EXE) tools/kit_rules/lu_b.py build/layout/scaler_c1.gds --cell scaler_c1
 	$(PYTHON_EXE) tools/kit_rules/wide_metal.py build/layout/scaler_c1.gds --cell scaler_c1
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/scaler_c1.gds doc/scaler_c1_layout.png
 
 test: cosim
 	python3 -m pytest -q tests

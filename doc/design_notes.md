@@ -429,8 +429,7 @@ The kit-rule scripts are tools/kit_rules/lu_b.py and tools/kit_rules/wide_metal.
 the kit deck (sg13g2_tech_default.json). Note that our LU.b is stricter than the deck's, which passes an N+
 area as soon as any part of it is near a tie, while ours measures every part of it.
 
-doc/scaler_c1_layout.png is drawn from the built GDS by `python3 layout/plot.py build/layout/scaler_c1.gds
-doc/scaler_c1_layout.png`.
+doc/scaler_c1_layout.png is drawn from the built GDS by `make layout-plot`.
 
 ### Failures met while drawing
 
