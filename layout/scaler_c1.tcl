@@ -363,6 +363,59 @@ proc wire_cap {element ox oy} {
 # Build
 
 read_netlist $netlist $cell
+
+# Row lists against the netlist: a device that has left the netlist is skipped, a new one joins the end of
+# row A (row B for a resistor), and the units drawn of a device must add up to it.
+set drawn_units [dict create]
+foreach row {row_a row_b row_c} {
+    set kept {}
+    foreach entry [set $row] {
+        set parts [split $entry /]
+        if {[lindex $parts 0] eq "dummy"} {
+            set parts [lrange $parts 1 end]
+            set dummy 1
+        } else {
+            set dummy 0
+        }
+        set name [lindex $parts 0]
+        if {![dict exists $devices $name]} {
+            puts "scaler_c1: $name is not in $netlist, skipped"
+            continue
+        }
+        lappend kept $entry
+        set units [expr {[llength $parts] > 1 ? [lindex $parts 1] : 1}]
+        set ng [dict get $devices $name params ng]
+        if {$ng % $units != 0} {
+            error "$name has ng=$ng, which $units units cannot share"
+        }
+        if {!$dummy} {
+            dict incr drawn_units $name
+            if {[dict get $drawn_units $name] > $units} {
+                error "$name is drawn in more than $units units"
+            }
+        }
+    }
+    set $row $kept
+}
+dict for {name device} $devices {
+    if {![dict exists $drawn_units $name]} {
+        puts "scaler_c1: $name is in no row list, placed at the end of a row"
+        if {[dict get $device model] eq "rppd"} {
+            lappend row_b $name
+        } else {
+            lappend row_a $name
+        }
+        dict set drawn_units $name 1
+    }
+}
+foreach row {row_a row_b row_c} {
+    foreach entry [set $row] {
+        set parts [split [string map {dummy/ ""} $entry] /]
+        if {[llength $parts] > 1 && [dict get $drawn_units [lindex $parts 0]] != [lindex $parts 1]} {
+            error "[lindex $parts 0] is drawn in [dict get $drawn_units [lindex $parts 0]] of [lindex $parts 1] units"
+        }
+    }
+}
 file mkdir $out_dir
 cd $out_dir
 # start from nothing, since load would read cells left by an earlier run
