@@ -388,8 +388,10 @@ filter's AC gives 2892, 2994 and 3074 Hz at codes 15, 16 and 17, and thd gives 0
 
 scaler_c1 is drawn by `make layout`, which runs layout/scaler_c1.tcl in Magic and writes
 build/layout/scaler_c1.gds. The script reads every size from cells/scaler_c1.spice at run time, so a change of
-w, l, ng or a capacitor's side needs no edit of the layout. A device that is added or removed needs its name
-in one of the three row lists at the top of the script. Every device is drawn by the kit's generator
+w, l, ng or a capacitor's side needs no edit of the layout. The three row lists at the top of the script give
+the order of the devices. A device missing from them is placed at the end of a row (rppd below the channel,
+the rest above it), one that has left the netlist is skipped, and the run stops if the units drawn of a
+device do not add up to its ng. Every device is drawn by the kit's generator
 (sg13g2::*_draw) in a cell of its own, and the top cell only places them and wires them.
 
 The floorplan is one horizontal channel with a row above and a row below it. Every net has its own Metal4
