@@ -33,6 +33,7 @@ PYTHON_EXE ?= python3
 layout: build/layout/scaler_c1.gds
 
 build/layout/scaler_c1.gds: layout/scaler_c1.tcl layout/add_extblock.py cells/scaler_c1.spice
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/scaler_c1.tcl < /dev/null
 	$(PYTHON_EXE) layout/add_extblock.py $@
 
