@@ -9,21 +9,19 @@ set netlist cells/scaler_c1.spice
 set cell scaler_c1
 set out_dir build/layout
 
-# Row contents, left to right. NAME is a whole device, NAME/K one of K equal units of it, and
-# dummy/NAME/K a dummy of that unit with every terminal on the device's body. Mirrors and the M2:M4
-# pairs are common-centroid arrays with a dummy at each end.
+# Row contents, left to right, with half b mirroring half a about the middle. NAME is a whole device,
+# NAME/K one of K equal units of it, and dummy/NAME/K a dummy of that unit with every terminal on the
+# device's body. Mirrors and the M2:M4 pairs are common-centroid arrays with a dummy at each end.
 set row_a {
-    xcb1 xcb2 xcb3 xcb4 xcb5 xcb6 xcda1 xcda2 xcsa xcsb xcsr xz1aa xz1ab xz1ba xz1bb
-    xcs xcbal xcbd xccn xcc3
+    xz1aa xz1ab xcsa xcb1 xcb2 xcb3 xcda1
+    xcs xcbal xcbd xcsr
     xmyr xmtr xmsr xm1r1 xm1r2 xmcr xm2r xpw xnw xpst xnm xnm2 xpref xnm3 xpr1 xpr2 xpd xnd xmyc xm2c
     xpa xna xns xcn1 xpcn xcns xpc xnc xnc2 xpr3 xpr4
+    xccn xcc3
+    xcda2 xcb4 xcb5 xcb6 xcsb xz1bb xz1ba
 }
 set row_b {
-    xrda xrdb xrsa1 xrsa2 xrsa3 xrsa4 xrsb1 xrsb2 xrsb3 xrsb4 xrsr1 xrsr2 xrsr3 xrsr4
-    xr1a xr1aa xr1ab xr1b xr1ba xr1bb xr2a xr2aa xr2ab xr2b xr2ba xr2bb
-}
-set row_c {
-    xrn xrp
+    xrda xrsa1 xrsa2 xrsa3 xrsa4 xr1a xr1aa xr1ab xr2a xr2aa xr2ab
     xm1a xmca xmya xmta xmsa
     dummy/xm2a/7 xm2a/7 xm4a/9 xm2a/7 xm4a/9 xm4a/9 xm2a/7 xm4a/9 xm4a/9 dummy/xm2a/7
     xm2a/7 xm4a/9 xm2a/7 xm4a/9 xm4a/9 xm2a/7 xm2a/7 xm4a/9 dummy/xm2a/7
@@ -34,16 +32,18 @@ set row_c {
     dummy/xp3a/1 xp3ao/2 xp3a xp3ao/2 dummy/xp3a/1
     dummy/xp3ac/1 xp3aoc/2 xp3ac xp3aoc/2 dummy/xp3ac/1
     xnoa xnoca
-    xm1b xmcb xmyb xmtb xmsb
-    dummy/xm2b/7 xm2b/7 xm4b/9 xm2b/7 xm4b/9 xm4b/9 xm2b/7 xm4b/9 xm4b/9 dummy/xm2b/7
-    xm2b/7 xm4b/9 xm2b/7 xm4b/9 xm4b/9 xm2b/7 xm2b/7 xm4b/9 dummy/xm2b/7
-    xm3b
-    dummy/xp1b/1 xp1ba xp1b xp1bb dummy/xp1b/1
-    dummy/xn2b/1 xn2ba xn2b xn2bb dummy/xn2b/1
-    xn2bc
-    dummy/xp3b/1 xp3bo/2 xp3b xp3bo/2 dummy/xp3b/1
+    xrsr1 xrsr2 xrn xrp xrsr3 xrsr4
+    xnocb xnob
     dummy/xp3bc/1 xp3boc/2 xp3bc xp3boc/2 dummy/xp3bc/1
-    xnob xnocb
+    dummy/xp3b/1 xp3bo/2 xp3b xp3bo/2 dummy/xp3b/1
+    xn2bc
+    dummy/xn2b/1 xn2bb xn2b xn2ba dummy/xn2b/1
+    dummy/xp1b/1 xp1bb xp1b xp1ba dummy/xp1b/1
+    xm3b
+    dummy/xm4b/9 xm4b/9 xm2b/7 xm2b/7 xm4b/9 xm4b/9 xm2b/7 xm4b/9 xm2b/7
+    dummy/xm4b/9 xm4b/9 xm4b/9 xm2b/7 xm4b/9 xm4b/9 xm2b/7 xm4b/9 xm2b/7 dummy/xm4b/9
+    xmsb xmtb xmyb xmcb xm1b
+    xr2bb xr2ba xr2b xr1bb xr1ba xr1b xrsb4 xrsb3 xrsb2 xrsb1 xrdb
 }
 
 # Longest resistor segment (um). A resistor is drawn as an even number of equal straight segments in
@@ -367,7 +367,7 @@ read_netlist $netlist $cell
 # Row lists against the netlist: a device that has left the netlist is skipped, a new one joins the end of
 # row A (row B for a resistor), and the units drawn of a device must add up to it.
 set drawn_units [dict create]
-foreach row {row_a row_b row_c} {
+foreach row {row_a row_b} {
     set kept {}
     foreach entry [set $row] {
         set parts [split $entry /]
@@ -408,7 +408,7 @@ dict for {name device} $devices {
         dict set drawn_units $name 1
     }
 }
-foreach row {row_a row_b row_c} {
+foreach row {row_a row_b} {
     foreach entry [set $row] {
         set parts [split [string map {dummy/ ""} $entry] /]
         if {[llength $parts] > 1 && [dict get $drawn_units [lindex $parts 0]] != [lindex $parts 1]} {
@@ -423,31 +423,19 @@ foreach old [glob -nocomplain *.mag] {
     file delete $old
 }
 set elements {}
-foreach {row side entries} [list a a $row_a b b $row_b c b $row_c] {
+foreach {row entries} [list a $row_a b $row_b] {
     set cursor 0.0
     foreach entry $entries {
-        set element [make_element $entry $side]
+        set element [make_element $entry $row]
         lassign [dict get $element bbox] x1 y1 x2 y2
         set ox [expr {$cursor - $x1}]
         set cursor [expr {$ox + $x2 + $element_gap}]
-        dict set element row $row
-        dict set element side $side
+        dict set element side $row
         dict set element ox [g $ox]
         lappend elements $element
     }
     set row_width($row) $cursor
 }
-
-# Rows B and C share the lower side: C follows B
-set shift [expr {$row_width(b)}]
-set merged {}
-foreach element $elements {
-    if {[dict get $element row] eq "c"} {
-        dict set element ox [g [expr {[dict get $element ox] + $shift}]]
-    }
-    lappend merged $element
-}
-set elements $merged
 
 # Tracks: each net's span of taps, packed left edge first
 set spans [dict create]
@@ -586,5 +574,5 @@ foreach item $vias {
 
 save $cell
 gds write $cell.gds
-puts "scaler_c1: [llength $elements] elements, $tracks tracks, rows [g $row_width(a)] and [g [expr {$row_width(b) + $row_width(c)}]] um"
+puts "scaler_c1: [llength $elements] elements, $tracks tracks, rows [g $row_width(a)] and [g $row_width(b)] um"
 quit -noprompt
