@@ -400,10 +400,12 @@ channel reach their tracks by straight Metal3 taps and devices below it by Metal
 meets a tap of the other side. Inside a device we keep to Metal1 and Metal2: drains are strapped below the
 device, sources above it, and the gate leaves through the open top of the guard ring.
 
-| Row | Contents |
+| Row | Contents, left to right |
 | --- | --- |
-| above the channel | the six Cb units, Cd, the bypass capacitors, then the shared replica, servo and cascode-gate devices |
-| below the channel | every rppd, then half a, the reset gate and half b |
+| above the channel | half a's bypass capacitors, Cb units 1 to 3 and a Cd unit, the shared capacitors, the shared replica, servo and cascode-gate devices, then the same capacitors of half b in mirror order |
+| below the channel | half a's rppd, half a's devices, the reset gate between the replica's shift resistors, then half b's devices and rppd in mirror order |
+
+Half b mirrors half a about the middle of the cell, so each input sees tracks of about the same length.
 
 Every MOS has its own guard ring (P+ for NMOS, an N+ ring in its own NWell for PMOS) tied to its body net,
 so every NMOS has a substrate tie within a micron and the PMOS wells on hr (xpst, xpc) stay apart from those
@@ -425,7 +427,7 @@ exactly on place 8. Dummies have gate, source and drain on the body net, so LVS 
 | LVS, Magic and netgen | match | `signoff extract signoff/scaler_c1.toml scaler_c1` |
 | LU.b, own script | 0 violations | `make layout-check` |
 | M1.e, M1.f, Mn.e, Mn.f, TM2.bR, own script | 0 violations | `make layout-check` |
-| LVS fault (one M4 unit on M2's drain) | caught | `signoff run signoff/scaler_c1.toml --only faults` |
+| LVS fault (dummy sources left on their device's net) | caught | `signoff run signoff/scaler_c1.toml --only faults` |
 
 The kit-rule scripts are tools/kit_rules/lu_b.py and tools/kit_rules/wide_metal.py. Their values are those of
 the kit deck (sg13g2_tech_default.json). Note that our LU.b is stricter than the deck's, which passes an N+
