@@ -1,9 +1,4 @@
-# scaler_c1 layout, drawn by Magic from the kit's device generators.
-# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/scaler_c1.tcl
-#
-# Every size comes from cells/scaler_c1.spice. The devices sit in two rows, A above and B below a channel
-# in which every net has its own Metal4 track. Row A reaches its tracks on Metal3, row B on Metal5, so the
-# two rows never share a tap layer. Metal1 and Metal2 are kept for wiring inside a device.
+# scaler_c1 layout from cells/scaler_c1.spice, drawn by the kit's generators (make layout)
 
 set netlist cells/scaler_c1.spice
 set cell scaler_c1
@@ -12,6 +7,8 @@ set out_dir build/layout
 # Row contents, left to right, with half b mirroring half a about the middle. NAME is a whole device,
 # NAME/K one of K equal units of it, and dummy/NAME/K a dummy of that unit with every terminal on the
 # device's body. Mirrors and the M2:M4 pairs are common-centroid arrays with a dummy at each end.
+# M2:M4 has 7 and 9 units, which no mirror-symmetric order takes, so it fills 17 places with a dummy in the
+# middle and both centroids exactly on it.
 set row_a {
     xz1aa xz1ab xcsa xcb1 xcb2 xcb3 xcda1
     xcs xcbal xcbd xcsr
@@ -484,7 +481,7 @@ proc track_y {index} {
     return [expr {($index + 1) * $track_pitch}]
 }
 
-# Vertical places: row A above the channel, rows B and C below it
+# Vertical places: row A above the channel, row B below it
 set placed {}
 foreach element $elements {
     lassign [dict get $element bbox] x1 y1 x2 y2
@@ -522,7 +519,7 @@ foreach element $elements {
     wire_[dict get $element kind] $element $ox $oy
 }
 
-# Taps: Metal3 down from row A, Metal5 up from the lower rows
+# Taps: Metal3 down from row A, Metal5 up from row B, so the two sides never share a tap layer
 foreach element $elements {
     set ox [dict get $element ox]
     set oy [dict get $element oy]
