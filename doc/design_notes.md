@@ -429,6 +429,25 @@ exactly on place 8. Dummies have gate, source and drain on the body net, so LVS 
 | M1.e, M1.f, Mn.e, Mn.f, TM2.bR, own script | 0 violations | `make layout-check` |
 | LVS fault (dummy sources left on their device's net) | caught | `signoff run signoff/scaler_c1.toml --only faults` |
 
+The cell measures 291,512 um2, with 8.3 pF of wiring capacitance in Magic's extraction (parasitics "c"),
+most of it on vss. With half b mirrored about the middle, inp carries 162 fF and inn 229 fF. The bottom plates
+of the six Cb units all sit on srcb, which gives srcb 591 fF against 373 fF on srca. Turning three of the units
+round in the schematic (srcb first) would balance the two.
+
+scaler_ac on the extracted scaler_c1, biased through the bias cell's schematic
+(`signoff run signoff/scaler_c1.toml`):
+
+| Corner | band_low_hz | band_high_hz | ceq_error_pct |
+| --- | --- | --- | --- |
+| tt | 111.7 | 27,668 | +1.53 |
+| ss_cold | no band | no band | no figure |
+| ff_hot | no band | no band | no figure |
+| ss_hot | no band | no band | no figure |
+
+At ss_cold, ff_hot and ss_hot the runs with 210 mV of offset leave the 1-degree band at 3 kHz (-92.31, -85.94
+and -134.14 deg), as the schematic does, so ceq.py gives no figure. Signoff counts the row as not measured
+until the bias cell is drawn too.
+
 The kit-rule scripts are tools/kit_rules/lu_b.py and tools/kit_rules/wide_metal.py. Their values are those of
 the kit deck (sg13g2_tech_default.json). Note that our LU.b is stricter than the deck's, which passes an N+
 area as soon as any part of it is near a tie, while ours measures every part of it.
