@@ -468,3 +468,7 @@ doc/scaler_c1_layout.png is drawn from the built GDS by `make layout-plot`.
   layout/add_extblock.py adds it over each resistor body and its heads, 0.18 um wider.
 - **M2.d and M4.b.** The generator's Metal2 on a resistor head is 0.133 um2 (0.144 needed), and 0.4 um pads on
   0.3 um tracks left notches of 0.17 um. Fix: 0.4 um Metal2 on every head, and tracks as wide as their pads.
+- **Inputs unbalanced.** The first floorplan put every rppd at the left end of row B, so inn's track ran the
+  whole cell. inn carried 434 fF and inp 229 fF, and scaler_ac at tt on the extracted cell gave an upper band
+  edge of 23.5 kHz. Fix: half b mirrored about the reset gate, each half's resistors at its own end. That gives
+  162 and 229 fF and 27.7 kHz.
