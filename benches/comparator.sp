@@ -43,7 +43,8 @@ xrstp ap sampb an vdd sg13_lv_pmos w=20u l=0.13u
 capg ap 0 300f
 cang an 0 300f
 
-xdut clk samp sampb ap an thp thn outp outn vdd 0 comparator
+* idle low, calibration running
+xdut clk samp 0 ap an thp thn outp outn vdd 0 comparator
 * the logic input buffer
 xbufout cmp outp vdig 0 sg13g2_buf_1
 

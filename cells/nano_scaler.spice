@@ -11,7 +11,6 @@ xipol pol_off pol_on vdd vss sg13g2_inv_1
 xbrst rst_on rst_int vdd vss sg13g2_buf_2
 xirst rst_off rst_on vdd vss sg13g2_inv_2
 xbsamp samp_on samp vdd vss sg13g2_buf_1
-xisamp samp_off samp_on vdd vss sg13g2_inv_1
 xbstb strobe_on strobe vdd vss sg13g2_buf_1
 xbd0 d0 code0 vdd vss sg13g2_buf_1
 xbd1 d1 code1 vdd vss sg13g2_buf_1
@@ -24,6 +23,6 @@ xbias d0 d1 d2 d3 d4 vtune vtail vcas vbn vbp vbias vcm vdd vss bias
 xfilter inp inn outp outn refp refn thp thn ap an cthp cthn cal_on cal_off pol_on pol_off rst_on rst_off
 + vtune vtail vcas vbn vbp vbias vcm vdd vss filter
 
-xcomp strobe_on samp_on samp_off ap an cthp cthn decision decision_b vdd vss comparator
+xcomp strobe_on samp_on cal_off ap an cthp cthn decision decision_b vdd vss comparator
 xbcmp cmp decision vdd vss sg13g2_buf_1
 .ends nano_scaler
