@@ -73,15 +73,17 @@ xsl sinkl cmfb vss vss sg13_lv_nmos w=26.6u l=17u ng=10
 * 452 um2 for matching, the largest share of the differential DC error at 25 um2
 xcl outp gl sinkl vss sg13_lv_nmos w=16u l=2u ng=4
 * wide, so the output can fall to about 0.1 V above sinkl
-xal gl sinkl vss vss sg13_lv_nmos w=4u l=4u
+xal gl sinkl vss vss sg13_lv_nmos w=4u l=8u
 * holds sinkl at its own V_GS. A plain cascode left about 7 MOhm a side, since sg13_lv NMOS
 * reach a gm*ro of only 30 to 40 at these currents.
+* W/L 1/2 lifts sinkl to 0.12 V at ff_hot, where the sink sat in triode at 0.10 V and rout fell to
+* 138 MOhm (W/L 1 at l=8u gave 106 MOhm).
 xql gl vpc vqlx vdd sg13_lv_pmos w=1u l=2u
 xqlx vqlx vpc vdd vdd sg13_lv_pmos w=1u l=32u
 * half the self-cascode diode, about 0.15 uA
 xsr sinkr cmfb vss vss sg13_lv_nmos w=26.6u l=17u ng=10
 xcr outn gr sinkr vss sg13_lv_nmos w=16u l=2u ng=4
-xar gr sinkr vss vss sg13_lv_nmos w=4u l=4u
+xar gr sinkr vss vss sg13_lv_nmos w=4u l=8u
 xqr gr vpc vqrx vdd sg13_lv_pmos w=1u l=2u
 xqrx vqrx vpc vdd vdd sg13_lv_pmos w=1u l=32u
 
