@@ -73,19 +73,34 @@ xsl sinkl cmfb vss vss sg13_lv_nmos w=26.6u l=17u ng=10
 * 452 um2 for matching, the largest share of the differential DC error at 25 um2
 xcl outp gl sinkl vss sg13_lv_nmos w=16u l=2u ng=4
 * wide, so the output can fall to about 0.1 V above sinkl
-xal gl sinkl vss vss sg13_lv_nmos w=4u l=8u
-* holds sinkl at its own V_GS. A plain cascode left about 7 MOhm a side, since sg13_lv NMOS
-* reach a gm*ro of only 30 to 40 at these currents.
-* W/L 1/2 lifts sinkl to 0.12 V at ff_hot, where the sink sat in triode at 0.10 V and rout fell to
-* 138 MOhm (W/L 1 at l=8u gave 106 MOhm).
-xql gl vpc vqlx vdd sg13_lv_pmos w=1u l=2u
+* sink amplifier, holds sinkl at vrs
+* A plain cascode left about 7 MOhm a side, since sg13_lv NMOS reach a gm*ro of only 30 to 40 at
+* these currents. An NMOS amplifier held sinkl at its own V_GS, 0.24 V at ss_cold and 0.12 V at
+* ff_hot, so the output could not reach vcm - 0.27 V at ss_cold and the sink sat in triode at ff_hot.
+xpal nal vrs pl vdd sg13_lv_pmos w=4u l=4u
+* PMOS pair, since its inputs sit near 0.1 V
+xpbl gl sinkl pl vdd sg13_lv_pmos w=4u l=4u
+xnal nal nal vss vss sg13_lv_nmos w=1u l=4u
+xnbl gl nal vss vss sg13_lv_nmos w=1u l=4u
+xql pl vpc vqlx vdd sg13_lv_pmos w=1u l=2u
 xqlx vqlx vpc vdd vdd sg13_lv_pmos w=1u l=32u
 * half the self-cascode diode, about 0.15 uA
 xsr sinkr cmfb vss vss sg13_lv_nmos w=26.6u l=17u ng=10
 xcr outn gr sinkr vss sg13_lv_nmos w=16u l=2u ng=4
-xar gr sinkr vss vss sg13_lv_nmos w=4u l=8u
-xqr gr vpc vqrx vdd sg13_lv_pmos w=1u l=2u
+xpar nar vrs pr vdd sg13_lv_pmos w=4u l=4u
+xpbr gr sinkr pr vdd sg13_lv_pmos w=4u l=4u
+xnar nar nar vss vss sg13_lv_nmos w=1u l=4u
+xnbr gr nar vss vss sg13_lv_nmos w=1u l=4u
+xqr pr vpc vqrx vdd sg13_lv_pmos w=1u l=2u
 xqrx vqrx vpc vdd vdd sg13_lv_pmos w=1u l=32u
+
+* sink reference, a vtail-derived current in rppd
+xrqx vrqx vpc vdd vdd sg13_lv_pmos w=2u l=32u ng=2
+xrq vrs vpc vrqx vdd sg13_lv_pmos w=2u l=2u ng=2
+* one self-cascode diode unit, about 0.25 uA
+xrref vrs vss vss rppd w=0.5u l=1040u
+* about 530 kOhm. vrs is 0.08 V at ss_cold, 0.13 V at tt and 0.19 V at ff_hot: the current rises
+* with temperature, which keeps the sink near its V_DSsat while the output still reaches vcm - 0.27 V.
 
 * common-mode compensation
 xkl cmfb outp cap_cmim w=23u l=23u
