@@ -56,14 +56,15 @@ xpdl dlc dlg vdd vdd sg13_lv_pmos w=16u l=16u ng=4
 * M1 and MM follows the drain voltage of M1 (a dl 0.1 V higher raised G by 7 %).
 xcdl dl vpc dlc vdd sg13_lv_pmos w=16u l=2u ng=4
 * the diode side sees the same V_SD as the output side, so the 4:5 ratio holds
-xrzl dl dlg vss rppd w=0.5u l=300u
-* 153 kOhm, near (1 + Cgd/Cgg)/gm of xpdl: the zero it adds cancels the mirror pole at dl (530 kHz),
-* which lagged G by 0.33 degree at 3 kHz. It carries no DC current.
+xrzl dl dlg vss rppd w=0.5u l=320u
+* 163 kOhm, near (1 + Cgd/Cgg)/gm of xpdl: the zero it adds cancels the mirror pole at dl (530 kHz),
+* which lagged G by 0.33 degree at 3 kHz. It carries no DC current. 7% above the tt cancellation,
+* since with the higher rout the OTA's own lag set node b's phase at ff_hot.
 xpol olc dl vdd vdd sg13_lv_pmos w=20u l=16u ng=5
 xcol outp vpc olc vdd sg13_lv_pmos w=20u l=2u ng=5
 xpdr drc drg vdd vdd sg13_lv_pmos w=16u l=16u ng=4
 xcdr dr vpc drc vdd sg13_lv_pmos w=16u l=2u ng=4
-xrzr dr drg vss rppd w=0.5u l=300u
+xrzr dr drg vss rppd w=0.5u l=320u
 xpor orc dr vdd vdd sg13_lv_pmos w=20u l=16u ng=5
 xcor outn vpc orc vdd sg13_lv_pmos w=20u l=2u ng=5
 
@@ -80,8 +81,9 @@ xcl outp gl sinkl vss sg13_lv_nmos w=16u l=2u ng=4
 xpal nal vrs pl vdd sg13_lv_pmos w=4u l=4u
 * PMOS pair, since its inputs sit near 0.1 V
 xpbl gl sinkl pl vdd sg13_lv_pmos w=4u l=4u
-xnal nal nal vss vss sg13_lv_nmos w=1u l=4u
-xnbl gl nal vss vss sg13_lv_nmos w=1u l=4u
+xnal nal nal vss vss sg13_lv_nmos w=2u l=8u
+* 16 um2, since an offset here moves sinkl. At 4 um2 the four devices added 8 nA to the DC error at tt.
+xnbl gl nal vss vss sg13_lv_nmos w=2u l=8u
 xql pl vpc vqlx vdd sg13_lv_pmos w=1u l=2u
 xqlx vqlx vpc vdd vdd sg13_lv_pmos w=1u l=32u
 * half the self-cascode diode, about 0.15 uA
@@ -89,8 +91,8 @@ xsr sinkr cmfb vss vss sg13_lv_nmos w=26.6u l=17u ng=10
 xcr outn gr sinkr vss sg13_lv_nmos w=16u l=2u ng=4
 xpar nar vrs pr vdd sg13_lv_pmos w=4u l=4u
 xpbr gr sinkr pr vdd sg13_lv_pmos w=4u l=4u
-xnar nar nar vss vss sg13_lv_nmos w=1u l=4u
-xnbr gr nar vss vss sg13_lv_nmos w=1u l=4u
+xnar nar nar vss vss sg13_lv_nmos w=2u l=8u
+xnbr gr nar vss vss sg13_lv_nmos w=2u l=8u
 xqr pr vpc vqrx vdd sg13_lv_pmos w=1u l=2u
 xqrx vqrx vpc vdd vdd sg13_lv_pmos w=1u l=32u
 
@@ -98,9 +100,9 @@ xqrx vqrx vpc vdd vdd sg13_lv_pmos w=1u l=32u
 xrqx vrqx vpc vdd vdd sg13_lv_pmos w=2u l=32u ng=2
 xrq vrs vpc vrqx vdd sg13_lv_pmos w=2u l=2u ng=2
 * one self-cascode diode unit, about 0.25 uA
-xrref vrs vss vss rppd w=0.5u l=1040u
-* about 530 kOhm. vrs is 0.08 V at ss_cold, 0.13 V at tt and 0.19 V at ff_hot: the current rises
-* with temperature, which keeps the sink near its V_DSsat while the output still reaches vcm - 0.27 V.
+xrref vrs vss vss rppd w=0.5u l=1250u
+* about 640 kOhm. The current rises with temperature, so vrs follows the sink's V_DSsat (0.10 V at
+* ss_cold, 0.16 V at tt, 0.22 V at ff_hot) and the output still reaches vcm - 0.27 V at ss_cold.
 
 * common-mode compensation
 xkl cmfb outp cap_cmim w=23u l=23u
