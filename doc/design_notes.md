@@ -218,23 +218,76 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   3.99 uS. The tails have no headroom for degeneration at ss_cold code 0 (sl sits near 0.15 V). Widening
   xbt to 1.2u, to give back the output resistance that the longer vtail diode took, made the cmfb_loop
   operating point at ss_cold fall back again, so xbt stays at 1u. Not met yet (8 nA).
+- **Whole filter's operating point at ss_cold.** After calibration samp is low, so the comparator's gates,
+  threshold plates and divider sat between off switches, and its SR latch was bistable with both inputs high.
+  At -40 C in ss the off switches conduct below ngspice's pivot tolerance, so gmin stepping, source stepping
+  and the transient fallback all ended in a singular matrix (code_sweep at ss_cold stopped at code 0, and
+  at code 26 once the gates were tied). A 1e12 Ohm shunt on every comparator node did not help while the
+  latch was free; without the comparator, or with 1e14 Ohm from every node to ground, the operating point
+  converged. Fix: the comparator samples whenever calibration is idle (samp or the complement of cal), so
+  the gates sit on the divider and the plates on the threshold, and resetb is held low while idle. In
+  operation node a now sees the two 1 pF sampling capacitors to the divider instead of the four-capacitor
+  chain, 0.25 pF more across a 345 pF node. The divider costs 3 uA (idle at tt 132.4 uA). code_sweep
+  (schematic) converges at every code at ss_cold by gmin stepping alone: 1198 Hz at code 0, 2332 Hz at
+  code 16, 3438 Hz at code 31, no reversal. At tt it gives 2939 Hz at code 16 and 3120 Hz at code 18.
+- **Integrator phase at ff_hot.** At ff_hot sinkl sat at xal's V_GS of 0.10 V, below the sink's V_DSsat of
+  0.18 V, so xsl was in triode and ota_gm gave 138 MOhm (123 MOhm at ff_hot and 1.08 V). Gba's own output
+  conductance then led its G into node a by 0.079 deg at 3 kHz, and with the scaler's loss node a reached
+  0.104 deg (inplace, ff_hot). xal and xar at W/L 1/2 (4u/8u) lift sinkl to 0.12 V at ff_hot, and ota_gm
+  gives 263 MOhm there (217 MOhm at 1.08 V), until the amplifier was replaced (below). Two other sizes were tried on ota_gm (schematic):
+  xal at W/L 1 with l=8u lowered sinkl and gave 106 MOhm, and sinks at four times the W/L in the same
+  area (w=53.2u l=8.5u) gave 230 MOhm but raised floor_error_na at ss_cold from 15.2 to 22.9 nA. The
+  input switches in calsw were 0.5u/1u and sit near threshold at ss_cold, where with the OTA's input
+  capacitance they lagged Gab by 0.05 deg at 3 kHz and node b reached -0.115 deg. They are now 2u/4u.
+  inplace (schematic), integrator_phase_worst_deg: 0.093 at tt (node b), 0.064 at ss_cold (node b),
+  0.088 at ff_hot (node a) and 0.037 at ss_hot (node a). At tt node b is Gab's lag of -0.055 deg against
+  the scaler's lead of +0.039 deg.
+- **Output stack over vcm - 0.27 V, and rout at ff_hot.** The NMOS regulating amplifier held sinkl at its own
+  V_GS, which falls with temperature (0.24 V at ss_cold, 0.12 V at ff_hot), while the sink's V_DSsat rises with
+  it. At ss_cold the low output (vcm - 0.27 V = 0.23 V) then sat below sinkl, and ota_gm's floor_error_na was
+  16.1 nA. Fix: each sink is regulated by a PMOS pair against vrs, a vtail-derived current in a 640 kOhm
+  rppd, which rises with temperature (0.10 V at ss_cold, 0.16 V at tt, 0.22 V at ff_hot). The pair's
+  tail is the former xql current, so only the reference's 0.25 uA is added (idle at tt 134.4 uA). The
+  reference was swept on ota_gm (schematic): at 530 kOhm the floor error was 0.96 nA at ss_cold and
+  1.18 nA at ff_hot, at 640 kOhm 0.68 and 2.15 nA, and at 760 kOhm the ff_hot floor rose to 16.6 nA, where
+  sinkl leaves the cascode too little V_DS at the low output. The mirror under the pair started at
+  w=1u l=4u and added 8 nA to the OTA's DC error at tt (sensitivity, 23.7 against 22.3 nA); at w=2u l=8u
+  the sum is 22.3 nA again. The output admittance stays capacitive up to 100 MHz at ff_hot and ss_cold,
+  its phase within 0.1 deg of 90 deg (0.4 deg past 90 deg near 4 MHz with the NMOS amplifier).
+- **Node b's phase at ff_hot with the higher rout.** With rout at 930 MOhm at ff_hot the output
+  conductance no longer hid the OTA's own lag, and node b reached -0.107 deg (inplace, ff_hot, Gab at
+  -0.090 deg). xrzl and xrzr at l=320u (163 kOhm, 7% above the tt cancellation) give every OTA about
+  0.02 deg of lead at every corner. inplace (schematic), integrator_phase_worst_deg: 0.068 at tt (node b),
+  0.056 at ss_cold (node a), 0.091 at ff_hot (node a) and 0.059 at ss_hot (node a).
+- **Output stack over vcm + 0.27 V, open.** The high side still limits at 1.08 V. ota_gm (schematic) gives
+  floor_error_na = 153.4 nA at ss_hot and 90.8 nA at ff_hot and 1.08 V, with the output common mode pushed
+  to 0.655 V and 0.595 V, because vcm + 0.27 V (0.81 V at ss_hot) lies above the top of the PMOS stack
+  (xpol's V_SD of about 0.26 V plus xcol's V_DSsat). A 0.12 V V_SD for xpol needs it in weak inversion,
+  which at the same area means W/L near 20 at l=4u, a lower ro under xcol, three times the mirrors' share
+  of the DC error, and a new mirror zero and G16 trim. This has not been simulated.
+- **Offset budget, open.** By gate-source sensitivity in the ota_gm setting (schematic, present cells) the
+  OTA's differential DC error is 22.3 nA sigma at tt (sensitivity_ota): MN 8.3 nA each, tails 8.1,
+  M1 7.0, sinks 6.4, MM 3.5, output mirrors 2.4 and 2.3. Reaching 8 nA needs about eight times the area of
+  every group, which was not tried.
 
 The figures below come from the schematic at the present state of the cells.
 
 | Bench, figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
-| ota_gm g16_us | 3.99 | 3.44 | 4.55 | 3.56 |
-| ota_gm tune_low_pct | -47.3 | -47.9 | -46.5 | -49.2 |
-| ota_gm tune_high_pct | +44.7 | +45.6 | +43.4 | -81.3 |
-| ota_gm rout_mohm | 1099 | 1130 | 140 | 401 |
-| ota_gm floor_error_na | 0.60 | 19.8 | 4.0 | 215 |
-| cmfb_loop phase_margin_deg | 66.9 | 69.7 | 53.0 | 67.0 |
-| startup settle_us | 23.8 | 24.3 | 26.6 | 11.1 |
-| OTA excess phase at 3 kHz on the bias cell (deg) | -0.013 | -0.033 | +0.003 | -0.008 |
-| OTA differential DC error, sensitivity sum (nA) | 11.2 | 9.7 | 16.0 | 9.7 |
+| ota_gm g16_us | 3.99 | 3.44 | 4.56 | 3.55 |
+| ota_gm tune_low_pct | -47.8 | -48.4 | -47.4 | -49.7 |
+| ota_gm tune_high_pct | +46.7 | +47.0 | +46.4 | +48.9 |
+| ota_gm rout_mohm | 1063 | 878 | 934 | 529 |
+| ota_gm floor_error_na | 0.60 | 0.66 | 2.1 | 153 |
+| cmfb_loop phase_margin_deg | 62.5 | 64.4 | 59.7 | 65.6 |
+| startup settle_us | 25.2 | 24.7 | 26.6 | 16.3 |
+| inplace integrator_phase_worst_deg | 0.068 | 0.056 | 0.091 | 0.059 |
+| OTA differential DC error, sensitivity sum (nA) | 22.3 | | | 19.5 |
 
-Every operating point behind this table converges without the transient fallback. At tt the whole
-filter's AC gives 2892, 2994 and 3074 Hz at codes 15, 16 and 17, and thd gives 0.38% at code 16.
+At fast, hot and 1.08 V (crossing ff_hot_low) ota_gm gives rout_mohm = 546 and floor_error_na = 90.8.
+Every operating point behind this table converges without the transient fallback. The whole filter's AC
+(code_sweep) gives 2934 Hz at code 16 and 3114 Hz at code 18 at tt, and 2326 Hz at code 16 at ss_cold,
+where every code now converges by gmin stepping.
 
 ## Comparator and logic
 
