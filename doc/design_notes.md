@@ -264,7 +264,20 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   to 0.655 V and 0.595 V, because vcm + 0.27 V (0.81 V at ss_hot) lies above the top of the PMOS stack
   (xpol's V_SD of about 0.26 V plus xcol's V_DSsat). A 0.12 V V_SD for xpol needs it in weak inversion,
   which at the same area means W/L near 20 at l=4u, a lower ro under xcol, three times the mirrors' share
-  of the DC error, and a new mirror zero and G16 trim. This has not been simulated.
+  of the DC error, and a new mirror zero and G16 trim. This has not been simulated. A smaller V_SD from
+  xb0 alone (w=2u instead of 1u) left the ss_hot floor at 156 nA, put xpol in triode (rout 92 MOhm at
+  ss_hot) and moved G16 at ss_hot to 3.43 uS (ota_gm, schematic), so xb0 stays at 1u.
+- **Calibration at ff_hot, open.** calibrated at ff_hot (schematic, with the sink reference at 530 kOhm and
+  the 4 um2 mirrors of commit b13c63b) lands on code 8 (passes 8 and 7), -5.6%, where the untrimmed edge of
+  3719 Hz asks for code 10, and node a's common mode at the strobe is up to 40.6 mV off vcm. Node a's ramp
+  shows why. Its slope rises during every integration, by 8 to 16% over the trials near the threshold and
+  by 42% at code 16, in both polarities. Early in each ramp the slope gives 303 to 310 pF for node a
+  (G from ota_gm at the trial's code, 100 mV reference), the same as the 309.7 pF that inplace reads in
+  AC. So node a takes less charge per volt as it swings (0.2 V a side at the 400 mV threshold), either
+  because its capacitance falls or because a current grows with the swing. The ramp reaches the threshold early, and the search settles on a G that is too low for the small-signal
+  band. The same sign and a larger size at ss_hot (-8.0%) fit the scaler's devices leaving saturation
+  under the swing, since its margin at rest is already below zero at ff_hot and ss_hot (scaler_op). A
+  CMFB with more DC gain would cut the strobe's common-mode error but not this code error.
 - **Offset budget, open.** By gate-source sensitivity in the ota_gm setting (schematic, present cells) the
   OTA's differential DC error is 22.3 nA sigma at tt (sensitivity_ota): MN 8.3 nA each, tails 8.1,
   M1 7.0, sinks 6.4, MM 3.5, output mirrors 2.4 and 2.3. Reaching 8 nA needs about eight times the area of
