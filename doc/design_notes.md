@@ -234,8 +234,8 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   0.18 V, so xsl was in triode and ota_gm gave 138 MOhm (123 MOhm at ff_hot and 1.08 V). Gba's own output
   conductance then led its G into node a by 0.079 deg at 3 kHz, and with the scaler's loss node a reached
   0.104 deg (inplace, ff_hot). xal and xar at W/L 1/2 (4u/8u) lift sinkl to 0.12 V at ff_hot, and ota_gm
-  gives 263 MOhm there (217 MOhm at 1.08 V), until the amplifier was replaced (below). Two other sizes were tried on ota_gm (schematic):
-  xal at W/L 1 with l=8u lowered sinkl and gave 106 MOhm, and sinks at four times the W/L in the same
+  gives 263 MOhm there (217 MOhm at 1.08 V), until the amplifier was replaced (below). Two other sizes
+  were tried on ota_gm (schematic): xal at W/L 1 with l=8u lowered sinkl and gave 106 MOhm, and sinks at four times the W/L in the same
   area (w=53.2u l=8.5u) gave 230 MOhm but raised floor_error_na at ss_cold from 15.2 to 22.9 nA. The
   input switches in calsw were 0.5u/1u and sit near threshold at ss_cold, where with the OTA's input
   capacitance they lagged Gab by 0.05 deg at 3 kHz and node b reached -0.115 deg. They are now 2u/4u.
@@ -274,13 +274,13 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   by 42% at code 16, in both polarities. Early in each ramp the slope gives 303 to 310 pF for node a
   (G from ota_gm at the trial's code, 100 mV reference), the same as the 309.7 pF that inplace reads in
   AC. So node a takes less charge per volt as it swings (0.2 V a side at the 400 mV threshold), either
-  because its capacitance falls or because a current grows with the swing. The ramp reaches the threshold early, and the search settles on a G that is too low for the small-signal
-  band. The same sign and a larger size at ss_hot (-8.0%) fit the scaler's devices leaving saturation
+  because its capacitance falls or because a current grows with the swing. The ramp reaches the
+  threshold early, and the search settles on a G that is too low for the small-signal band. The same sign and a larger size at ss_hot (-8.0%) fit the scaler's devices leaving saturation
   under the swing, since its margin at rest is already below zero at ff_hot and ss_hot (scaler_op). A
   CMFB with more DC gain would cut the strobe's common-mode error but not this code error.
 - **Offset budget, open.** By gate-source sensitivity in the ota_gm setting (schematic, present cells) the
-  OTA's differential DC error is 22.3 nA sigma at tt (sensitivity_ota): MN 8.3 nA each, tails 8.1,
-  M1 7.0, sinks 6.4, MM 3.5, output mirrors 2.4 and 2.3. Reaching 8 nA needs about eight times the area of
+  OTA's differential DC error is 22.3 nA sigma at tt and 19.5 nA at ss_hot (sensitivity_ota). At tt
+  the shares are MN 8.3 nA each, tails 8.1, M1 7.0, sinks 6.4, MM 3.5 and output mirrors 2.4. Reaching 8 nA needs about eight times the area of
   every group, which was not tried.
 
 The figures below come from the schematic at the present state of the cells.
