@@ -44,17 +44,18 @@ foreach dev xmyr.nsg13_lv_pmos xmtr.nsg13_lv_pmos xpw.nsg13_lv_pmos xpst.nsg13_l
 + xpref.nsg13_lv_pmos xpr1.nsg13_lv_pmos xpr2.nsg13_lv_pmos xpd.nsg13_lv_pmos xmyc.nsg13_lv_pmos
 + xpa.nsg13_lv_pmos xpcn.nsg13_lv_pmos xpc.nsg13_lv_pmos xpr3.nsg13_lv_pmos xpr4.nsg13_lv_pmos
 + xmya.nsg13_lv_pmos xmta.nsg13_lv_pmos xp1a.nsg13_lv_pmos xp1aa.nsg13_lv_pmos xp1ab.nsg13_lv_pmos
-+ xp3a.nsg13_lv_pmos xp3ac.nsg13_lv_pmos xp3ao.nsg13_lv_pmos xp3aoc.nsg13_lv_pmos xmyb.nsg13_lv_pmos
-+ xmtb.nsg13_lv_pmos xp1b.nsg13_lv_pmos xp1ba.nsg13_lv_pmos xp1bb.nsg13_lv_pmos xp3b.nsg13_lv_pmos
-+ xp3bc.nsg13_lv_pmos xp3bo.nsg13_lv_pmos xp3boc.nsg13_lv_pmos xmsr.nsg13_lv_nmos
-+ xm1r1.nsg13_lv_nmos xm1r2.nsg13_lv_nmos xmcr.nsg13_lv_nmos xm2r.nsg13_lv_nmos xnw.nsg13_lv_nmos
-+ xnm.nsg13_lv_nmos xnm2.nsg13_lv_nmos xnm3.nsg13_lv_nmos xnd.nsg13_lv_nmos xm2c.nsg13_lv_nmos
-+ xna.nsg13_lv_nmos xns.nsg13_lv_nmos xcn1.nsg13_lv_nmos xcns.nsg13_lv_nmos xnc.nsg13_lv_nmos
-+ xnc2.nsg13_lv_nmos xm1a.nsg13_lv_nmos xmca.nsg13_lv_nmos xm2a.nsg13_lv_nmos xmsa.nsg13_lv_nmos
-+ xm4a.nsg13_lv_nmos xm3a.nsg13_lv_nmos xn2a.nsg13_lv_nmos xn2aa.nsg13_lv_nmos xn2ab.nsg13_lv_nmos
-+ xn2ac.nsg13_lv_nmos xnoa.nsg13_lv_nmos xnoca.nsg13_lv_nmos xm1b.nsg13_lv_nmos xmcb.nsg13_lv_nmos
-+ xm2b.nsg13_lv_nmos xmsb.nsg13_lv_nmos xm4b.nsg13_lv_nmos xm3b.nsg13_lv_nmos xn2b.nsg13_lv_nmos
-+ xn2ba.nsg13_lv_nmos xn2bb.nsg13_lv_nmos xn2bc.nsg13_lv_nmos xnob.nsg13_lv_nmos xnocb.nsg13_lv_nmos
++ xp1ac.nsg13_lv_pmos xp3a.nsg13_lv_pmos xp3ac.nsg13_lv_pmos xp3ao.nsg13_lv_pmos
++ xp3aoc.nsg13_lv_pmos xmyb.nsg13_lv_pmos xmtb.nsg13_lv_pmos xp1b.nsg13_lv_pmos xp1ba.nsg13_lv_pmos
++ xp1bb.nsg13_lv_pmos xp1bc.nsg13_lv_pmos xp3b.nsg13_lv_pmos xp3bc.nsg13_lv_pmos xp3bo.nsg13_lv_pmos
++ xp3boc.nsg13_lv_pmos xmsr.nsg13_lv_nmos xm1r1.nsg13_lv_nmos xm1r2.nsg13_lv_nmos xmcr.nsg13_lv_nmos
++ xm2r.nsg13_lv_nmos xnw.nsg13_lv_nmos xnm.nsg13_lv_nmos xnm3.nsg13_lv_nmos xnd.nsg13_lv_nmos
++ xm2c.nsg13_lv_nmos xna.nsg13_lv_nmos xns.nsg13_lv_nmos xcn1.nsg13_lv_nmos xsk.nsg13_lv_nmos
++ xskc.nsg13_lv_nmos xsf.nsg13_lv_nmos xnc.nsg13_lv_nmos xnc2.nsg13_lv_nmos xm1a.nsg13_lv_nmos
++ xmca.nsg13_lv_nmos xm2a.nsg13_lv_nmos xmsa.nsg13_lv_nmos xm4a.nsg13_lv_nmos xm3a.nsg13_lv_nmos
++ xn2a.nsg13_lv_nmos xn2aa.nsg13_lv_nmos xn2ab.nsg13_lv_nmos xn2ac.nsg13_lv_nmos xnoa.nsg13_lv_nmos
++ xnoca.nsg13_lv_nmos xm1b.nsg13_lv_nmos xmcb.nsg13_lv_nmos xm2b.nsg13_lv_nmos xmsb.nsg13_lv_nmos
++ xm4b.nsg13_lv_nmos xm3b.nsg13_lv_nmos xn2b.nsg13_lv_nmos xn2ba.nsg13_lv_nmos xn2bb.nsg13_lv_nmos
++ xn2bc.nsg13_lv_nmos xnob.nsg13_lv_nmos xnocb.nsg13_lv_nmos
   let margin = @n.xdut.$dev$vds - @n.xdut.$dev$vdss
   if margin < worst
     let worst = margin
