@@ -64,6 +64,9 @@ foreach dev xmyr.nsg13_lv_pmos xmtr.nsg13_lv_pmos xpw.nsg13_lv_pmos xpst.nsg13_l
 end
 let worst_mv = worst * 1000
 echo "sat_margin_mv_c$code = $&worst_mv"
+* DC current the scaler pushes into its nodes, which the node's CMFB must take
+let common_na = (i(vinp) + i(vinn)) / 2 * 1e9
+echo "cm_current_na_c$code = $&common_na"
 echo "worst device at code $code: $worst_device"
 end
 .endc
