@@ -164,12 +164,12 @@ xr1ac vdd deg1ac vss rppd w=0.5u l=500u
 * the bypass caps (2.8 pF) place a zero near 230 kHz that offsets the follower's lag at 20 kHz
 
 * mirror 2 a, gain 2
-xn2a in2a in2a deg2a vss sg13_lv_nmos w=1u l=1u
+xn2a in2a in2a deg2a vss sg13_lv_nmos w=2u l=2u
 xr2a deg2a vss vss rppd w=0.5u l=250u
-* gm*R near 1
-xn2aa cas2a in2a deg2aa vss sg13_lv_nmos w=1u l=1u
+* gm*R near 1, 2u/2u units for matching, since mirror 2 led the DC error sum
+xn2aa cas2a in2a deg2aa vss sg13_lv_nmos w=2u l=2u
 xr2aa deg2aa vss vss rppd w=0.5u l=250u
-xn2ab cas2a in2a deg2ab vss sg13_lv_nmos w=1u l=1u
+xn2ab cas2a in2a deg2ab vss sg13_lv_nmos w=2u l=2u
 xr2ab deg2ab vss vss rppd w=0.5u l=250u
 xn2ac in3a vcn cas2a vss sg13_lv_nmos w=8u l=1u
 
@@ -231,12 +231,12 @@ xr1bc vdd deg1bc vss rppd w=0.5u l=500u
 * the bypass caps (2.8 pF) place a zero near 230 kHz that offsets the follower's lag at 20 kHz
 
 * mirror 2 b, gain 2
-xn2b in2b in2b deg2b vss sg13_lv_nmos w=1u l=1u
+xn2b in2b in2b deg2b vss sg13_lv_nmos w=2u l=2u
 xr2b deg2b vss vss rppd w=0.5u l=250u
-* gm*R near 1
-xn2ba cas2b in2b deg2ba vss sg13_lv_nmos w=1u l=1u
+* gm*R near 1, 2u/2u units for matching, since mirror 2 led the DC error sum
+xn2ba cas2b in2b deg2ba vss sg13_lv_nmos w=2u l=2u
 xr2ba deg2ba vss vss rppd w=0.5u l=250u
-xn2bb cas2b in2b deg2bb vss sg13_lv_nmos w=1u l=1u
+xn2bb cas2b in2b deg2bb vss sg13_lv_nmos w=2u l=2u
 xr2bb deg2bb vss vss rppd w=0.5u l=250u
 xn2bc in3b vcn cas2b vss sg13_lv_nmos w=8u l=1u
 
