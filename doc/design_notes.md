@@ -88,37 +88,83 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   bypass at 1.85 pF (a zero near 230 kHz), which also holds both scalers within 0.04 deg of a capacitor at
   3 kHz in place. scaler_c2's bypass area goes as Ceq^0.2 (Ceq^0.4 had scaler_c2 lagging 0.11 deg at ss_hot
   with this zero). Each scaler now draws 12.3 uA at tt (scaler_ac, idd_ua), above the 6 uA of the budget.
-- **Figures (schematic, code 16, the same at every code).**
-
-  | Bench | tt | ss_cold | ff_hot | ss_hot |
-  |---|---|---|---|---|
-  | scaler_ac band, rest (Hz) | 109 to 45.2k | 88 to 20.7k | 18 to 45.5k | 309 to 43.9k |
-  | scaler_ac Ceq, rest (pF) | 341.9 | 369.5 | 307.3 | 365.2 |
-  | scaler_ac at +-210 mV | -1.14%, 0.43 deg at 3 kHz | -11.3%, -4.1 deg | +0.6%, 3.8 deg | +3.4%, -41.5 deg |
-  | fvf_loop margin (deg) | 53.9 | 51.5 | 63.8 | 50.7 |
-  | fvf_loop gain at 3 kHz / 20 kHz (dB) | 33.0 / 27.7 | 31.9 / 24.7 | 29.5 / 26.7 | 35.0 / 26.9 |
-  | scaler_step ring_ratio, collapsed | 2.2e-5, 0 | 1.3e-5, 0 | 3.1e-5, 0 | 3.1e-4, 0 |
-  | worst saturation margin, scaler_op (mV) | 22 (xcns) | 6 (xcns) | -5 (xmsa) | 5 (xm3a) |
-  | in place at 3 kHz, scaler_c1 / scaler_c2 (deg) | +0.02 / +0.04 | no operating point | -0.02 / +0.02 | +0.02 / 0.00 |
-
-  ff_hot with 1.08 V: fvf_loop 58.5 deg, scaler_step collapsed = 0, worst margin -2 mV (shift sink). The
-  filter's AC edge at tt is 2845, 2930 and 3021 Hz at codes 15, 16 and 17 (0.51 dB of ripple), and it rises
-  with the code at tt, ff_hot and ss_hot (ss_hot: 1202 Hz at code 0 to 2763 Hz at code 31, flat above code 24).
-- **Open.** At +-210 mV Ceq leaves its 5% or its 1-degree band at ss_cold, ff_hot and ss_hot. At ss_hot
-  (1.08 V, vcm 0.54 V) M3 needs its drain 0.13 V above inp + 0.21 - V_GS3, more than mirror 1's diode leaves,
-  and at ff_hot and ss_cold the output cascode at inn - 0.21 leaves its sink too little V_DS. band_low at ss_hot
-  is 309 Hz against 300 Hz. The shift sinks sit 5 mV below their V_DSsat at ff_hot. The scaler's differential
-  DC error was about 120 nA sigma over 8 samples at tt with MY at 5.5u (scaler_ac, --samples 8), against
-  35 nA. The whole filter's operating point still fails at ss_cold (singular matrix at the bias cell's vcmd and the comparator),
-  with the old scaler as well.
+- **Saturation at ff_hot.** PSP's V_DSsat of an sg13_lv device never falls below about 0.13 V at 85 C, however
+  weak its inversion, so a node that sits one NMOS V_GS above vss leaves no 50 mV for a transistor below it.
+  scaler_op on the merged cells read -6 mV at ff_hot (shift sinks, V_DS = V_GS2 = 0.144 V) and 22 mV at tt
+  (xcns). A diode in weak inversion fails the same way (a 4u/4u NMOS at 250 nA has V_GS 0.117 V and V_DSsat
+  0.135 V at ff_hot), so every reference diode now works in strong inversion or is replaced by a follower.
+- **Shift sink, attempts.** M2 and M4 at l=10u and l=20u raised V_GS2 at ff_hot to 0.17 and 0.22 V, but
+  scaler_ac at tt then gave a band top of 19.7 and 7.3 kHz, with a lead of 1.0 and 3.1 deg at 20 kHz.
+  Fix: M2, M4 and their replica copies share a 20 kOhm source (s2). The halves' signal currents cancel in
+  it, and its drop of 21 mV (ss_cold) to 49 mV (ff_hot) lifts gatea to 0.19 V at ff_hot. The shift sinks
+  are 4u/8u for a low V_DSsat. fvf_loop breaks half a alone, so its injected current does run through s2
+  and the bench reads about 1 dB less loop gain than the differential mode has.
+- **Servo and balance nodes.** vsh is the shift sinks' V_GS (0.13 V at ff_hot), and the NMOS that pulled it
+  down sat at that V_DS. Now xpst feeds vsx against a 35 nA sink on vbn, vsx carries the servo's 5.4 pF to
+  vdd, and xpref drives vsh into 2 MOhm of rppd. The balance node nbal sat at V_GS of a 1u/4u xnd (0.18 V at
+  ff_hot, xm2c 36 mV), so xnd is 0.5u/16u. The cascode level cn is taken by a resistor (xrcn) instead of xcns.
+- **Common-mode current.** The output sinks were a vbn copy of 3.6 I_S while mirror 3 gives 8 I(M3), so the
+  scaler pushed 0.6 uA (tt) to 1.5 uA (ff_hot) into its nodes. Fix: one extra mirror-1 unit per half (xp1ac,
+  xp1bc) feeds a shared node ncm, where the signal cancels. xsk carries 2 I(M3) under a cascode of the output
+  cascode's density and finger width, a follower (xsf) closes its loop, and the sinks copy it 4:1. The DC
+  common-mode current is now within 71 nA at every corner and code (scaler_op, cm_current_na).
+- **Mirror 3 at ff_hot.** In a low-voltage cascode the diode's V_SG must cover both devices' V_DSsat. At
+  2u/1u and 2 uA that left 35 mV at ff_hot for two margins. Fix: 1u/1u diode units (V_SG 0.48 V) with 8u
+  cascodes. vc3 is unchanged.
+- **Top of the window at ss_hot.** M3 sat 2 mV out of saturation at rest because mirror 1's drop was 0.13 V.
+  Fix: mirror 1 in 2u/1u units over 500u of rppd (gm*R near 1.7) with 2.8 pF bypass caps, the same zero near
+  230 kHz, and MC at 3u/1u for M1.
+- **band_low at ff_hot.** With the new sinks at 64u/8u the sink stack gave 19 MOhm at ff_hot and band_low
+  read 319 Hz (scaler_ac, ff_hot). Fix: 128u/16u sinks in 16u fingers, 194 Hz, and xsf at 0.5u/160u so xskc
+  keeps its V_DS.
+- **DC error.** By gate-source sensitivity (`signoff sim tools/sensitivity.toml sensitivity_scaler_c1`) the
+  cells above gave 188 nA at tt and 165 nA at ss_hot, led by mirror 2 (113 nA), mirror 3 (80 nA), M2 (70 nA)
+  and M4 (64 nA). Mirror 2 in 2u/2u units gives 163 nA at tt and 142 nA at ss_hot, against 35 nA. Mirror 3
+  in 2u/2u as well gave 118 nA at ss_hot, but at tt two of the sensitivity run's stepped operating points
+  then fell back on the transient operating point, so it was left out. The output stage carries 2.5 uA a
+  half at tt, 1.4 uA at ss_cold and 4.0 uA at ff_hot (8 I(M3), I1 from the core), against 0.77 uA for 1.3
+  times the largest trial current, and the error scales with it.
 - **Shift sink against the output sink.** A better shift sink (higher output resistance) moved band_low from
   15 Hz to 250 Hz, because the output sink's 20 to 47 nS of output conductance had been cancelled only by the
-  stacked shift sink's finite output resistance. To try: a scaled copy of the output sink on the replica source.
+  stacked shift sink's finite output resistance. The output sinks now copy mirror 3's own current (see the common-mode current above).
 - **vcm law.** The default law (w=4u l=2u diode, 0.25 V drop) gave vcm of 0.445, 0.426 and 0.497 V at tt,
   ss_cold and ff_hot, the wrong way between tt and ss_cold. Fix: the V_GS of the scaler's unit NMOS (w=1u l=4u)
   at I_S plus 0.18 V, which gives 0.49, 0.58, 0.41 and 0.53 V at tt, ss_cold, ff_hot and ss_hot with an ideal I_S.
   On the bias cell vcm followed I_DAC (0.36 V at code 0, 0.59 V at code 31, tt). Fix: half a core unit, so vcm
   holds 0.483 V at tt at every code (0.478 V at ss_cold, 0.502 V at ff_hot, 0.539 V at ss_hot).
+- **Figures (schematic, code 16, the same at codes 0 and 31).**
+
+  | Bench | tt | ss_cold | ff_hot | ss_hot |
+  |---|---|---|---|---|
+  | scaler_ac band, rest (Hz) | 34 to 35.0k | 32 to 21.1k | 189 to 50.9k | 143 to 36.5k |
+  | scaler_ac ceq_error, rest | +2.9% | +12.1% | -7.1% | +10.8% |
+  | scaler_ac at +-210 mV | -4.0%, +0.23 deg at 3 kHz | -4.7 deg at 3 kHz | -0.9%, +0.50 deg | +3.4 deg at 3 kHz |
+  | fvf_loop margin (deg) | 52.1 | 50.3 | 53.9 | 48.2 |
+  | fvf_loop gain at 3 kHz / 20 kHz (dB) | 30.7 / 25.7 | 30.2 / 24.0 | 31.0 / 26.9 | 33.0 / 25.2 |
+  | scaler_step ring_ratio, collapsed | 6.7e-6, 0 | 5.0e-6, 0 | 4.1e-5, 0 | 2.2e-5, 0 |
+  | worst saturation margin, scaler_op (mV) | 62 | 52 | 52 | 66 |
+  | DC common-mode current, scaler_op (nA) | -9 | -57 | +71 | +4 |
+  | supply, scaler_ac idd_ua (uA) | 12.8 | 7.7 | 19.8 | 13.1 |
+
+  ss_cold and ss_hot rest bands come from tools/ceq.py on the rest run alone, because the post stops on the
+  offset runs there. fvf_loop gives 50.2 deg and 32.2 dB at ff_wcs and 51.1 deg and 32.9 dB at ff_hot_low.
+  In the filter at tt (inplace, code_sweep) the integrators sit within 0.07 deg at 3 kHz, the ladder model
+  within 0.10%, and the AC edge is 2879 and 3054 Hz at codes 16 and 18, rising with every code.
+- **Open.** The +-210 mV runs leave the 1-degree band at 3 kHz at ss_cold and ss_hot, both at 1.08 V. At
+  ss_cold the low side's M2 keeps 0.02 V of V_DS (inn 0.285 V less V_GS1 of 0.27 V, over s2), so M2 and
+  M4 work in triode, where a few mV between repb and srcb become a negative conductance through the mirror
+  gain of 8. It needs about 0.1 V more, and the high side has only 0.06 V to give. At ss_hot (vcm 0.543 V)
+  the high side's M1, M3 and output cascode sit 80 to 100 mV in triode and the low side's output cascode 67 mV,
+  so the window is about 0.17 V short. Closing it needs a follower window that the cascoded M1 and the
+  servo target do not leave at 1.08 V, for example a lower V_SD target at the hot corners or an output
+  bias cut toward 0.8 uA, which also serves the DC error. The scaler's DC error (142 to 163 nA) is 4 to 5
+  times the 35 nA budget, and each scaler draws 12.8 uA at tt against 6 uA.
+- **Crossings (scaler_op, scaler_ac, fvf_loop on the crossings configuration).** ff_wcs gives 40.2 mV of
+  saturation margin (shift sinks, the core current is lowest there), and 26 kOhm under s2 lifts it to
+  41.7 mV (then mirror 3's cascode) but takes fvf_loop at ss_cold to 29.9 dB, so s2 stays at 20 kOhm.
+  ff_hot_low gives 50.5 mV and ss_bcs 59.2 mV. scaler_ac at ff_wcs now holds every run in band (170 Hz to
+  44.2 kHz, -5.3% at +-210 mV), and the offset runs at ff_hot_low (+1.7 deg at 3 kHz) and ss_bcs
+  (-2.5 deg) still leave it, for the reasons above.
 
 ## OTA, CMFB and bias
 
