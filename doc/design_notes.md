@@ -150,8 +150,8 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   offset runs there. fvf_loop gives 50.2 deg and 32.2 dB at ff_wcs and 51.1 deg and 32.9 dB at ff_hot_low.
   In the filter at tt (inplace, code_sweep) the integrators sit within 0.07 deg at 3 kHz, the ladder model
   within 0.10%, and the AC edge is 2879 and 3054 Hz at codes 16 and 18, rising with every code. At ff_hot
-  the integrator at node a reads 0.131 deg (Gaa's and Gba's own lead, with scaler_c1 at -0.036 deg), the
-  ladder model 0.48%, and the edge rises from 1887 Hz (code 0) to 5300 Hz (code 31). At ss_hot they read
+  the integrator at node a reads 0.131 deg (Gba at +0.074 deg and node a at -0.057 deg, of which
+  scaler_c1 gives -0.036 deg through its loss at ff_hot), the ladder model 0.48%, and the edge rises from 1887 Hz (code 0) to 5300 Hz (code 31). At ss_hot they read
   0.036 deg, 0.28% and 1192 to 3557 Hz.
 - **Open.** The +-210 mV runs leave the 1-degree band at 3 kHz at ss_cold and ss_hot, both at 1.08 V. At
   ss_cold the low side's M2 keeps 0.02 V of V_DS (inn 0.285 V less V_GS1 of 0.27 V, over s2), so M2 and
