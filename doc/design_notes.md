@@ -141,7 +141,7 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   |---|---|---|---|---|
   | scaler_ac band, rest (Hz) | 10 to 35.0k | 52 to 21.1k | 117 to 50.9k | 103 to 36.5k |
   | scaler_ac ceq_error, rest | +2.9% | +12.1% | -7.1% | +10.8% |
-  | scaler_ac at +-210 mV | -4.0%, +0.23 deg at 3 kHz | -4.7 deg at 3 kHz | -0.9%, +0.50 deg | +3.4 deg at 3 kHz |
+  | scaler_ac at +-210 mV | -4.0%, +0.23 deg at 3 kHz | -4.9 deg at 3 kHz | -1.0%, +0.50 deg | +3.6 deg at 3 kHz |
   | fvf_loop margin (deg) | 52.1 | 50.3 | 53.9 | 48.2 |
   | fvf_loop gain at 3 kHz / 20 kHz (dB) | 30.7 / 25.7 | 30.2 / 24.0 | 31.0 / 26.9 | 33.0 / 25.2 |
   | scaler_step ring_ratio, collapsed | 6.7e-6, 0 | 5.0e-6, 0 | 4.1e-5, 0 | 2.2e-5, 0 |
@@ -169,8 +169,8 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
 - **Crossings (scaler_op, scaler_ac, fvf_loop on the crossings configuration).** ff_wcs gives 40.2 mV of
   saturation margin (shift sinks, the core current is lowest there), and 26 kOhm under s2 lifts it to
   41.7 mV (then mirror 3's cascode) but takes fvf_loop at ss_cold to 29.9 dB, so s2 stays at 20 kOhm.
-  ff_hot_low gives 50.5 mV and ss_bcs 59.2 mV. scaler_ac at ff_wcs now holds every run in band (170 Hz to
-  44.2 kHz, -5.3% at +-210 mV), and the offset runs at ff_hot_low (+1.7 deg at 3 kHz) and ss_bcs
+  ff_hot_low gives 50.5 mV and ss_bcs 57.9 mV. scaler_ac at ff_wcs now holds every run in band (125 Hz to
+  44.2 kHz, -5.3% at +-210 mV), and the offset runs at ff_hot_low (+1.8 deg at 3 kHz) and ss_bcs
   (-2.5 deg) still leave it, for the reasons above.
 
 ## OTA, CMFB and bias
