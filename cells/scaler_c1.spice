@@ -98,8 +98,8 @@ xccn vcn vss cap_cmim w=20u l=20u
 * output sink reference, shared
 * The extra mirror-1 units of both halves meet at ncm, so the signal cancels and xsk carries
 * 2*I(M3). The sinks copy it 4:1, which sets their current to mirror 3's at every corner.
-xsk skm ngk vss vss sg13_lv_nmos w=40u l=24u ng=2
-* wide and long: low V_DSsat, and output resistance for band_low and node a's phase at ff_hot
+xsk skm ngk vss vss sg13_lv_nmos w=32u l=16u ng=2
+* wide and long: low V_DSsat, and output resistance for band_low at ff_hot
 xskc ncm vcn skm vss sg13_lv_nmos w=2u l=8u
 * the output cascode's density and finger width, so skm sits where the sinks' drains sit
 xsf vdd ncm ngk vss sg13_lv_nmos w=0.5u l=160u
@@ -182,7 +182,7 @@ xp3ao out3a in3a vdd vdd sg13_lv_pmos w=2u l=1u ng=2
 xp3aoc inp vc3 out3a vdd sg13_lv_pmos w=16u l=1u ng=4
 
 * output sink a
-xnoa sinkoa ngk vss vss sg13_lv_nmos w=160u l=24u ng=8
+xnoa sinkoa ngk vss vss sg13_lv_nmos w=128u l=16u ng=8
 * 4:1 against xsk, so it takes what mirror 3 gives at DC
 xnoca inp vcn sinkoa vss sg13_lv_nmos w=8u l=8u ng=4
 
@@ -249,7 +249,7 @@ xp3bo out3b in3b vdd vdd sg13_lv_pmos w=2u l=1u ng=2
 xp3boc inn vc3 out3b vdd sg13_lv_pmos w=16u l=1u ng=4
 
 * output sink b
-xnob sinkob ngk vss vss sg13_lv_nmos w=160u l=24u ng=8
+xnob sinkob ngk vss vss sg13_lv_nmos w=128u l=16u ng=8
 * 4:1 against xsk, so it takes what mirror 3 gives at DC
 xnocb inn vcn sinkob vss sg13_lv_nmos w=8u l=8u ng=4
 

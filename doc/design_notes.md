@@ -116,10 +116,11 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   230 kHz, and MC at 3u/1u for M1.
 - **band_low at ff_hot.** With the new sinks at 64u/8u the sink stack gave 19 MOhm at ff_hot and band_low
   read 319 Hz (scaler_ac, ff_hot). Fix: 128u/16u sinks in 16u fingers, 194 Hz, and xsf at 0.5u/160u so xskc
-  keeps its V_DS. The sink's loss also set node a's integrator phase at ff_hot (inplace, 0.131 deg), so the
-  sinks went on to 160u/24u in 20u fingers: 117 Hz and 0.107 deg. It leaves 50.5 mV of saturation margin
-  at ss_cold (xnoa) and takes node b at tt from -0.068 to -0.087 deg, because the scaler's loss had been
-  hiding part of the OTAs' own phase.
+  keeps its V_DS. The sink's loss also sets node a's integrator phase at ff_hot (inplace, 0.131 deg).
+  Sinks at 160u/24u in 20u fingers gave 117 Hz and 0.107 deg, with 50.5 mV of saturation margin at ss_cold
+  (xnoa) and node b at tt moved from -0.068 to -0.087 deg, because the scaler's loss had been hiding part
+  of the OTAs' own phase. The sensitivity run's first operating point at ss_hot then fell back on the
+  transient operating point, so the sinks stay at 128u/16u.
 - **DC error.** By gate-source sensitivity (`signoff sim tools/sensitivity.toml sensitivity_scaler_c1`) the
   cells above gave 188 nA at tt and 165 nA at ss_hot, led by mirror 2 (113 nA), mirror 3 (80 nA), M2 (70 nA)
   and M4 (64 nA). Mirror 2 in 2u/2u units gives 163 nA at tt and 142 nA at ss_hot, against 35 nA. Mirror 3
@@ -139,24 +140,24 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
 
   | Bench | tt | ss_cold | ff_hot | ss_hot |
   |---|---|---|---|---|
-  | scaler_ac band, rest (Hz) | 10 to 35.0k | 52 to 21.1k | 117 to 50.9k | 103 to 36.5k |
+  | scaler_ac band, rest (Hz) | 34 to 35.0k | 32 to 21.1k | 189 to 50.9k | 143 to 36.5k |
   | scaler_ac ceq_error, rest | +2.9% | +12.1% | -7.1% | +10.8% |
-  | scaler_ac at +-210 mV | -4.0%, +0.23 deg at 3 kHz | -4.9 deg at 3 kHz | -1.0%, +0.50 deg | +3.6 deg at 3 kHz |
+  | scaler_ac at +-210 mV | -4.0%, +0.23 deg at 3 kHz | -4.7 deg at 3 kHz | -0.9%, +0.50 deg | +3.4 deg at 3 kHz |
   | fvf_loop margin (deg) | 52.1 | 50.3 | 53.9 | 48.2 |
   | fvf_loop gain at 3 kHz / 20 kHz (dB) | 30.7 / 25.7 | 30.2 / 24.0 | 31.0 / 26.9 | 33.0 / 25.2 |
   | scaler_step ring_ratio, collapsed | 6.7e-6, 0 | 5.0e-6, 0 | 4.1e-5, 0 | 2.2e-5, 0 |
-  | worst saturation margin, scaler_op (mV) | 62 | 51 | 52 | 66 |
-  | DC common-mode current, scaler_op (nA) | -10 | -60 | +71 | +2 |
+  | worst saturation margin, scaler_op (mV) | 62 | 52 | 52 | 66 |
+  | DC common-mode current, scaler_op (nA) | -9 | -57 | +71 | +4 |
   | supply, scaler_ac idd_ua (uA) | 12.8 | 7.7 | 19.8 | 13.1 |
 
   ss_cold and ss_hot rest bands come from tools/ceq.py on the rest run alone, because the post stops on the
   offset runs there. fvf_loop gives 50.2 deg and 32.2 dB at ff_wcs and 51.1 deg and 32.9 dB at ff_hot_low.
   In the filter at tt (inplace, code_sweep) the integrators sit within 0.07 deg at 3 kHz, the ladder model
-  within 0.09 deg at 3 kHz (node b at -0.087 deg), the ladder model within 0.05%, and the AC edge is 2880
-  and 3056 Hz at codes 16 and 18, rising with every code. At ff_hot the integrator at node a reads
-  0.107 deg (Gba at +0.074 deg and node a at -0.033 deg, of which scaler_c1 gives -0.012 deg through its
-  loss), the ladder model 0.32%, and the edge rises from 1887 Hz (code 0) to 5300 Hz (code 31). At ss_hot
-  they read 0.056 deg, 0.26% and 1192 to 3557 Hz.
+  within 0.07 deg at 3 kHz, the ladder model within 0.10%, and the AC edge is 2879 and 3054 Hz at codes
+  16 and 18, rising with every code. At ff_hot the integrator at node a reads 0.131 deg (Gba at +0.074 deg
+  and node a at -0.057 deg, of which scaler_c1 gives -0.036 deg through its loss), the ladder model 0.48%,
+  and the edge rises from 1887 Hz (code 0) to 5300 Hz (code 31). At ss_hot they read 0.036 deg, 0.28% and
+  1192 to 3557 Hz.
 - **Open.** The +-210 mV runs leave the 1-degree band at 3 kHz at ss_cold and ss_hot, both at 1.08 V. At
   ss_cold the low side's M2 keeps 0.02 V of V_DS (inn 0.285 V less V_GS1 of 0.27 V, over s2), so M2 and
   M4 work in triode, where a few mV between repb and srcb become a negative conductance through the mirror
@@ -169,8 +170,8 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
 - **Crossings (scaler_op, scaler_ac, fvf_loop on the crossings configuration).** ff_wcs gives 40.2 mV of
   saturation margin (shift sinks, the core current is lowest there), and 26 kOhm under s2 lifts it to
   41.7 mV (then mirror 3's cascode) but takes fvf_loop at ss_cold to 29.9 dB, so s2 stays at 20 kOhm.
-  ff_hot_low gives 50.5 mV and ss_bcs 57.9 mV. scaler_ac at ff_wcs now holds every run in band (125 Hz to
-  44.2 kHz, -5.3% at +-210 mV), and the offset runs at ff_hot_low (+1.8 deg at 3 kHz) and ss_bcs
+  ff_hot_low gives 50.5 mV and ss_bcs 59.2 mV. scaler_ac at ff_wcs now holds every run in band (170 Hz to
+  44.2 kHz, -5.3% at +-210 mV), and the offset runs at ff_hot_low (+1.7 deg at 3 kHz) and ss_bcs
   (-2.5 deg) still leave it, for the reasons above.
 
 ## OTA, CMFB and bias
