@@ -51,7 +51,7 @@ xm2r srcr gr s2 vss sg13_lv_nmos w=3.5u l=5u ng=7
 * copy of M2 with M2's V_DS, so the replica's shift is the halves' to a few mV
 xrs2 s2 vss vss rppd w=0.5u l=40u
 * Shared source of M2, M4 and their copies, 20 kOhm. The halves' signal currents cancel in it, and its
-* drop of 30 to 50 mV lifts the shift sinks' V_DS above V_GS2, which is only 0.15 V at ff_hot.
+* drop of 20 to 50 mV lifts the shift sinks' V_DS above V_GS2, which is only 0.15 V at ff_hot.
 xpw vtar vtar vdd vdd sg13_lv_pmos w=1u l=10u
 xnw vtar vbn vss vss sg13_lv_nmos w=0.5u l=16u
 * weak diode, about I_S/8
@@ -116,7 +116,7 @@ xnc vc3 vbn vss vss sg13_lv_nmos w=1u l=16u
 xnc2 ret2 vbn vss vss sg13_lv_nmos w=1u l=16u
 xpr3 ret2 ret2 vdd vdd sg13_lv_pmos w=4u l=4u
 xpr4 hr ret2 vdd vdd sg13_lv_pmos w=4u l=4u
-* returns what xpc draws from hr
+* returns what xpc draws from hr, 4u/4u so the returns keep their V_SDsat below hr's V_SD target
 xcc3 vc3 vdd cap_cmim w=20u l=20u
 
 * follower a
