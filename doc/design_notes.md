@@ -167,6 +167,13 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   servo target do not leave at 1.08 V, for example a lower V_SD target at the hot corners or an output
   bias cut toward 0.8 uA, which also serves the DC error. The scaler's DC error (142 to 163 nA) is 4 to 5
   times the 35 nA budget, and each scaler draws 12.8 uA at tt against 6 uA.
+- **Offset runs against vcm.** With vcm_drop at 0.22 V instead of 0.18 V (vcm 0.524 V at ss_cold, about
+  30 mV up at every corner) the scaler alone on the bias cell holds 3 kHz in band at ss_cold (-0.90 deg at
+  +-210 mV, Ceq -8.2%), and tt and ff_hot improve (-1.0% and -0.7% at +-210 mV, band_low 153 Hz at
+  ff_hot), but ss_hot gets worse (+7.5 deg at 3 kHz). At ss_hot no vcm fits: the high side needs vcm below
+  about 0.38 V (hr 0.81 V less V_GS of MC, M1's V_DSsat and 0.21 V, plus V_GS1) and the low side above
+  about 0.51 V. vcm_drop stays at 0.18 V, because vcm also sets the OTAs' output window, which is already
+  short at its top at 1.08 V.
 - **Crossings (scaler_op, scaler_ac, fvf_loop on the crossings configuration).** ff_wcs gives 40.2 mV of
   saturation margin (shift sinks, the core current is lowest there), and 26 kOhm under s2 lifts it to
   41.7 mV (then mirror 3's cascode) but takes fvf_loop at ss_cold to 29.9 dB, so s2 stays at 20 kOhm.
