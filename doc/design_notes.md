@@ -164,8 +164,9 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   gain of 8. It needs about 0.1 V more, and the high side has only 0.06 V to give. At ss_hot (vcm 0.543 V)
   the high side's M1, M3 and output cascode sit 80 to 100 mV in triode and the low side's output cascode 67 mV,
   so the window is about 0.17 V short. Closing it needs a follower window that the cascoded M1 and the
-  servo target do not leave at 1.08 V, for example a lower V_SD target at the hot corners or an output
-  bias cut toward 0.8 uA, which also serves the DC error. The scaler's DC error (142 to 163 nA) is 4 to 5
+  servo target do not leave at 1.08 V (see the follower window below). A lower V_SD target alone costs
+  mirror 3's diode its margin, and an output bias cut toward 0.8 uA, which also serves the DC error, is
+  not tried yet. The scaler's DC error (142 to 163 nA) is 4 to 5
   times the 35 nA budget, and each scaler draws 12.8 uA at tt against 6 uA.
 - **Offset runs against vcm.** With vcm_drop at 0.22 V instead of 0.18 V (vcm 0.524 V at ss_cold, about
   30 mV up at every corner) the scaler alone on the bias cell holds 3 kHz in band at ss_cold (-0.90 deg at
@@ -180,6 +181,50 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   ff_hot_low gives 50.5 mV and ss_bcs 59.2 mV. scaler_ac at ff_wcs now holds every run in band (170 Hz to
   44.2 kHz, -5.3% at +-210 mV), and the offset runs at ff_hot_low (+1.7 deg at 3 kHz) and ss_bcs
   (-2.5 deg) still leave it, for the reasons above.
+- **Follower window at 1.08 V.** The offset runs were read on scaler_op's deck with scaler_ac's offsets
+  (code 16, schematic). A +-210 mV offset takes 210 mV of V_DS from one device of each stack and gives it to
+  the other, so a stack holds the offset only if its two rest margins add up to 420 mV. At ss_hot they add up
+  to 248 mV for M1 and M2 (66 and 182 mV), 283 mV for M3 and M4, and the output node has 193 mV above it
+  (xp3ao and xp3aoc) and 221 mV below it (xnob and xnocb) against 210 mV each. So at ss_hot the offset runs
+  cannot keep this stack in saturation at 1.08 V, whatever vcm is. At ss_cold only the low side's M2 and M4
+  leave saturation (-79 mV), and the window is centred when vcm is near 0.585 V (M1 -8 mV, M2 +4 mV).
+- **Attempts at the ss_cold offset runs.** Each row below changes scaler_c1 alone. The phase is read at
+  3 kHz in scaler_ac's offset runs, and the margin is scaler_op's worst at codes 0, 16 and 31.
+
+  | Change | ss_cold phase, +-210 mV | ss_hot phase | Worst scaler_op margin (mV) |
+  |---|---|---|---|
+  | none | -4.71 deg | +3.4 deg | 51.5 at ss_cold (xnoa) |
+  | M1, M3 and xm1r at twice the fingers | -1.62 deg | not run | not run |
+  | the same at four times | -0.62 deg, Ceq -6.7% | +4.90 deg | 23.1 at ss_hot (M1) |
+  | twice, with xrs2 at 10 kOhm | -0.78 deg, Ceq -7.6% | +4.18 deg | 28.6 at ff_hot (xmsa), 44.7 at ss_hot (M1) |
+  | four times, MC and xmcr at 12u/1u | -1.12 deg | +2.5 deg | 6.6 at ff_hot (MC) |
+  | four times, MC and xmcr at 6u/1u | in band, Ceq -6.3% | not run | 45.5 at ff_hot (xmcb) |
+  | four times, xpst at 6u/1u | in band, Ceq -6.5% | +4.35 deg | 36.7 at ff_hot (xp3a), 47.1 at tt |
+  | three times, xpst at 6u/1u | falls back | +4.03 deg | 37.0 at ff_hot (xp3a) |
+
+  The wider M1 lowers V_GS1, which lifts srcb at ss_cold but takes the same V_DS from M1 at ss_hot. A wider
+  MC gives M1 that V_DS back, but MC's own margin is its V_GS less V_DSsat, which is small at ff_hot. A lower
+  servo target (xpst at 6u/1u) raises hr and vc3, which takes V_SD from mirror 3's diode. With MC at 6u/1u
+  the ss_cold operating point at code 31 fell back on the transient operating point. None of these holds every
+  rest margin, so scaler_c1 is unchanged.
+- **Attempts with the vcm law.** Each row changes the vcm section of the bias cell alone. The vcm values and
+  ota_gm's floor_error_na are at ss_cold and ff_hot at 1.08 V, ss_hot and tt.
+
+  | Law | vcm (V) | floor_error_na | Scaler |
+  |---|---|---|---|
+  | 1u/4u diode, 0.18 V drop (now) | 0.495, 0.494, 0.543, 0.485 | 15.2, 99.7, 154, 0.6 | ss_cold -4.71 deg |
+  | 1u/4u diode, 0.20 V drop | 0.519 at ff_hot | 241 at ff_hot | ss_cold -1.98 deg |
+  | 1u/4u diode, 0.22 V drop | 0.524 at ss_cold, 0.543 at ff_hot | 4.2 at ss_cold, 479 at ff_hot | ss_cold -0.90 deg, ss_hot +7.5 deg |
+  | 16u/4u diode, 0.27 V drop | 0.448, 0.437, 0.475, 0.432 | 35.5, 12.0, 8.0, 1.4 | not run |
+  | two stacked 4u/4u diodes, 0.02 V drop | 0.625, 0.382, 0.499, 0.493 | 15.7, 8.4, 23.0, 0.6 | ff_hot at rest +1.09 deg |
+  | two stacked 6u/4u diodes, 0.02 V drop | 0.610, 0.345, 0.467, 0.467 | 4.0, 22.0, 5.7, 0.6 | ss_cold +0.86 deg, ff_hot falls back |
+
+  A single diode changes the slope between ss_cold and ss_hot too little (-48 mV now, -27 mV with the 16u/4u
+  diode). Stacked diodes give the slope ss_cold needs, but they also double the process slope, and ff_hot's
+  vcm falls below the scaler's floor. The law stays as it is. A law that rises by about 80 mV at ss_cold and
+  holds at ff_hot needs a drop that falls with temperature without following the process twice, for
+  example a drop carried by a current set from a V_GS. Note that a lower vcm at the hot corners lowers the
+  OTAs' floor_error_na (154 to 5.7 nA at ss_hot).
 
 ## OTA, CMFB and bias
 
