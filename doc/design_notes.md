@@ -128,6 +128,10 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   then fell back on the transient operating point, so it was left out. The output stage carries 2.5 uA a
   half at tt, 1.4 uA at ss_cold and 4.0 uA at ff_hot (8 I(M3), I1 from the core), against 0.77 uA for 1.3
   times the largest trial current, and the error scales with it.
+  With MY and its copies at 3.5u/8u (I1 halved) the scaler draws 7.6 uA at tt (scaler_ac), but the follower
+  loop falls to 26.7 dB at 3 kHz at tt (fvf_loop), band_high drops to 3985 Hz at tt, and scaler_op reads
+  -32.6 mV at ff_hot (xp3bc). A cut of the output bias therefore needs the follower loop sized again (M2,
+  the level shift and its bypass), and it was not taken.
 - **Shift sink against the output sink.** A better shift sink (higher output resistance) moved band_low from
   15 Hz to 250 Hz, because the output sink's 20 to 47 nS of output conductance had been cancelled only by the
   stacked shift sink's finite output resistance. The output sinks now copy mirror 3's own current (see the common-mode current above).
