@@ -88,37 +88,163 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   bypass at 1.85 pF (a zero near 230 kHz), which also holds both scalers within 0.04 deg of a capacitor at
   3 kHz in place. scaler_c2's bypass area goes as Ceq^0.2 (Ceq^0.4 had scaler_c2 lagging 0.11 deg at ss_hot
   with this zero). Each scaler now draws 12.3 uA at tt (scaler_ac, idd_ua), above the 6 uA of the budget.
-- **Figures (schematic, code 16, the same at every code).**
+### Revision of the servo, kept out of the cell
 
-  | Bench | tt | ss_cold | ff_hot | ss_hot |
-  |---|---|---|---|---|
-  | scaler_ac band, rest (Hz) | 109 to 45.2k | 88 to 20.7k | 18 to 45.5k | 309 to 43.9k |
-  | scaler_ac Ceq, rest (pF) | 341.9 | 369.5 | 307.3 | 365.2 |
-  | scaler_ac at +-210 mV | -1.14%, 0.43 deg at 3 kHz | -11.3%, -4.1 deg | +0.6%, 3.8 deg | +3.4%, -41.5 deg |
-  | fvf_loop margin (deg) | 53.9 | 51.5 | 63.8 | 50.7 |
-  | fvf_loop gain at 3 kHz / 20 kHz (dB) | 33.0 / 27.7 | 31.9 / 24.7 | 29.5 / 26.7 | 35.0 / 26.9 |
-  | scaler_step ring_ratio, collapsed | 2.2e-5, 0 | 1.3e-5, 0 | 3.1e-5, 0 | 3.1e-4, 0 |
-  | worst saturation margin, scaler_op (mV) | 22 (xcns) | 6 (xcns) | -5 (xmsa) | 5 (xm3a) |
-  | in place at 3 kHz, scaler_c1 / scaler_c2 (deg) | +0.02 / +0.04 | no operating point | -0.02 / +0.02 | +0.02 / 0.00 |
+The entries from here to the end of this section describe a revision of scaler_c1 (git history, commits
+99bff43 to 1c705bd) that met scaler_saturation and fvf_loop_gain at all four corners and cut the
+common-mode current below 71 nA. cells/scaler_c1.spice is still the cell before it, which the layout draws.
 
-  ff_hot with 1.08 V: fvf_loop 58.5 deg, scaler_step collapsed = 0, worst margin -2 mV (shift sink). The
-  filter's AC edge at tt is 2845, 2930 and 3021 Hz at codes 15, 16 and 17 (0.51 dB of ripple), and it rises
-  with the code at tt, ff_hot and ss_hot (ss_hot: 1202 Hz at code 0 to 2763 Hz at code 31, flat above code 24).
-- **Open.** At +-210 mV Ceq leaves its 5% or its 1-degree band at ss_cold, ff_hot and ss_hot. At ss_hot
-  (1.08 V, vcm 0.54 V) M3 needs its drain 0.13 V above inp + 0.21 - V_GS3, more than mirror 1's diode leaves,
-  and at ff_hot and ss_cold the output cascode at inn - 0.21 leaves its sink too little V_DS. band_low at ss_hot
-  is 309 Hz against 300 Hz. The shift sinks sit 5 mV below their V_DSsat at ff_hot. The scaler's differential
-  DC error was about 120 nA sigma over 8 samples at tt with MY at 5.5u (scaler_ac, --samples 8), against
-  35 nA. The whole filter's operating point still fails at ss_cold (singular matrix at the bias cell's vcmd and the comparator),
-  with the old scaler as well.
+- **Power-up state of the revision.** In the calibrated bench's power-up (supply ramp from 0 V with uic) the
+  revised servo settles into a second state instead of its operating point: at tt, 100 us after the ramp, hr
+  sits at 0.34 V, drna at 0.31 V and srca at 0.13 V, so M1's cascode leaves it no V_DS, where the operating
+  point has hr at 0.81 V and srca at 0.36 V (ss_hot). With the follower collapsed, node a's first trial ramps
+  about 20 times faster than G*Vref/Ceq, node a rings at about 75 us, and calibration lands at code 8 at
+  ss_hot (-40.7%; calibrated on the merged revision). The small-signal benches start from the operating point,
+  so none of them saw it. The cell before the revision calibrates at tt (code 16, -2.2%) and at ss_hot
+  (code 20, -8.1%) with the present OTA. Fix still to make: a start-up path that pulls hr up while it sits
+  far below its target, checked by a power-up transient of the scaler on the bias cell at every corner.
+
+- **Saturation at ff_hot.** PSP's V_DSsat of an sg13_lv device never falls below about 0.13 V at 85 C, however
+  weak its inversion, so a node that sits one NMOS V_GS above vss leaves no 50 mV for a transistor below it.
+  scaler_op on the merged cells read -6 mV at ff_hot (shift sinks, V_DS = V_GS2 = 0.144 V) and 22 mV at tt
+  (xcns). A diode in weak inversion fails the same way (a 4u/4u NMOS at 250 nA has V_GS 0.117 V and V_DSsat
+  0.135 V at ff_hot), so every reference diode now works in strong inversion or is replaced by a follower.
+- **Shift sink, attempts.** M2 and M4 at l=10u and l=20u raised V_GS2 at ff_hot to 0.17 and 0.22 V, but
+  scaler_ac at tt then gave a band top of 19.7 and 7.3 kHz, with a lead of 1.0 and 3.1 deg at 20 kHz.
+  Fix: M2, M4 and their replica copies share a 20 kOhm source (s2). The halves' signal currents cancel in
+  it, and its drop of 21 mV (ss_cold) to 49 mV (ff_hot) lifts gatea to 0.19 V at ff_hot. The shift sinks
+  are 4u/8u for a low V_DSsat. fvf_loop breaks half a alone, so its injected current does run through s2
+  and the bench reads about 1 dB less loop gain than the differential mode has.
+- **Servo and balance nodes.** vsh is the shift sinks' V_GS (0.13 V at ff_hot), and the NMOS that pulled it
+  down sat at that V_DS. Now xpst feeds vsx against a 35 nA sink on vbn, vsx carries the servo's 5.4 pF to
+  vdd, and xpref drives vsh into 2 MOhm of rppd. The balance node nbal sat at V_GS of a 1u/4u xnd (0.18 V at
+  ff_hot, xm2c 36 mV), so xnd is 0.5u/16u. The cascode level cn is taken by a resistor (xrcn) instead of xcns.
+- **Common-mode current.** The output sinks were a vbn copy of 3.6 I_S while mirror 3 gives 8 I(M3), so the
+  scaler pushed 0.6 uA (tt) to 1.5 uA (ff_hot) into its nodes. Fix: one extra mirror-1 unit per half (xp1ac,
+  xp1bc) feeds a shared node ncm, where the signal cancels. xsk carries 2 I(M3) under a cascode of the output
+  cascode's density and finger width, a follower (xsf) closes its loop, and the sinks copy it 4:1. The DC
+  common-mode current is now within 71 nA at every corner and code (scaler_op, cm_current_na).
+- **Mirror 3 at ff_hot.** In a low-voltage cascode the diode's V_SG must cover both devices' V_DSsat. At
+  2u/1u and 2 uA that left 35 mV at ff_hot for two margins. Fix: 1u/1u diode units (V_SG 0.48 V) with 8u
+  cascodes. vc3 is unchanged.
+- **Top of the window at ss_hot.** M3 sat 2 mV out of saturation at rest because mirror 1's drop was 0.13 V.
+  Fix: mirror 1 in 2u/1u units over 500u of rppd (gm*R near 1.7) with 2.8 pF bypass caps, the same zero near
+  230 kHz, and MC at 3u/1u for M1.
+- **band_low at ff_hot.** With the new sinks at 64u/8u the sink stack gave 19 MOhm at ff_hot and band_low
+  read 319 Hz (scaler_ac, ff_hot). Fix: 128u/16u sinks in 16u fingers, 194 Hz, and xsf at 0.5u/160u so xskc
+  keeps its V_DS. The sink's loss also sets node a's integrator phase at ff_hot (inplace, 0.131 deg).
+  Sinks at 160u/24u in 20u fingers gave 117 Hz and 0.107 deg, with 50.5 mV of saturation margin at ss_cold
+  (xnoa) and node b at tt moved from -0.068 to -0.087 deg, because the scaler's loss had been hiding part
+  of the OTAs' own phase. The sensitivity run's first operating point at ss_hot then fell back on the
+  transient operating point, so the sinks stay at 128u/16u.
+- **DC error.** By gate-source sensitivity (`signoff sim tools/sensitivity.toml sensitivity_scaler_c1`) the
+  cells above gave 188 nA at tt and 165 nA at ss_hot, led by mirror 2 (113 nA), mirror 3 (80 nA), M2 (70 nA)
+  and M4 (64 nA). Mirror 2 in 2u/2u units gives 163 nA at tt and 142 nA at ss_hot, against 35 nA. Mirror 3
+  in 2u/2u as well gave 118 nA at ss_hot, but at tt two of the sensitivity run's stepped operating points
+  then fell back on the transient operating point, so it was left out. The output stage carries 2.5 uA a
+  half at tt, 1.4 uA at ss_cold and 4.0 uA at ff_hot (8 I(M3), I1 from the core), against 0.77 uA for 1.3
+  times the largest trial current, and the error scales with it.
+  With MY and its copies at 3.5u/8u (I1 halved) the scaler draws 7.6 uA at tt (scaler_ac), but the follower
+  loop falls to 26.7 dB at 3 kHz at tt (fvf_loop), band_high drops to 3985 Hz at tt, and scaler_op reads
+  -32.6 mV at ff_hot (xp3bc). A cut of the output bias therefore needs the follower loop sized again (M2,
+  the level shift and its bypass), and it was not taken.
 - **Shift sink against the output sink.** A better shift sink (higher output resistance) moved band_low from
   15 Hz to 250 Hz, because the output sink's 20 to 47 nS of output conductance had been cancelled only by the
-  stacked shift sink's finite output resistance. To try: a scaled copy of the output sink on the replica source.
+  stacked shift sink's finite output resistance. The output sinks now copy mirror 3's own current (see the common-mode current above).
 - **vcm law.** The default law (w=4u l=2u diode, 0.25 V drop) gave vcm of 0.445, 0.426 and 0.497 V at tt,
   ss_cold and ff_hot, the wrong way between tt and ss_cold. Fix: the V_GS of the scaler's unit NMOS (w=1u l=4u)
   at I_S plus 0.18 V, which gives 0.49, 0.58, 0.41 and 0.53 V at tt, ss_cold, ff_hot and ss_hot with an ideal I_S.
   On the bias cell vcm followed I_DAC (0.36 V at code 0, 0.59 V at code 31, tt). Fix: half a core unit, so vcm
   holds 0.483 V at tt at every code (0.478 V at ss_cold, 0.502 V at ff_hot, 0.539 V at ss_hot).
+- **Figures (schematic, code 16, the same at codes 0 and 31).**
+
+  | Bench | tt | ss_cold | ff_hot | ss_hot |
+  |---|---|---|---|---|
+  | scaler_ac band, rest (Hz) | 34 to 35.0k | 32 to 21.1k | 189 to 50.9k | 143 to 36.5k |
+  | scaler_ac ceq_error, rest | +2.9% | +12.1% | -7.1% | +10.8% |
+  | scaler_ac at +-210 mV | -4.0%, +0.23 deg at 3 kHz | -4.7 deg at 3 kHz | -0.9%, +0.50 deg | +3.4 deg at 3 kHz |
+  | fvf_loop margin (deg) | 52.1 | 50.3 | 53.9 | 48.2 |
+  | fvf_loop gain at 3 kHz / 20 kHz (dB) | 30.7 / 25.7 | 30.2 / 24.0 | 31.0 / 26.9 | 33.0 / 25.2 |
+  | scaler_step ring_ratio, collapsed | 6.7e-6, 0 | 5.0e-6, 0 | 4.1e-5, 0 | 2.2e-5, 0 |
+  | worst saturation margin, scaler_op (mV) | 62 | 52 | 52 | 66 |
+  | DC common-mode current, scaler_op (nA) | -9 | -57 | +71 | +4 |
+  | supply, scaler_ac idd_ua (uA) | 12.8 | 7.7 | 19.8 | 13.1 |
+
+  ss_cold and ss_hot rest bands come from tools/ceq.py on the rest run alone, because the post stops on the
+  offset runs there. fvf_loop gives 50.2 deg and 32.2 dB at ff_wcs and 51.1 deg and 32.9 dB at ff_hot_low.
+  In the filter at tt (inplace, code_sweep) the integrators sit within 0.07 deg at 3 kHz, the ladder model
+  within 0.07 deg at 3 kHz, the ladder model within 0.10%, and the AC edge is 2879 and 3054 Hz at codes
+  16 and 18, rising with every code. At ff_hot the integrator at node a reads 0.131 deg (Gba at +0.074 deg
+  and node a at -0.057 deg, of which scaler_c1 gives -0.036 deg through its loss), the ladder model 0.48%,
+  and the edge rises from 1887 Hz (code 0) to 5300 Hz (code 31). At ss_hot they read 0.036 deg, 0.28% and
+  1192 to 3557 Hz.
+- **Open.** The +-210 mV runs leave the 1-degree band at 3 kHz at ss_cold and ss_hot, both at 1.08 V. At
+  ss_cold the low side's M2 keeps 0.02 V of V_DS (inn 0.285 V less V_GS1 of 0.27 V, over s2), so M2 and
+  M4 work in triode, where a few mV between repb and srcb become a negative conductance through the mirror
+  gain of 8. It needs about 0.1 V more, and the high side has only 0.06 V to give. At ss_hot (vcm 0.543 V)
+  the high side's M1, M3 and output cascode sit 80 to 100 mV in triode and the low side's output cascode 67 mV,
+  so the window is about 0.17 V short. Closing it needs a follower window that the cascoded M1 and the
+  servo target do not leave at 1.08 V (see the follower window below). A lower V_SD target alone costs
+  mirror 3's diode its margin, and an output bias cut toward 0.8 uA, which also serves the DC error, is
+  not tried yet. The scaler's DC error (142 to 163 nA) is 4 to 5
+  times the 35 nA budget, and each scaler draws 12.8 uA at tt against 6 uA.
+- **Offset runs against vcm.** With vcm_drop at 0.22 V instead of 0.18 V (vcm 0.524 V at ss_cold, about
+  30 mV up at every corner) the scaler alone on the bias cell holds 3 kHz in band at ss_cold (-0.90 deg at
+  +-210 mV, Ceq -8.2%), and tt and ff_hot improve (-1.0% and -0.7% at +-210 mV, band_low 153 Hz at
+  ff_hot), but ss_hot gets worse (+7.5 deg at 3 kHz). At ss_hot no vcm fits: the high side needs vcm below
+  about 0.38 V (hr 0.81 V less V_GS of MC, M1's V_DSsat and 0.21 V, plus V_GS1) and the low side above
+  about 0.51 V. vcm_drop stays at 0.18 V, because vcm also sets the OTAs' output window, which is already
+  short at its top at 1.08 V.
+- **Crossings (scaler_op, scaler_ac, fvf_loop on the crossings configuration).** ff_wcs gives 40.2 mV of
+  saturation margin (shift sinks, the core current is lowest there), and 26 kOhm under s2 lifts it to
+  41.7 mV (then mirror 3's cascode) but takes fvf_loop at ss_cold to 29.9 dB, so s2 stays at 20 kOhm.
+  ff_hot_low gives 50.5 mV and ss_bcs 59.2 mV. scaler_ac at ff_wcs now holds every run in band (170 Hz to
+  44.2 kHz, -5.3% at +-210 mV), and the offset runs at ff_hot_low (+1.7 deg at 3 kHz) and ss_bcs
+  (-2.5 deg) still leave it, for the reasons above.
+- **Follower window at 1.08 V.** The offset runs were read on scaler_op's deck with scaler_ac's offsets
+  (code 16, schematic). A +-210 mV offset takes 210 mV of V_DS from one device of each stack and gives it to
+  the other, so a stack holds the offset only if its two rest margins add up to 420 mV. At ss_hot they add up
+  to 248 mV for M1 and M2 (66 and 182 mV), 283 mV for M3 and M4, and the output node has 193 mV above it
+  (xp3ao and xp3aoc) and 221 mV below it (xnob and xnocb) against 210 mV each. So at ss_hot the offset runs
+  cannot keep this stack in saturation at 1.08 V, whatever vcm is. At ss_cold only the low side's M2 and M4
+  leave saturation (-79 mV), and the window is centred when vcm is near 0.585 V (M1 -8 mV, M2 +4 mV).
+- **Attempts at the ss_cold offset runs.** Each row below changes scaler_c1 alone. The phase is read at
+  3 kHz in scaler_ac's offset runs, and the margin is scaler_op's worst at codes 0, 16 and 31.
+
+  | Change | ss_cold phase, +-210 mV | ss_hot phase | Worst scaler_op margin (mV) |
+  |---|---|---|---|
+  | none | -4.71 deg | +3.4 deg | 51.5 at ss_cold (xnoa) |
+  | M1, M3 and xm1r at twice the fingers | -1.62 deg | not run | not run |
+  | the same at four times | -0.62 deg, Ceq -6.7% | +4.90 deg | 23.1 at ss_hot (M1) |
+  | twice, with xrs2 at 10 kOhm | -0.78 deg, Ceq -7.6% | +4.18 deg | 28.6 at ff_hot (xmsa), 44.7 at ss_hot (M1) |
+  | four times, MC and xmcr at 12u/1u | -1.12 deg | +2.5 deg | 6.6 at ff_hot (MC) |
+  | four times, MC and xmcr at 6u/1u | in band, Ceq -6.3% | not run | 45.5 at ff_hot (xmcb) |
+  | four times, xpst at 6u/1u | in band, Ceq -6.5% | +4.35 deg | 36.7 at ff_hot (xp3a), 47.1 at tt |
+  | three times, xpst at 6u/1u | falls back | +4.03 deg | 37.0 at ff_hot (xp3a) |
+
+  The wider M1 lowers V_GS1, which lifts srcb at ss_cold but takes the same V_DS from M1 at ss_hot. A wider
+  MC gives M1 that V_DS back, but MC's own margin is its V_GS less V_DSsat, which is small at ff_hot. A lower
+  servo target (xpst at 6u/1u) raises hr and vc3, which takes V_SD from mirror 3's diode. With MC at 6u/1u
+  the ss_cold operating point at code 31 fell back on the transient operating point. None of these holds every
+  rest margin, so scaler_c1 is unchanged.
+- **Attempts with the vcm law.** Each row changes the vcm section of the bias cell alone. The vcm values and
+  ota_gm's floor_error_na are at ss_cold and ff_hot at 1.08 V, ss_hot and tt.
+
+  | Law | vcm (V) | floor_error_na | Scaler |
+  |---|---|---|---|
+  | 1u/4u diode, 0.18 V drop (now) | 0.495, 0.494, 0.543, 0.485 | 15.2, 99.7, 154, 0.6 | ss_cold -4.71 deg |
+  | 1u/4u diode, 0.20 V drop | 0.519 at ff_hot | 241 at ff_hot | ss_cold -1.98 deg |
+  | 1u/4u diode, 0.22 V drop | 0.524 at ss_cold, 0.543 at ff_hot | 4.2 at ss_cold, 479 at ff_hot | ss_cold -0.90 deg, ss_hot +7.5 deg |
+  | 16u/4u diode, 0.27 V drop | 0.448, 0.437, 0.475, 0.432 | 35.5, 12.0, 8.0, 1.4 | not run |
+  | two stacked 4u/4u diodes, 0.02 V drop | 0.625, 0.382, 0.499, 0.493 | 15.7, 8.4, 23.0, 0.6 | ff_hot at rest +1.09 deg |
+  | two stacked 6u/4u diodes, 0.02 V drop | 0.610, 0.345, 0.467, 0.467 | 4.0, 22.0, 5.7, 0.6 | ss_cold +0.86 deg, ff_hot falls back |
+
+  A single diode changes the slope between ss_cold and ss_hot too little (-48 mV now, -27 mV with the 16u/4u
+  diode). Stacked diodes give the slope ss_cold needs, but they also double the process slope, and ff_hot's
+  vcm falls below the scaler's floor. The law stays as it is. A law that rises by about 80 mV at ss_cold and
+  holds at ff_hot needs a drop that falls with temperature without following the process twice, for
+  example a drop carried by a current set from a V_GS. Note that a lower vcm at the hot corners lowers the
+  OTAs' floor_error_na (154 to 5.7 nA at ss_hot).
 
 ## OTA, CMFB and bias
 
