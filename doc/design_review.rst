@@ -177,6 +177,14 @@ corner; signoff/pending then lists the row.
      - OTA sinks, tails and input groups sized for matching (9.7 nA at ss_hot by the sensitivity sum).
        The scaler's DC error, the OTA's output window at ss_cold and ss_hot, and node a's total are open.
      - make sensitivity (doc/sensitivity.md), mismatch at ss_hot, ota_gm (floor_error_na)
+   * - P-2
+     - Found in review of the revised plan: the OTA's sinks took their reference from xal's own V_GS, so at
+       ss_cold and at 1.08 V the outputs could not reach vcm - 0.27 V without the sinks leaving saturation.
+     - Blocks the calibration ramp's straightness at the corners
+     - Each sink is regulated by a PMOS pair against a reference vrs, a vtail-derived current through rppd.
+       The low side now reaches vcm - 0.27 V at every corner (floor_error_na 0.6 to 2.1 nA). The high side
+       at 1.08 V (153 nA at ss_hot) is open, since xpol drops about 0.26 V.
+     - ota_gm (floor_error_na, rout_mohm), all four corners and the ff_hot_low crossing
    * - L-7
      - Found in review of the first landing: the thd bench took whatever band edge its code gave and passed
        at ss_hot on a filter with its edge at -32%.
@@ -197,3 +205,30 @@ corner; signoff/pending then lists the row.
      - ceq_error_pct is Ceq less what Cd adds at 3 kHz against 8*Cb; ceq_design_error_pct compares Ceq with
        the ladder's value.
      - scaler_ac, all four corners; tests/test_ceq.py
+   * - B-4
+     - Found when the whole filter's operating point failed at ss_cold: after calibration the comparator's
+       gates, threshold plates and divider sat between off switches, and its SR latch was bistable at DC.
+     - Blocks every whole-filter row at ss_cold
+     - The comparator samples whenever calibration is idle (port idle, driven from cal_off) and its latch
+       reset is held while idle. The schematic then converges at every corner. With the extracted scaler_c1
+       the operating point at ss_cold fails again, at the layout's resistor-segment nodes, which is open.
+     - code_sweep and inplace at ss_cold; comparator, all four corners
+   * - B-5
+     - Found when the revised servo was first calibrated: from a supply ramp at 0 V the revised scaler settled
+       into a second state (hr 0.34 V against 0.81 V at its operating point) with the follower collapsed, so
+       node a ramped about 20 times too fast and calibration landed at -40.7% at ss_hot. Every small-signal
+       bench started from the operating point and passed.
+     - Blocks band_edge at every corner
+     - None yet: the revision is kept out of cells/scaler_c1.spice until it has a start-up path. The earlier
+       cell stays, with its saturation and follower-gain rows open.
+     - calibrated (power-up transient), all four corners
+   * - D-1
+     - Found on the drawn scaler_c1: its wiring (8.3 pF in all, 162 fF on inp against 229 fF on inn) moves
+       the scaler's phase, so the integrator excess phase rises to 0.12 to 0.17 deg and scaler_ac's band
+       top at tt falls from 46.0 to 27.7 kHz. The first floorplan is one long row of 291,512 um2, more than
+       the 338.7 pF of plain cap_cmim it stands in for.
+     - Blocks integrator_phase, and the scaler's reason to exist on area
+     - Half b mirrored about the reset gate cut the upper band from 23.5 kHz; the mirror-1 bypass retuned on
+       the extracted netlist and a folded floorplan are open.
+     - inplace and scaler_ac on the extracted scaler_c1, all four corners; signoff/scaler_c1.toml (DRC, LVS,
+       scaler_c1_area); make layout-check (LU.b and wide-metal spacing, tests/test_kit_rules.py)
