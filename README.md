@@ -67,8 +67,14 @@ make test    # unit tests of the measurement tools and the logic in d_cosim
 every row it reads is met, 1 when a row is missed (the figure and its limit are printed) and 2 when the run
 itself failed (the logs are named).
 
-CI (`.ci/run`) installs what it needs, builds the d_cosim library, runs `make test` and then
-`signoff run` on each configuration in signoff/.
+CI (`.ci/run`) installs what it needs, builds the d_cosim library, runs `make test`, draws scaler_c1 and
+checks its two kit rules, and then runs `signoff run` on each configuration in signoff/.
+
+`make layout` draws scaler_c1 in Magic from the kit's device generators (layout/scaler_c1.tcl reads every
+size from cells/scaler_c1.spice) and writes build/layout/scaler_c1.gds. `make layout-check` runs the own
+checks of the kit's latch-up tie rule (LU.b) and wide-metal spacing rules on it, and `make layout-plot`
+redraws [doc/scaler_c1_layout.png](doc/scaler_c1_layout.png). signoff/scaler_c1.toml holds the drawn cell
+to DRC, LVS and its own rows.
 
 Two more targets run outside CI. `make crossings` runs each block's shortest bench once where the ranges
 cross (slow and cold, fast and hot at 1.08 V, passives skewed against the transistors) and rewrites
@@ -83,7 +89,8 @@ and rewrites the offset budget in [doc/sensitivity.md](doc/sensitivity.md).
 | ngspice 45 with XSPICE d_cosim | every simulation; the calibration logic runs in it through Verilator |
 | Verilator | builds cal_sar into the d_cosim library (`make cosim`) |
 | IHP SG13G2 PDK in `$PDK_ROOT` | device models and the sg13g2 standard cells that drive the calibration controls |
-| Python 3 with numpy and pytest | bench scripts, measurement tools and their tests |
+| Python 3 with numpy, pytest and klayout | bench scripts, measurement tools, the kit-rule scripts and their tests |
+| Magic with the IHP SG13G2 tech files | draws scaler_c1 (`make layout`); signoff runs KLayout's DRC, Magic's extraction and netgen |
 
 ## Layout of the repository
 
@@ -92,8 +99,9 @@ and rewrites the offset budget in [doc/sensitivity.md](doc/sensitivity.md).
 | cells/ | one hand-written SPICE subcircuit a block; filter.spice and nano_scaler.spice connect them |
 | rtl/ | cal_sar.sv, the calibration sequencer, and its d_cosim wrapper |
 | benches/ | ngspice decks and the command benches of the whole filter |
-| tools/ | measurements (Ceq, band edge, THD), the sensitivity run, the bench runner of `make run` and the d_cosim build |
+| tools/ | measurements (Ceq, band edge, THD), the sensitivity run, the bench runner of `make run`, the d_cosim build and the kit-rule scripts |
 | crossings/ | the configuration and script of `make crossings` |
+| layout/ | the Magic script that draws scaler_c1, and its GDS fix-up and plot scripts |
 | tests/ | unit tests; tests/cases holds the inputs the project writes, tests/faults the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes, the design review table, the crossings and sensitivity tables |

@@ -626,8 +626,9 @@ most of it on vss. With half b mirrored about the middle, inp carries 162 fF and
 of the six Cb units all sit on srcb, which gives srcb 591 fF against 373 fF on srca. Turning three of the units
 round in the schematic (srcb first) would balance the two.
 
-scaler_ac on the extracted scaler_c1, biased through the bias cell's schematic
-(`signoff run signoff/scaler_c1.toml`):
+scaler_ac on the extracted scaler_c1, biased through the bias cell's schematic (`signoff run
+signoff/scaler_c1.toml` with scaler_ac as its bench; the configuration now runs scaler_op, the shortest
+scaler bench, because no bench can give a figure on extracted cells alone while the bias cell is not drawn):
 
 | Corner | band_low_hz | band_high_hz | ceq_error_pct |
 | --- | --- | --- | --- |
@@ -664,3 +665,17 @@ doc/scaler_c1_layout.png is drawn from the built GDS by `make layout-plot`.
   whole cell. inn carried 434 fF and inp 229 fF, and scaler_ac at tt on the extracted cell gave an upper band
   edge of 23.5 kHz. Fix: half b mirrored about the reset gate, each half's resistors at its own end. That gives
   162 and 229 fF and 27.7 kHz.
+
+### The drawn cell in the whole filter
+
+With scaler_c1's layout key in the models configuration, the whole filter was run on the extracted cell
+(`signoff sim signoff/nano_scaler.toml inplace` and `code_sweep`, bias and the other cells on their
+schematics). The edge still rises with every code step at tt, ff_hot and ss_hot, and the ladder model holds
+within 0.43%, but the integrator phase rises to 0.120, 0.173 and 0.164 deg at tt, ff_hot and ss_hot (0.068,
+0.091 and 0.059 deg on the schematic), and the operating point at ss_cold fails again, with singular-matrix
+warnings at the resistor-segment nodes. scaler_ac on the extracted cell takes about 8 minutes a corner
+against 1 on the schematic, because every operating point goes through gmin stepping on some 650 devices.
+KLU cut that to 49 s at tt but moved the phase at 3 kHz out of the 1-degree band, so it was not kept. The
+models configuration therefore still simulates scaler_c1's schematic, and the extracted figures stand in
+signoff/pending until the mirror-1 bypass is retuned on the layout's wiring and CI's length with the
+extracted cell is measured.
