@@ -351,7 +351,8 @@ common-mode current below 71 nA. cells/scaler_c1.spice is still the cell before 
   at code 26 once the gates were tied). A 1e12 Ohm shunt on every comparator node did not help while the
   latch was free; without the comparator, or with 1e14 Ohm from every node to ground, the operating point
   converged. Fix: the comparator samples whenever calibration is idle (samp or the complement of cal), so
-  the gates sit on the divider and the plates on the threshold, and resetb is held low while idle. In
+  the gates sit on the divider and the plates on the threshold, and resetb is held low while idle. The
+  comparator's sampb port became idle (driven from cal_off), since sampb is now made inside the cell. In
   operation node a now sees the two 1 pF sampling capacitors to the divider instead of the four-capacitor
   chain, 0.25 pF more across a 345 pF node. The divider costs 3 uA (idle at tt 132.4 uA). code_sweep
   (schematic) converges at every code at ss_cold by gmin stepping alone: 1198 Hz at code 0, 2332 Hz at
