@@ -18,19 +18,19 @@ row, or it is listed in signoff/pending.
 ## Results
 
 All figures come from the schematic, one `signoff sim crossings/nano_scaler_crossings.toml BENCH --corner CROSSING` run each, on commit
-618385e. "no row" means that no row of the specification reads the bench, so its figures are only
+633f742. "no row" means that no row of the specification reads the bench, so its figures are only
 reported.
 
 | Bench | Block | Crossing | Figures | Rows |
 |---|---|---|---|---|
-| ota_gm | OTA and DAC | ss_cold | g16_us 3.436, tune_low_pct -48.38, tune_high_pct 47.02, rout_mohm 1087 | met (gm_tune_low, gm_tune_high, ota_rout) |
-| ota_gm | OTA and DAC | ff_hot_low | g16_us 4.463, tune_low_pct -48.05, tune_high_pct 46.89, rout_mohm 123.3 | missed: ota_rout 123.334 MOhm (at least 125) |
-| ota_gm | OTA and DAC | ss_bcs | g16_us 4.172, tune_low_pct -48.57, tune_high_pct 47.29, rout_mohm 801 | met (gm_tune_low, gm_tune_high, ota_rout) |
-| ota_gm | OTA and DAC | ff_wcs | g16_us 3.702, tune_low_pct -47.5, tune_high_pct 46.44, rout_mohm 142.3 | met (gm_tune_low, gm_tune_high, ota_rout) |
-| cmfb_loop | CMFB | ss_cold | phase_margin_deg 65.4, cm_offset_mv 0.5201, cm_offset_b_mv 0.4917 | met (cmfb_phase_margin) |
-| cmfb_loop | CMFB | ff_hot_low | phase_margin_deg 49.26, cm_offset_mv 2.808, cm_offset_b_mv 3.047 | met (cmfb_phase_margin) |
-| cmfb_loop | CMFB | ss_bcs | phase_margin_deg 59.65, cm_offset_mv 0.5185, cm_offset_b_mv 0.4961 | met (cmfb_phase_margin) |
-| cmfb_loop | CMFB | ff_wcs | phase_margin_deg 55.66, cm_offset_mv 2.814, cm_offset_b_mv 3.066 | met (cmfb_phase_margin) |
+| ota_gm | OTA and DAC | ss_cold | g16_us 3.436, tune_low_pct -48.38, tune_high_pct 47.02, rout_mohm 877.5 | met (gm_tune_low, gm_tune_high, ota_rout) |
+| ota_gm | OTA and DAC | ff_hot_low | g16_us 4.463, tune_low_pct -48.05, tune_high_pct 46.89, rout_mohm 545.4 | met (gm_tune_low, gm_tune_high, ota_rout) |
+| ota_gm | OTA and DAC | ss_bcs | g16_us 4.172, tune_low_pct -48.57, tune_high_pct 47.29, rout_mohm 663.4 | met (gm_tune_low, gm_tune_high, ota_rout) |
+| ota_gm | OTA and DAC | ff_wcs | g16_us 3.702, tune_low_pct -47.5, tune_high_pct 46.44, rout_mohm 793.6 | met (gm_tune_low, gm_tune_high, ota_rout) |
+| cmfb_loop | CMFB | ss_cold | phase_margin_deg 64.43, cm_offset_mv 0.6809, cm_offset_b_mv 0.6514 | met (cmfb_phase_margin) |
+| cmfb_loop | CMFB | ff_hot_low | phase_margin_deg 60.76, cm_offset_mv 0.8475, cm_offset_b_mv 1.134 | met (cmfb_phase_margin) |
+| cmfb_loop | CMFB | ss_bcs | phase_margin_deg 58.49, cm_offset_mv 0.6807, cm_offset_b_mv 0.6573 | met (cmfb_phase_margin) |
+| cmfb_loop | CMFB | ff_wcs | phase_margin_deg 65.98, cm_offset_mv 0.7818, cm_offset_b_mv 1.094 | met (cmfb_phase_margin) |
 | startup | bias | ss_cold | settle_us 24.71 | met (bias_startup) |
 | startup | bias | ff_hot_low | settle_us 21.67 | met (bias_startup) |
 | startup | bias | ss_bcs | settle_us 23 | met (bias_startup) |
