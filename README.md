@@ -17,41 +17,44 @@ the gm of every OTA through a 5-bit DAC so that the band edge holds over process
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), from one `signoff run signoff/nano_scaler.toml`
-(the run that CI makes) on commit 1650498, whose cells are those of this commit. Rows not met are listed with
-their reasons in signoff/pending.
+All figures come from the schematic, from the CI run (`.ci/run`, `signoff run signoff/nano_scaler.toml`) on
+commit 4237b72, whose cells are those of this commit. scaler_c1 is drawn and passes DRC and LVS
+(signoff/scaler_c1.toml), but the filter's rows still simulate its schematic. The figures of the extracted
+cell, where they are known, are in signoff/pending and doc/design_notes.md. Rows not met are listed with their
+reasons in signoff/pending.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Band edge after calibration (tt) | within +-5% | +0.98% (codes 17 and 16, mean 17) | | met |
-| Band edge after calibration, every corner | within +-5% | +0.98% | -8.01% at ss_hot (code 20), no figure at ss_cold | missed |
-| Untrimmed band edge (code 16), reported | | 2940 Hz | 2443 Hz at ss_hot, 3699 Hz at ff_hot | |
-| Passband ripple | at most 1 dB | 0.52 dB | no figure at ss_cold | open |
-| Attenuation at 12 kHz | at least 30 dB | 38.6 dB | no figure at ss_cold | open |
-| THD, 50 mV peak differential at 1 kHz | at most 1.5% | 0.36% (code 17) | 0.89% at ss_hot, no figure at ss_cold | open |
-| Supply current, calibration idle | at most 150 uA | 129.4 uA | (tt only) | met |
+| Band edge after calibration (tt) | within +-5% | -2.18% (code 16 in both passes) | | met |
+| Band edge after calibration, every corner | within +-5% | -2.18% | -8.13% at ss_hot (code 20); ff_hot -5.70%, ss_cold +4.19% | missed |
+| Untrimmed band edge (code 16), reported | | 2935 Hz | 2326 Hz at ss_cold, 3715 Hz at ff_hot | |
+| Passband ripple | at most 1 dB | 0.51 dB | 0.51 dB at tt | met |
+| Attenuation at 12 kHz | at least 30 dB | 39.4 dB | 37.9 dB at ss_cold | met |
+| THD, 50 mV peak differential at 1 kHz | at most 1.5% | 0.35% (code 17) | 0.89% at ss_hot, no figure at ss_cold | open |
+| Supply current, calibration idle | at most 150 uA | 134.4 uA | (tt only) | met |
 | OTA gm at code 0 against code 16 | at most -40% | -47.8% | -47.4% at ff_hot | met |
 | OTA gm at code 31 against code 16 | at least +40% | +46.7% | +46.4% at ff_hot | met |
-| CMFB loop phase margin | at least 45 deg | 62.7 deg | 47.7 deg at ff_hot | met |
+| CMFB loop phase margin | at least 45 deg | 62.5 deg | 59.7 deg at ff_hot | met |
 | FVF loop phase margin (bias cell) | at least 45 deg | 53.8 deg | 50.9 deg at ss_hot | met |
 | Bias start-up, worse of 10 us and 10 ms ramps | at most 100 us | 25.2 us | 26.6 us at ff_hot | met |
 | Scaler 1-degree band, low end | at most 300 Hz | 111 Hz | no figure at ss_cold, ff_hot, ss_hot (offset runs) | open |
 | Scaler 1-degree band, high end | at least 20 kHz | 46.0 kHz | as above | open |
 | Scaler multiplier (Ceq less Cd) against 8*Cb | within +-15% | +0.98% | as above | open |
-| Output offset sigma, 20 samples at ss_hot | below 10 mV | | 23.2 mV | missed |
-| Input-referred noise, 100 Hz to 3 kHz (stretch) | at most 100 uVrms | 287 uVrms | 1042 uVrms at ss_cold | missed |
+| Output offset sigma, 20 samples at ss_hot | below 10 mV | | 24.1 mV | missed |
+| Input-referred noise, 100 Hz to 3 kHz (stretch) | at most 100 uVrms | 287 uVrms | 343 uVrms at ss_hot | missed |
 | Own: follower loop gain at 3 kHz | at least 30 dB | 33.1 dB | 29.2 dB at ff_hot | missed |
 | Own: worst scaler device saturation margin | at least 50 mV | 22.2 mV | -6.0 mV at ff_hot | missed |
-| Own: band edge reversals against code | none | 0 | no figure at ss_cold | open |
-| Own: integrator excess phase at 3 kHz | at most 0.1 deg | 0.094 deg | 0.122 deg at ff_hot | missed |
-| Own: ladder model of the parts in place against AC | at most 0.5% | 0.19% | 0.42% at ss_hot, no figure at ss_cold | open |
-| Own: node a common mode at the strobe | at most 5 mV | 27.4 mV | 85.5 mV at ss_hot | missed |
-| Own: OTA output resistance | at least 125 MOhm | 1108 MOhm | 138 MOhm at ff_hot | met |
+| Own: band edge reversals against code | none | 0 | 0 | met |
+| Own: integrator excess phase at 3 kHz | at most 0.1 deg | 0.068 deg | 0.091 deg at ff_hot | met |
+| Own: ladder model of the parts in place against AC | at most 0.5% | 0.19% | 0.42% at ss_hot | met |
+| Own: node a common mode at the strobe | at most 5 mV | 25.2 mV | 86.0 mV at ss_hot | missed |
+| Own: OTA output resistance | at least 125 MOhm | 1062 MOhm | 529 MOhm at ss_hot | met |
+| Own: drawn scaler_c1 area (signoff/scaler_c1.toml) | below 225,500 um2 | 291,512 um2 (layout) | | missed |
 | Model band edge, calibration replay, logic bench, reset test, flow | | | | not built yet |
 
-The follower loop gain row was added after that run; its figures are the loop_gain_3k_db that fvf_loop printed
-in the same run. The ladder model's figures come from `signoff sim signoff/nano_scaler.toml inplace` at
-tt, ff_hot and ss_hot on this commit, after the bench took the project's own band-edge reading.
+CI took 32.4 minutes on 8 cores (166 CPU-minutes, commit 4237b72). The calibrated bench took 20 to 31
+minutes a corner in that run. A run held to 2 cores was not made; 166 CPU-minutes put it at 83 minutes or
+more, near the 90-minute limit.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. Every figure that is not met yet,
 and every part not built yet, is listed with its reason in [signoff/pending](signoff/pending), which CI prints.
@@ -63,7 +66,7 @@ make run     # the whole filter at tt: power-up calibration, its code and the ba
 make test    # unit tests of the measurement tools and the logic in d_cosim
 ```
 
-`make run` takes about 18 minutes and prints the simulated time as it goes. It ends with exit code 0 when
+`make run` takes about 25 minutes and prints the simulated time as it goes. It ends with exit code 0 when
 every row it reads is met, 1 when a row is missed (the figure and its limit are printed) and 2 when the run
 itself failed (the logs are named).
 
