@@ -147,8 +147,9 @@ corner; signoff/pending then lists the row.
        (in place -0.04 deg at 3 kHz at tt), retuned to 1.85 pF with the servoed scaler. The inplace bench
        measures each integrator's excess phase in the ladder and builds a ladder model from the parts it
        measures.
-     - calibrated at tt (+2.41%, 0.51 dB); inplace (own rows integrator_phase, 0.1 deg, and
-       ladder_model_error, 0.5%), all four corners; the corners stay open with the scaler's operating point
+     - calibrated at tt (-2.18%, 0.51 dB in the CI run on 4237b72); inplace (own rows integrator_phase,
+       0.1 deg, and ladder_model_error, 0.5%), all four corners, met on the schematic (0.091 deg and 0.42% at
+       worst); open on the extracted scaler_c1 (D-1)
    * - L-1, L-9, P-1
      - Found in review of the first landing: the scaler's bias followed I_DAC and its level shift and cascode
        gate were bias currents times resistors, so the follower's high node left its window at ss_hot and at
