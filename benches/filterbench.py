@@ -13,6 +13,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 COSIM = ROOT / "build" / "cosim" / "cal_sar_cosim.so"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open|^Too (few|many) parameters", re.M)
+# an operating point that ngspice reached only through its transient fallback is a state, not a result
+FALLBACK = re.compile(r"Transient op|source stepping failed", re.M)
 
 
 class BenchError(Exception):

@@ -85,6 +85,8 @@ def main():
     netlist = Path(fb.environment("SIGNOFF_NETLIST")).read_text(errors="replace")
     mos = devices(netlist)
     log = fb.run("scaler_op", deck(mos), minutes=10)
+    if fb.FALLBACK.search(log):
+        raise fb.BenchError(f"an operating point fell back on the transient one; see {fb.folder() / 'scaler_op.log'}")
 
     code = None
     margins = {}
