@@ -168,7 +168,9 @@ def ac_deck(title, code, sweep="dec 40 10 100k"):
 
 
 def ac_sweep(name, code, sweep):
-    run(name, ac_deck(f"* {name}: AC at code {code}", code, sweep))
+    log = run(name, ac_deck(f"* {name}: AC at code {code}", code, sweep))
+    if FALLBACK.search(log):
+        raise BenchError(f"{name}: the operating point at code {code} fell back on ngspice's transient one")
     target = folder() / f"{name}_gain.txt"
     os.replace(folder() / "gain.txt", target)
     return target

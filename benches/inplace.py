@@ -58,7 +58,9 @@ def run_probed():
                "v(outp)", "v(outn)"]
     vectors += [branch for _, _, branch in probes]
     deck = deck.replace("wrdata gain.txt gain", "wrdata gain.txt gain\nwrdata probes.txt " + " ".join(vectors))
-    fb.run("probed", deck)
+    log = fb.run("probed", deck)
+    if fb.FALLBACK.search(log):
+        raise fb.BenchError("probed: the operating point fell back on ngspice's transient one")
     rows = np.loadtxt(here / "probes.txt")
     # one frequency column (wr_singlescale), then real and imaginary parts of each vector
     if rows.ndim != 2 or rows.shape[1] != 1 + 2 * len(vectors):

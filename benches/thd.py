@@ -38,7 +38,7 @@ def main():
     code, band = trim_search()
     deck = "\n".join([
         fb.head(f"* thd: 1 kHz sine at code {code}"),
-        fb.supply(ramp_us=50),
+        fb.supply(),
         fb.references(),
         fb.differential_input(sine_mv=PEAK_MV, frequency=FREQUENCY, delay_ms=SETTLE_MS),
         fb.static_controls(code),
@@ -47,12 +47,16 @@ def main():
         "cload_n outn 0 1p",
         ".save v(outp) v(outn)",
         ".control",
-        f"tran 0.1u {STOP_MS}m 0 2u uic",
+        f"tran 0.1u {STOP_MS}m 0 2u",
         "let out = v(outp) - v(outn)",
         "wrdata output.txt out",
         ".endc",
     ])
-    fb.run("sine", deck)
+    # The sine run starts from the operating point at its code. A 50 us supply ramp with uic stopped with
+    # 'timestep too small' at ss_cold, and the power-up is the calibrated bench's to show.
+    log = fb.run("sine", deck)
+    if fb.FALLBACK.search(log):
+        raise fb.BenchError("sine: the operating point fell back on ngspice's transient one")
     try:
         distortion, amplitude = thd.thd_percent(*thd.read_waveform(fb.folder() / "output.txt"), FREQUENCY, PERIODS)
     except thd.BadInput as error:

@@ -168,8 +168,10 @@ corner; signoff/pending then lists the row.
      - Makes output_offset_sigma and the block rows meaningless
      - The bias core's cascodes keep xn1 and xn2 saturated at ss_cold, so the block benches converge. The
        mismatch bench reads the output offset from a converged operating point or from a settled power-up
-       transient, and a sample with neither fails.
-     - ota_gm, cmfb_loop, noise, all four corners; mismatch at ss_hot, 20 samples
+       transient, and a sample with neither fails. Every AC run of the whole filter, thd's sine run (which now
+       starts from the operating point) and scaler_op fail on a fallback operating point.
+     - ota_gm, cmfb_loop, noise, calibrated, code_sweep, inplace, thd, scaler_op, all four corners; mismatch
+       at ss_hot, 20 samples
    * - L-4, L-5, P-2 to P-5
      - Found in review of the first landing and of the revised plan: 34 to 53 mV of output offset sigma at
        tt, from the scaler's DC error (133 to 158 nA) and the OTAs' (62 nA), against a budget of 8 nA per OTA

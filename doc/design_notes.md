@@ -565,6 +565,15 @@ where every code now converges by gmin stepping.
   from 425 us (scratch run of tt sample 1): the decision changed at the 31st strobe, at +1.94 mV, but the run
   stopped with 'timestep too small' at a strobe edge at 456 us after 3.1 minutes. The comparator's offset is
   not in the mismatch bench yet.
+- **THD at ss_cold.** The sine run started with a 50 us supply ramp from 0 V under uic and stopped with
+  'timestep too small' during the ramp at ss_cold. The power-up is the calibrated bench's to show, so the
+  sine run now starts from the operating point at its code and fails if that point fell back on the
+  transient one. thd at ss_cold (schematic, `signoff sim signoff/nano_scaler.toml thd --corner ss_cold`):
+  code 25, band edge 2978 Hz, 39.2 dB at 12 kHz, THD 0.649%, with the output quiet before the sine and
+  47.68 mV peak over the last 3 ms.
+- **AC on a fallback operating point.** The whole filter's AC runs (calibrated, code_sweep, thd's trim search,
+  inplace) read no sign of ngspice's transient fallback, so an AC figure could stand on a state. Each of them
+  now fails when its operating point fell back.
 - **Crossings.** `make crossings` (doc/crossings.md, schematic) found these misses outside the sign-off's
   corners, none fixed yet: gm_tune_high at -65.1% (fast, hot, 1.08 V, bcs) and -1.4% (fast, hot, 1.08 V,
   wcs), gm_tune_low at -38.8% (the latter); the bias generator dead after the 10 ms ramp with slow transistors
