@@ -498,6 +498,19 @@ where every code now converges by gmin stepping.
   CMFB must take from the OTA sinks. The next step is to bring that current back to the CMFB's range and to
   check Gaa's large-signal G at the shifted common mode. At ss_cold the whole filter's operating point still
   fails.
+- **Scaler servo in a limit cycle during calibration.** The first 450 us of the calibrated run at tt, rerun
+  with scaler_c1's inner nodes saved (scratch deck from the sign-off run of 4237b72, schematic), show the
+  level-shift servo of scaler_c1 in a limit cycle near 42 kHz from 75 us after the supply ramp: hr swings
+  between 0.64 and 1.04 V, vsp between 0.73 and 0.95 V and nbal between 0.06 and 0.29 V, so both the servo
+  and the supply balance loop take part. Node a's common mode swings by +-27 mV with it, and its
+  differential ramp carries bursts of about 25 mV that grow with the swing (1.3 mV rms about the fitted
+  ramp near 60 mV, 12 to 26 mV rms near 300 mV). This is the size of the strobe common-mode errors (25 mV
+  at tt) and enough to move a trial's decision. From the operating point the same filter sits still (hr
+  at 0.958 V for 300 us, in normal mode and in calibration mode), so the operating point is stable for
+  small signals and the limit cycle is reached only from the power-up. It outlasts the calibration: in the
+  sign-off run's waveform node a's common mode still swings from -28 to +26 mV about vcm a millisecond
+  after done, while its differential voltage is quiet. No bench showed it, since each starts from the
+  operating point. The scaler's power-up check is open (signoff/pending, scaler-power-up).
 - **Length of the calibrated run.** The first run took 22 minutes at tt (145,000 time points for 4.7 ms, about
   30 for each clock edge). KLU halves the time of a run. reltol 1e-3 cut it by a third more, but then the run
   stopped with 'timestep too small' at the second strobe, so it was taken out. In the sign-off run with the
