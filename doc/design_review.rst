@@ -225,6 +225,14 @@ corner; signoff/pending then lists the row.
      - None yet: the revision is kept out of cells/scaler_c1.spice until it has a start-up path. The earlier
        cell stays, with its saturation and follower-gain rows open.
      - calibrated (power-up transient), all four corners
+   * - B-6
+     - Found in the calibrated run's waveform at tt: from the power-up, scaler_c1's level-shift servo runs in
+       a 42 kHz limit cycle (hr 0.64 to 1.04 V) that outlasts calibration, and node a's common mode swings by
+       +-27 mV with it, while from the operating point the filter sits still.
+     - Blocks strobe_common_mode and band_edge, and puts a tone on node a's common mode in operation
+     - None yet. The servo needs a power-up that lands on its operating point, shown by a transient from
+       0 V at every corner.
+     - calibrated, all four corners (waveform read by hand so far)
    * - D-1
      - Found on the drawn scaler_c1: its wiring (8.3 pF in all, 162 fF on inp against 229 fF on inn) moves
        the scaler's phase, so the integrator excess phase rises to 0.12 to 0.17 deg and scaler_ac's band
