@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """One mismatch sample of the whole filter on transistors: output offset, Gaa's and Gin's input offsets in
-place, and the band edge against code, all from one netlist."""
+place, the comparator's offset alone, and the band edge against code, all from one netlist."""
 
 import math
 import re
@@ -55,10 +55,68 @@ def netlist(filter_path, supply):
     ])
 
 
+def comparator_deck(overdrive_mv, vcm, supply):
+    """The sample's comparator alone in one calibration trial: 20 us of samp with node a shorted at vcm, 100 us
+    with node a at the 400 mV threshold plus the overdrive, then a 2 us strobe. Prints its decision."""
+    level = 0.2 + overdrive_mv / 2e3
+    return "\n".join([
+        "* mismatch: the sample's comparator in one trial",
+        f'.include "{fb.environment("SIGNOFF_HEADER")}"',
+        f'.include "{fb.environment("SIGNOFF_NETLIST")}"',
+        f"vdd vdd 0 {supply:g}",
+        f"vstrobe strobe_src 0 pwl(0 0 120u 0 120.01u {supply:g} 122u {supply:g} 122.01u 0)",
+        f"vsamp samp_src 0 pwl(0 {supply:g} 20u {supply:g} 20.01u 0)",
+        "rstrobe strobe_src strobe_in 1k",
+        "rsamp samp_src samp_in 1k",
+        "xbufclk clk strobe_in vdd 0 sg13g2_buf_1",
+        "xbufsamp samp samp_in vdd 0 sg13g2_buf_1",
+        "xinvsamp sampb samp_in vdd 0 sg13g2_inv_1",
+        f"vcm vcm 0 {vcm:.6g}",
+        "vthp thp_src vcm 0.2",
+        "vthn vcm thn_src 0.2",
+        "rthp thp_src thp 10k",
+        "rthn thn_src thn 10k",
+        f"vap ap_src vcm pwl(0 0 20u 0 20.01u {level:.9g})",
+        "ean an_src vcm ap_src vcm -1",
+        "rap ap_src ap 10k",
+        "ran an_src an 10k",
+        "cnode ap an 338p",
+        "xrstn ap samp an 0 sg13_lv_nmos w=10u l=0.13u",
+        "xrstp ap sampb an vdd sg13_lv_pmos w=20u l=0.13u",
+        "capg ap 0 300f",
+        "cang an 0 300f",
+        "xdut clk samp 0 ap an thp thn outp outn vdd 0 comparator",
+        ".control",
+        "tran 0.2u 122u",
+        "meas tran decision find v(outp) at=121.5u",
+        'echo "decision = $&decision"',
+        ".endc",
+    ])
+
+
+def comparator_offset_mv(vcm, supply, steps=8, span_mv=32.0):
+    """Input offset of the sample's comparator at the 400 mV threshold, by bisection on one-trial runs."""
+    low, high = -span_mv, span_mv
+    for step in range(steps):
+        overdrive = (low + high) / 2
+        log = fb.run(f"comparator{step}", comparator_deck(overdrive, vcm, supply), minutes=5)
+        found = values(log)
+        if "decision" not in found:
+            raise fb.BenchError(f"comparator{step}: no decision in the log")
+        if found["decision"] > supply / 2:
+            high = overdrive
+        else:
+            low = overdrive
+    if high == span_mv or low == -span_mv:
+        raise fb.BenchError(f"the comparator's trip point lies outside +-{span_mv:g} mV of its threshold")
+    return (low + high) / 2
+
+
 def operating_point_lines():
     """Output offset and the probed OTAs' output currents and input voltages, at rest."""
     node = "xdut.xfilter"
     names = {
+        "vcm_v": "v(vcm)",
         "offset_mv": "(v(outp) - v(outn)) * 1e3",
         "gaa_in_mv": f"(v({node}.gaap) - v({node}.gaan)) * 1e3",
         "gaa_out_na": f"(i(v.{node}.vgaa_p) - i(v.{node}.vgaa_n)) * 0.5e9",
@@ -171,6 +229,12 @@ def main():
         figures[f"{name}_g_us"] = g * 1e6
         if f"{name}_out_na" in found and g:
             figures[f"{name}_offset_mv"] = found[f"{name}_in_mv"] - found[f"{name}_out_na"] * 1e-9 / g * 1e3
+
+    # the comparator alone at the vcm of the sample's operating point
+    if "vcm_v" in found:
+        figures["comparator_offset_mv"] = comparator_offset_mv(found["vcm_v"], supply)
+    else:
+        notes.append("no operating point, so the comparator's offset was not measured")
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -587,6 +587,12 @@ where every code now converges by gmin stepping.
 - **AC on a fallback operating point.** The whole filter's AC runs (calibrated, code_sweep, thd's trim search,
   inplace) read no sign of ngspice's transient fallback, so an AC figure could stand on a state. Each of them
   now fails when its operating point fell back.
+- **Comparator offset alone.** In place, every attempt above was too slow or stopped, so the mismatch
+  bench now takes each sample's comparator alone, with the same controls, threshold source and node a
+  network as benches/comparator.sp, through one calibration trial a run (20 us of samp, 100 us at the
+  threshold plus an overdrive, a 2 us strobe). Eight runs bisect the overdrive over +-32 mV to 0.25 mV.
+  Steps of 20 ns made each run take 6 s. Steps of up to 0.2 us give the same decisions in 1.5 to 1.9 s.
+  The first two samples at ss_hot gave 4.1 and 6.9 mV.
 - **Crossings.** `make crossings` (doc/crossings.md, schematic) found these misses outside the sign-off's
   corners, none fixed yet: gm_tune_high at -65.1% (fast, hot, 1.08 V, bcs) and -1.4% (fast, hot, 1.08 V,
   wcs), gm_tune_low at -38.8% (the latter); the bias generator dead after the 10 ms ramp with slow transistors
