@@ -523,6 +523,15 @@ where every code now converges by gmin stepping.
   took 81 s against 155 s; the whole calibrated bench at tt then took 18.3 minutes alone (76,000 time points,
   about 14 ms each, 90% of it in device evaluation). A sine clock squared by two kit inverters took 4.5 times
   longer, and 0.2 pF on the clock net 1.4 times longer, so neither is used.
+- **Length of the calibrated run, trtol.** ngspice cuts trtol from 7 to 1 for the whole circuit when it holds
+  XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices" in the log), so the calibrated run alone had
+  a truncation-error tolerance seven times tighter than every other transient of the project. The deck now
+  sets `xtrtol=7`. At tt (schematic, `signoff sim ... calibrated --corner tt` beside other runs) the run
+  took 74,250 time points and 22.1 minutes against 87,794 points and 28 minutes in the sign-off run of
+  4237b72, and gave the same code (16) and band edge (-2.18%). The passes chose 14 and 17 where they had
+  chosen 16 and 16, which fits node a's disturbance by the servo's limit cycle above rather than the step
+  control. Edges of 200 ns on the bench clock instead of 10 ns cut a 450 us piece of the run by 13% and
+  were not taken.
 - **Supply ramp from 0 V.** With the regulated-cascode OTAs a 10 us ramp stops with 'timestep too small' near
   0.19 V of supply, with and without KLU, uic or a decoupling capacitor. A 50 us ramp with uic runs at tt, but
   still stops at ss_cold (at 0.37 V). The whole-filter benches use the 50 us ramp and release rst_n at its end.
