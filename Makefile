@@ -44,6 +44,16 @@ layout-check: layout
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/scaler_c1.gds doc/scaler_c1_layout.png
 
+# Reset test of cal_sar in Icarus: every output known after reset, the comparator unknown until its first strobe
+.PHONY: logic-reset flow
+
+logic-reset:
+	python3 benches/logic_reset.py
+
+# cal_sar through the stock ORFS flow on sg13g2_stdcell and the kit's DRC, in build/flow, with the slack at both corners
+flow:
+	python3 benches/flow.py
+
 test: cosim
 	python3 -m pytest -q tests
 
