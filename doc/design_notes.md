@@ -445,6 +445,84 @@ where every code now converges by gmin stepping.
 - **vlnggen library name.** With only .sv sources vlnggen writes a hidden ".so". Fix: tools/build_cosim.sh links
   the wrapper in as cal_sar_cosim.v.
 
+### Logic flow
+
+The reset test and the flow take rtl/cal_sar.sv as it stands. The reset test found no fault, so the RTL is
+unchanged.
+
+**Reset test.** `make logic-reset` (bench logic_reset) compiles tests/logic/cal_sar_reset_tb.sv with
+rtl/cal_sar.sv in Icarus Verilog (`iverilog -g2012`) and runs it in vvp. The testbench runs the 500 kHz bench
+clock and models the comparator with its latch. cmp is unknown (x) from power-up until the first strobe, and
+40 ns after each strobe it takes the decision for a fixed target code and holds it until the next strobe.
+Every output bit (21 in all, from code, done, cal, pol, rst_int, samp, strobe, pass1 and pass2) is checked
+from the assertion of rst_n on, at every change and at every falling clock edge. The run holds three resets.
+
+| Reset | cmp | Then |
+| --- | --- | --- |
+| Power-up with every register unknown, rst_n asserted between clock edges | unknown | a whole calibration to done, target code 19 |
+| After done | the last decision | 600 cycles, into the third trial's ramp |
+| In the third trial's ramp | unknown again | a whole calibration to done, target code 6 |
+
+The bench prints a line for each output bit that was ever unknown and `unknown_outputs`, the number of those
+bits. It fails without a figure when the testbench stops short of its summary, and fails after the figure
+when a calibration does not raise done within 4000 cycles. On rtl/cal_sar.sv it gives unknown_outputs = 0
+with Icarus 13.0, and the same with Debian's iverilog 12.0. Each calibration raises done after 1864 cycles with
+both passes at the target code. With the reset value of pass1 taken out, the bench lists pass1[0] to pass1[4]
+from the assertion of rst_n and gives unknown_outputs = 5.
+
+Note that Icarus takes an unknown if condition as false. An unknown cmp that reaches the registers only
+through an if statement, as in DECIDE, therefore shows no x, and the test finds an early read of cmp only
+where it reaches an output through an expression.
+
+rst_n may be released at any point of the clock cycle. At the first edge after the release only count[0]
+changes (SETTLE counts down from 63), so a register that leaves reset one cycle late costs at most one settle
+cycle. The flow still times rst_n as an input on the bench clock, so recovery and removal are checked.
+
+**Flow.** `make flow` (bench flow) runs flow/run.sh, which takes cal_sar through the stock ORFS flow in
+$FLOW_HOME to the routed layout (`make finish` with flow/config.mk, in build/flow) and then runs the kit's
+KLayout rule deck (run_drc.py) on 6_final.gds. Yosys reads the SystemVerilog through its built-in slang front
+end. The flow takes about 2.5 minutes and the rule deck 1.5 minutes on two cores. The bench then times
+6_final.odb with 6_final.spef in OpenROAD, one corner a session, with flow/constraints.sdc read afresh
+(flow/sta.tcl). `python3 benches/flow.py --read` reads a finished build/flow without running the flow again.
+
+| Setting | Value |
+| --- | --- |
+| Liberty corners, both repaired | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) |
+| Clock | clk, 2000 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold |
+| Derate | 0.95 early and 1.05 late, on cells and on nets |
+| cmp | driven by sg13g2_buf_1, input delay 1 ns (min) to 1000 ns (max) |
+| rst_n | driven by sg13g2_buf_4 like clk, input delay 0 (min) to 1000 ns (max) |
+| Outputs | 13 fF load, output delay 0 (min) to 1000 ns (max) |
+| Floorplan | die 150 um square, core from 20 to 130 um, placement density 0.5 |
+| Clock tree | CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 |
+| Filler | sg13g2_fill_1 and sg13g2_fill_2 only |
+
+cmp comes from the comparator's latch through the sg13g2_buf_1 in nano_scaler. It moves only after the strobe
+edge and then holds through precharge until the next strobe, so its earliest change is taken as 1 ns after
+the clock edge. The comparator bench gives a decision time of 12.9 ns at ff_hot and 16.5 ns at ss_cold for
+2 mV of overdrive (schematic), and we give it half the period, so that slower decisions near the threshold
+are covered too. Each output drives one sg13g2_buf_1 or sg13g2_buf_2 in nano_scaler (2.4 and 2.8 fF of input
+at the fast corner), and we add about 10 fF of wire. The outputs must settle within half a cycle.
+
+The bench prints drc_violations, the detailed router's violations plus the rule deck's, and the worst setup
+and hold slack over both corners. It fails when the flow or the rule deck does not finish, when a report, the
+SPEF or the rule deck's database is missing, or when check_setup reports anything. Figures are from the
+routed layout (bench flow).
+
+| Figure | slow | fast |
+| --- | --- | --- |
+| Setup slack (ns) | 998.172 | 999.109 |
+| Hold slack (ns) | 0.368 | 0.127 |
+
+The layout holds 249 cells (40 flip-flops), 3957 um2 of the core's 11583 um2. The detailed router and the
+rule deck report no violation. The rule deck runs with --no_density, because the unfilled block breaks the
+density rules M1.j to M5.j, TM1.c, TM2.c, AFil.g and GFil.g, which hold only once the chip is filled. No LVS
+is run on the logic, because the flow's `make lvs` fails as installed.
+
+- **Hold repair out of buffers.** The first run gave the clock 1 ns of uncertainty for setup and hold alike,
+  which asked for 1 ns of hold margin at every register. Clock tree synthesis inserted 103 hold buffers and
+  stopped with RSZ-0060 (maximum buffer count). Fix: 0.2 ns of uncertainty for setup and 0.05 ns for hold.
+
 ## Calibration
 
 - **Ramp bent by the OTA outputs.** The first calibrated run at tt chose code 21 in both passes, and the band
