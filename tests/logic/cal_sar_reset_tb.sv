@@ -113,7 +113,7 @@ module cal_sar_reset_tb;
     // Reset after done with the latch holding its last decision, then again in the third ramp
     pulse_reset(0.7, 2, 1'b0);
     target = 5'd25;
-    repeat (600) @(posedge clk);
+    repeat (520) @(posedge clk);
     pulse_reset(0.6, 2, 1'b1);
     calibrate("reset during a ramp", 5'd6);
 

@@ -460,7 +460,7 @@ from the assertion of rst_n on, at every change and at every falling clock edge.
 | Reset | cmp | Then |
 | --- | --- | --- |
 | Power-up with every register unknown, rst_n asserted between clock edges | unknown | a whole calibration to done, target code 19 |
-| After done | the last decision | 600 cycles, into the third trial's ramp |
+| After done | the last decision | 520 cycles, to the middle of the third trial's ramp |
 | In the third trial's ramp | unknown again | a whole calibration to done, target code 6 |
 
 The bench prints a line for each output bit that was ever unknown and `unknown_outputs`, the number of those
