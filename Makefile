@@ -62,3 +62,15 @@ signoff: cosim
 
 clean:
 	rm -rf build
+
+# Real-number model of the filter with cal_sar, compiled in Icarus; benches/model.py writes its parameters and runs it
+MODEL_SOURCES := model/parameters.sv model/complex_math.sv model/ota.sv model/scaler.sv model/comparator.sv \
+	model/nano_scaler_model.sv rtl/cal_sar.sv
+
+.PHONY: model
+
+model: build/model/nano_scaler_model.vvp
+
+build/model/nano_scaler_model.vvp: $(MODEL_SOURCES)
+	mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -s nano_scaler_model -o $@ $(MODEL_SOURCES)
