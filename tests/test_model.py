@@ -1,3 +1,4 @@
+import cmath
 import math
 import subprocess
 import sys
@@ -52,18 +53,31 @@ def ladder_edge(gain, c1=C1, c2=C2):
     return response.figures([(f, v.real, v.imag) for f, v in zip(frequency, h)])["band_edge_hz"]
 
 
-def test_scaler_fit_returns_the_parts_it_was_made_from():
-    truth = {"capacitance": 340e-12, "tau_zero": 2.0e-5, "tau_pole": 1.99e-5, "leakage": 4e-9}
-    rows = [(f, y.real, y.imag) for f in np.logspace(1, 5, 81)
-            for y in [model_fit.scaler_admittance(truth, f)]]
+def resonant_scaler(frequency, capacitance=340e-12, lead=5e-8, leakage=4e-9, resonance_hz=120e3, q=5.0):
+    """A capacitor with a lead and a damped resonance, as the scaler's admittance looks on the bias cell."""
+    s = 2j * math.pi * frequency
+    w0 = 2 * math.pi * resonance_hz
+    return leakage + s * capacitance * (1 + s * lead) / (1 + s / (q * w0) + (s / w0) ** 2)
+
+
+def test_scaler_fit_keeps_the_band_and_finds_the_pole():
+    frequency = np.logspace(1, 7, 121)
+    rows = [(f, y.real, y.imag) for f, y in zip(frequency, resonant_scaler(frequency))]
     fit = model_fit.scaler(rows)
-    assert fit["capacitance"] == pytest.approx(truth["capacitance"], rel=1e-6)
-    assert fit["tau_zero"] - fit["tau_pole"] == pytest.approx(1e-7, rel=1e-3)
+    assert fit["capacitance"] == pytest.approx(340e-12, rel=1e-3)
     assert fit["leakage"] == pytest.approx(4e-9, rel=1e-2)
+    for hertz in (1000.0, 3000.0, 6000.0):
+        truth = resonant_scaler(hertz)
+        model = model_fit.scaler_admittance(fit, hertz)
+        assert math.degrees(cmath.phase(model / truth)) == pytest.approx(0, abs=0.005)
+        assert abs(model / truth) == pytest.approx(1, abs=3e-3)
+    phase = np.degrees(np.angle(resonant_scaler(frequency))) - 90
+    pole_hz = 1 / (2 * math.pi * fit["tau_pole"])
+    assert np.interp(math.log(pole_hz), np.log(frequency), phase) == pytest.approx(-45, abs=1)
 
 
-def test_scaler_fit_refuses_a_right_half_plane_pole():
-    truth = {"capacitance": 340e-12, "tau_zero": 0, "tau_pole": -1e-5, "leakage": 0}
+def test_scaler_fit_refuses_an_admittance_without_a_pole():
+    truth = {"capacitance": 340e-12, "tau_zero": 0, "tau_pole": 1e-9, "leakage": 0}
     rows = [(f, y.real, y.imag) for f in np.logspace(1, 5, 81) for y in [model_fit.scaler_admittance(truth, f)]]
     with pytest.raises(model_fit.BadFit):
         model_fit.scaler(rows)

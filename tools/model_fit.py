@@ -15,9 +15,13 @@ class BadFit(Exception):
 
 def scaler(rows, low_hz=FIT_LOW_HZ, high_hz=FIT_HIGH_HZ):
     """Leakage, Ceq, zero and pole of Y = G_leak + s*C*(1 + s*tau_zero)/(1 + s*tau_pole) from rows of frequency,
-    real and imaginary admittance. The leakage is the conductance at the lowest frequency. The rest comes from a
-    linear least-squares fit (Levy's) of the equivalent capacitance between low_hz and high_hz, each point
-    weighted by its own size."""
+    real and imaginary admittance.
+
+    The leakage is the conductance at the lowest frequency. C and the net time constant tau_zero - tau_pole come
+    from the equivalent capacitance between low_hz and high_hz, where the band edge lies at any code: C is its
+    mean real part, and the net time constant is the slope of its phase against frequency. The pole sits where
+    the admittance has lost 45 degrees against a capacitor above that band, and the zero follows from the net
+    time constant."""
     rows = np.asarray(rows, float)
     if rows.ndim != 2 or rows.shape[1] != 3 or len(rows) < 2:
         raise BadFit("expected rows of frequency, real and imaginary admittance")
@@ -29,20 +33,22 @@ def scaler(rows, low_hz=FIT_LOW_HZ, high_hz=FIT_HIGH_HZ):
         raise BadFit(f"fewer than three points between {low_hz:g} and {high_hz:g} Hz")
     omega = 2 * math.pi * frequency[inside]
     capacitance = (admittance[inside] - leakage) / (1j * omega)
-
-    # C_eff (1 + j w tau_pole) = C + j w C tau_zero, linear in C, C*tau_zero and tau_pole
-    matrix, target = [], []
-    for w, value in zip(omega, capacitance):
-        row = np.array([1.0, 1j * w, -1j * w * value]) / abs(value)
-        matrix += [row.real, row.imag]
-        target += [value.real / abs(value), value.imag / abs(value)]
-    solution = np.linalg.lstsq(np.array(matrix), np.array(target), rcond=None)[0]
-    ceq, ceq_tau_zero, tau_pole = (float(value) for value in solution)
+    ceq = float(np.mean(capacitance.real))
     if ceq <= 0:
-        raise BadFit(f"the fit gives a capacitance of {ceq:g} F")
-    if tau_pole <= 0:
-        raise BadFit(f"the fit gives a pole in the right half plane (tau_pole {tau_pole:g} s)")
-    return {"capacitance": ceq, "tau_zero": ceq_tau_zero / ceq, "tau_pole": tau_pole, "leakage": leakage}
+        raise BadFit(f"the admittance gives a capacitance of {ceq:g} F")
+    net = float(np.sum(omega * capacitance.imag / ceq) / np.sum(omega ** 2))
+
+    phase_error = np.degrees(np.angle(admittance)) - 90
+    above = np.nonzero((frequency > high_hz) & (phase_error <= -45))[0]
+    if not len(above) or above[0] == 0:
+        raise BadFit("the admittance never loses 45 degrees within the sweep, so it shows no pole")
+    k = above[0]
+    u = (-45 - phase_error[k - 1]) / (phase_error[k] - phase_error[k - 1])
+    pole_hz = math.exp(math.log(frequency[k - 1]) + u * math.log(frequency[k] / frequency[k - 1]))
+    tau_pole = 1 / (2 * math.pi * pole_hz)
+    if tau_pole + net <= 0:
+        raise BadFit(f"the net time constant {net:g} s puts the zero in the right half plane")
+    return {"capacitance": ceq, "tau_zero": tau_pole + net, "tau_pole": tau_pole, "leakage": leakage}
 
 
 def scaler_admittance(fit, frequency):
