@@ -795,3 +795,138 @@ KLU cut that to 49 s at tt but moved the phase at 3 kHz out of the 1-degree band
 models configuration therefore still simulates scaler_c1's schematic, and the extracted figures stand in
 signoff/pending until the mirror-1 bypass is retuned on the layout's wiring and CI's length with the
 extracted cell is measured.
+
+## Model
+
+The real-number model in model/ holds the ladder as its equations, with every value taken from block runs of
+the schematic at the corner. cal_sar.sv runs in it unchanged, so the model replays the power-up calibration
+cycle by cycle on the 500 kHz bench clock and then reads its own -0.5 dB band edge at the code it chose.
+benches/model.py measures the blocks, writes the parameter file, runs the model and compares its edge with the
+transistor filter's AC edge at the same code (band_edge_agreement_pct, at most 3% either way).
+
+### Blocks
+
+| File | Block | Equation |
+|---|---|---|
+| model/ota.sv | OTA | i = G(n) Vs(n) tanh(u/Vs(n)), u = (v_in + V_os)/(1 + s tau) |
+| model/scaler.sv | scaler_c1, scaler_c2 | Y(s) = G_leak + s C (1 + s tau_z)/(1 + s tau_p), and I_dc into its node |
+| model/comparator.sv | comparator | at the rising strobe, cmp = (v_a - V_th > V_os,cmp) |
+| model/nano_scaler_model.sv | ladder, switches, cal_sar | node equations below |
+| model/parameters.sv, model/complex_math.sv | packages | parameter file reader, complex arithmetic |
+
+G(n) is the OTA's small-signal G at code n, a table of all 32 codes, so the DAC's real steps are in the
+model rather than the line G16 (16 + n)/32. Vs(n) is chosen so that the G at 100 mV differential input is the
+measured fraction k(n) of the small-signal G, which is what Gaa meets in a calibration trial
+(tanh(x)/x = k(n) with x = 100 mV/Vs). The excess phase at 3 kHz becomes a first-order pole with
+tau = -tan(phi)/(2 pi 3 kHz). The OTA leads slightly at tt, ff_hot and ss_hot, which gives a negative tau. A
+negative tau is kept as a pole in the AC, while the time steps apply it as 1 + s |tau|, since backward Euler
+cannot hold an unstable pole (it changes a 334 us ramp by less than 1e-4).
+
+Each node carries its scaler, the output admittance of the OTAs that drive it, the input capacitance of the
+OTAs it drives and its CMFB's inputs (node a: four OTA outputs and two inputs, nodes b and c: two of each).
+Gaa, Gba, Gcb and Gcc drive their nodes crossed, so the ladder's gain is
+
+    V_c/V_in = (G_in1 + G_in2) G_ab G_bc / ((Y_a + G_aa)(Y_b (Y_c + G_cc) + G_cb G_bc) + G_ba G_ab (Y_c + G_cc))
+
+with each G taken at the code and with its pole. The model's band edge is the last frequency where this gain,
+against its value at 10 Hz, falls through -0.5 dB, found on a sweep of 400 points a decade and then by
+bisection on the exact response.
+
+During calibration the switches put Gin, Gba and Gab on vcm and Gaa on the swapped 100 mV reference, and the
+comparator's threshold follows pol. The analog part advances in steps of 100 ns, a quarter step off the
+clock edges. Each scaler and each OTA pole is integrated by backward Euler as a companion conductance and
+history current, and the OTA currents reach the nodes one step late, which is 1/850 of the integrators' time
+constant. rst_int holds the three nodes and the scalers' states at zero.
+
+The mismatch bench can feed a sample into the same model. A key `<instance>.<name>` overrides the cell's
+`ota.<name>` or `scaler_c1.<name>` for one instance (for example gaa.offset, gin1.g.17, sca.dc_error), and
+a missing key stops the model.
+
+Icarus Verilog (iverilog -g2012, version 13) runs the model. It takes real-valued ports between modules,
+reads the parameter file with $fscanf, compiles cal_sar.sv as it is and runs a whole calibration in about
+2 s, and CI already installs it. Verilator would need a C++ harness for every run and a model without
+delays. `make model` compiles it alone, and tests/test_model.py checks it on ideal parts: the ramp at
+code 16 and the codes of both passes, the band edge against a Python ladder of the same parts (within
+0.01%), and the two passes moving apart and cancelling under a 3 mV offset of one Gin unit.
+
+### Parameters
+
+benches/model.py takes every value from short runs through the corner's header and the sign-off netlist. The
+whole bench takes 1.5 to 2 minutes a corner.
+
+| Parameter | Run | Reading |
+|---|---|---|
+| G(n), OTA phase | OTA with its CMFB on the bias cell, outputs closed through 0 V sources as in ota_gm, AC at 3 kHz at each code | differential output current per volt |
+| k(n) | the same, DC at +100 and -100 mV differential at each code | (I(+100 mV) - I(-100 mV))/(0.2 V G(n)) |
+| V_os | the same, inputs at vcm, code 16 | output current over G |
+| OTA and CMFB port admittances | the same at code 16, drive moved to the outputs, probes between the OTA and its CMFB | C and G at 3 kHz |
+| C, tau_z, tau_p, G_leak, I_dc | scaler_c1 and scaler_c2 each alone on the bias cell at code 16, inputs held through 1e6 H, 0 V probes at its pins, AC from 10 Hz to 10 MHz and the operating point | see below |
+| V_os,cmp | the comparator alone through one calibration trial a run, bisected over +-32 mV in 8 runs (the mismatch bench's code) | trip point against 400 mV, to 0.25 mV |
+
+C is the mean equivalent capacitance between 1 and 6 kHz, where the band edge lies at any code, and
+tau_z - tau_p is the slope of its phase there. G_leak is the conductance at 10 Hz. The pole sits where the
+scaler has lost 45 degrees against a capacitor, which is its damped resonance (110 kHz for scaler_c1 at tt,
+142 kHz at ff_hot, 93 kHz at ss_hot), and the zero lies within 11% of it. The fit holds the phase at
+3.16 kHz to 0.001 deg and |Y| to 0.3% at 6.3 kHz. It does not follow the rise of C toward the resonance
+beyond that (0.6% at 10 kHz). The scaler's bias does not follow the code: at tt its C, tau and leakage at
+codes 0, 8, 16 and 24 agree to 1e-5, so the bench measures it at code 16.
+
+Some of the values, from `signoff sim signoff/nano_scaler.toml model` at each corner (schematic):
+
+| Value | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| G16 (uS) | 3.991 | 3.436 | 4.565 | 3.554 |
+| k(16) at 100 mV | 0.973 | 0.940 | 0.986 | 0.938 |
+| OTA tau (ns) | -8.4 | +8.0 | -21.2 | -14.5 |
+| scaler_c1 C (pF) | 341.7 | 370.5 | 306.9 | 364.7 |
+| scaler_c1 G_leak (nS) | 4.17 | 4.57 | -0.17 | 14.1 |
+| OTA output, CMFB input (pF) | 0.41, 2.04 | 0.46, 2.24 | 0.38, 1.84 | 0.46, 2.24 |
+| comparator offset (mV) | +0.125 | +0.125 | -0.125 | +0.125 |
+
+The nominal offsets are below 6 nV for the OTA and below 0.1 pA for the scalers' DC error, and the
+comparator's is within its 0.25 mV step of zero.
+
+### Results
+
+`signoff sim signoff/nano_scaler.toml model --corner CORNER` (schematic, the parameters from the schematic's
+block runs at the same corner). Both passes chose the same code at every corner.
+
+| Corner | Model code | Model edge | Transistor edge at that code | band_edge_agreement_pct |
+|---|---|---|---|---|
+| tt | 18 | 3117.0 Hz | 3114.2 Hz | +0.09 |
+| ss_cold | 28 | 3201.6 Hz | 3200.0 Hz | +0.05 |
+| ff_hot | 10 | 3052.6 Hz | 3048.9 Hz | +0.12 |
+| ss_hot | 26 | 3251.1 Hz | 3239.3 Hz | +0.36 |
+
+At tt node a reaches 373.6 mV at the first strobe (code 16), which is G16 k(16) 100 mV 334 us over node a's
+345.8 pF (375.1 mV) less 0.4% of droop through the 7.9 nS of leakage and OTA outputs on the node. At ss_hot
+the model's DC gain is -0.053 dB against -0.031 dB on the transistors, since the scaler's 14 nS of leakage at
+10 Hz sits across node c.
+
+The model's edge is the transistors' to 0.4% or better, so its codes show where the calibration itself
+lands. At the model's codes the transistors' edge is 3.8% high at tt, 6.7% at ss_cold, 1.6% at ff_hot and
+8.0% at ss_hot. Most of it is Gaa's compression, since the calibration times G at 100 mV while the edge
+follows the small-signal G. k is 0.975, 0.954, 0.980 and 0.936 at those codes, which alone lifts the edge by
+2.5, 4.8, 2.0 and 6.9%. The calibrated bench chose 16, 27, 8 and 20 at the same corners, and the model does
+not hold what separates the two (node a's common mode at the strobe, the servo's limit cycle, the scaler
+under the swing).
+
+### Failures met
+
+- **Scaler pole in the right half plane.** The first fit took the zero and the pole as a pair fitted by least
+  squares to the equivalent capacitance between 1 and 6 kHz. At tt and ss_cold that gave a doublet near
+  7 to 21 kHz, but at ff_hot the scaler lags in the band (-0.024 deg at 3.16 kHz) while its C rises toward
+  the resonance, which no such pair can show, and the fit put the pole at tau_p = -23.6 us, so the bench
+  stopped (model, ff_hot). Fix: C and the net time constant from the band, the pole from the 45-degree
+  point, as above.
+- **CMFB counted at every OTA output.** The first OTA run read the output admittance with the CMFB on the
+  same node, 2.45 pF differential at tt, and node a took four of them. The edge at code 16 came out 0.85%
+  low (2909 Hz in a scratch ladder of the same parts against 2935 Hz from the transistors' AC at tt).
+  Probes between the OTA and its CMFB split this into 0.41 pF for the OTA and 2.04 pF for the CMFB, which
+  each node carries once. Without any port load the edge was 1.26% high (2972 Hz).
+- **scaler_c1 alone on the bias cell at code 31.** In a scratch run at tt its operating point fell back on
+  ngspice's transient one, while codes 0 to 24 converged. The bench measures the scalers at code 16 only.
+- **Icarus Verilog limits.** Icarus 13 takes no unpacked structs and no package-scoped task calls, its
+  functions can neither have output arguments nor call tasks, and instance, cell, edge and table are
+  keywords. The complex arithmetic is therefore a pair of tasks on two reals, imported from a package,
+  and the sweep that finds the band edge is a task.
