@@ -122,7 +122,10 @@ def values(log):
 
 def ota_parameters(found):
     """G and compression against code, offset at code 16 and the excess phase at 3 kHz, with the port admittances."""
-    values = {}
+    missing = {"i0_16", "yout_re", "yout_im", "yin_im", "ycmfb_re", "ycmfb_im", "vcm_v"} - set(found)
+    if missing:
+        raise fb.BenchError(f"the OTA run gave no {', '.join(sorted(missing))}")
+    parameters = {}
     for code in CODES:
         keys = (f"g_re_{code}", f"g_im_{code}", f"ip_{code}", f"in_{code}", f"i0_{code}")
         if any(key not in found for key in keys):
@@ -130,19 +133,20 @@ def ota_parameters(found):
         gain = complex(found[f"g_re_{code}"], found[f"g_im_{code}"])
         if gain.real <= 0:
             raise fb.BenchError(f"the OTA's G at code {code} is {gain} S, not a positive transconductance")
-        values[f"ota.g.{code}"] = abs(gain)
-        values[f"ota.compression.{code}"] = (found[f"ip_{code}"] - found[f"in_{code}"]) / (2 * REFERENCE_V) / abs(gain)
+        parameters[f"ota.g.{code}"] = abs(gain)
+        large_signal = (found[f"ip_{code}"] - found[f"in_{code}"]) / (2 * REFERENCE_V)
+        parameters[f"ota.compression.{code}"] = large_signal / abs(gain)
     middle = complex(found["g_re_16"], found["g_im_16"])
-    values["ota.offset"] = found["i0_16"] / abs(middle)
-    values["ota.tau"] = model_fit.excess_phase_tau(middle, PROBE_HZ)
-    values["ota.compression_level"] = REFERENCE_V
+    parameters["ota.offset"] = found["i0_16"] / abs(middle)
+    parameters["ota.tau"] = model_fit.excess_phase_tau(middle, PROBE_HZ)
+    parameters["ota.compression_level"] = REFERENCE_V
     omega = 2 * math.pi * PROBE_HZ
-    values["ota.output_conductance"] = found["yout_re"]
-    values["ota.output_capacitance"] = found["yout_im"] / omega
-    values["ota.input_capacitance"] = found["yin_im"] / omega
-    values["cmfb.input_capacitance"] = found["ycmfb_im"] / omega
-    values["cmfb.input_conductance"] = found["ycmfb_re"]
-    return values
+    parameters["ota.output_conductance"] = found["yout_re"]
+    parameters["ota.output_capacitance"] = found["yout_im"] / omega
+    parameters["ota.input_capacitance"] = found["yin_im"] / omega
+    parameters["cmfb.input_capacitance"] = found["ycmfb_im"] / omega
+    parameters["cmfb.input_conductance"] = found["ycmfb_re"]
+    return parameters
 
 
 def scaler_parameters(cell, supply, code):
@@ -192,7 +196,10 @@ def main():
     parameters["bench.reference"] = REFERENCE_V
     parameters["bench.threshold"] = THRESHOLD_V
     parameter_path = fb.folder() / "model_parameters.txt"
-    model_params.write(parameter_path, parameters)
+    try:
+        model_params.write(parameter_path, parameters)
+    except model_params.BadParameter as error:
+        raise fb.BenchError(str(error)) from None
 
     # the model's calibration and band edge, then the transistors at its code
     model = run_model(parameter_path)

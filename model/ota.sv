@@ -36,10 +36,10 @@ module ota #(
   endfunction
 
   initial begin
-    for (int code = 0; code < 32; code++) begin
-      gain[code] = parameters::own_value(NAME, "ota", $sformatf("g.%0d", code));
-      saturation[code] = saturation_voltage(
-          parameters::own_value(NAME, "ota", $sformatf("compression.%0d", code)),
+    for (int n = 0; n < 32; n++) begin
+      gain[n] = parameters::own_value(NAME, "ota", $sformatf("g.%0d", n));
+      saturation[n] = saturation_voltage(
+          parameters::own_value(NAME, "ota", $sformatf("compression.%0d", n)),
           parameters::value("ota.compression_level"));
     end
     offset = parameters::own_value(NAME, "ota", "offset");
