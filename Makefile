@@ -74,3 +74,9 @@ model: build/model/nano_scaler_model.vvp
 build/model/nano_scaler_model.vvp: $(MODEL_SOURCES)
 	mkdir -p build/model
 	iverilog -g2012 -Wall -Wno-timescale -s nano_scaler_model -o $@ $(MODEL_SOURCES)
+
+# doc/datasheet.md and its plots in doc/datasheet/, from the last sign-off run in build/signoff/nano_scaler
+.PHONY: datasheet
+
+datasheet:
+	$(PYTHON_EXE) tools/datasheet.py
