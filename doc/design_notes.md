@@ -88,22 +88,82 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   bypass at 1.85 pF (a zero near 230 kHz), which also holds both scalers within 0.04 deg of a capacitor at
   3 kHz in place. scaler_c2's bypass area goes as Ceq^0.2 (Ceq^0.4 had scaler_c2 lagging 0.11 deg at ss_hot
   with this zero). Each scaler now draws 12.3 uA at tt (scaler_ac, idd_ua), above the 6 uA of the budget.
-### Revision of the servo, kept out of the cell
+### Servo revision
 
-The entries from here to the end of this section describe a revision of scaler_c1 (git history, commits
-99bff43 to 1c705bd) that met scaler_saturation and fvf_loop_gain at all four corners and cut the
-common-mode current below 71 nA. cells/scaler_c1.spice is still the cell before it, which the layout draws.
+The entries from here to the end of this section describe the revised scaler_c1, which is the cell in
+cells/scaler_c1.spice: the servo drives vsh through xpref into xrvs, M2 and M4 share a 20 kOhm source, the
+output sinks copy a shared reference, and mirror 2 is built from 2u/2u units. The older servo, still on main,
+calibrates but misses scaler_saturation, fvf_loop_gain and the common-mode current.
 
-- **Power-up state of the revision.** In the calibrated bench's power-up (supply ramp from 0 V with uic) the
-  revised servo settles into a second state instead of its operating point: at tt, 100 us after the ramp, hr
-  sits at 0.34 V, drna at 0.31 V and srca at 0.13 V, so M1's cascode leaves it no V_DS, where the operating
-  point has hr at 0.81 V and srca at 0.36 V (ss_hot). With the follower collapsed, node a's first trial ramps
-  about 20 times faster than G*Vref/Ceq, node a rings at about 75 us, and calibration lands at code 8 at
-  ss_hot (-40.7%; calibrated on the merged revision). The small-signal benches start from the operating point,
-  so none of them saw it. The cell before the revision calibrates at tt (code 16, -2.2%) and at ss_hot
-  (code 20, -8.1%) with the present OTA. Fix still to make: a start-up path that pulls hr up while it sits
-  far below its target, checked by a power-up transient of the scaler on the bias cell at every corner.
+- **Servo oscillation at power-up.** In the calibrated bench's power-up (50 us supply ramp from 0 V with uic)
+  the revision did not reach its operating point: at tt, 100 us after the ramp, hr sat at 0.34 V, drna at
+  0.31 V and srca at 0.13 V, where the operating point has hr at 0.97 V. Node a's first trial then ramped
+  about 20 times faster than G*Vref/Ceq and calibration landed at code 8 at ss_hot (-40.7%). This was not a
+  second stable state but a relaxation oscillation of the servo, which was unstable at its operating point.
+  Broken at xpref's gate (scaler on the bias cell, tt, schematic), the servo loop crossed 0 dB at 100 kHz
+  with -259 deg of phase. In each cycle vsx walks down on xnm's 35 nA for about 50 us with xpref off, vsh
+  near 0 V and hr collapsed onto gr. Once xpref conducts, hr overshoots to about 1.08 V, xpst pulls vsx up
+  to 1.0 V within a few us, vsh falls to 0 V and hr collapses again. The period is about 70 us at tt, 35 us
+  at ff_hot and 80 us at ss_hot (power-up of the whole filter, 300 us). At the operating point a 50 nA
+  kick of 2 us into vsx starts the same cycle, and a 5 nA kick starts an oscillation near 80 kHz that grows
+  into it. gr reaches the rail only for a few us of each cycle, and the servo's sign is right throughout.
+  The servo's plant from vsh to hr has a gain of about 20 with a pole near 18 kHz (the replica's shift
+  resistor against xcsr), and without xcsr the replica's own follower loop peaks near 120 kHz, so the
+  servo has to cross over below about 40 kHz.
+  Fix: xpst and xnm at an eighth of the current (1.1u/1u and 0.5u/384u, about 4.4 nA), xnm3 and the
+  returns (xpr1, xpr2 at 1u/8u) with them, and xcs at 21.6 pF behind 250 kOhm of rppd (xrz, a zero near
+  30 kHz). The servo loop then has 67 deg at 22 kHz at tt and 55 deg at 40 kHz at ss_cold, with 6 dB of
+  gain margin at ss_cold, and the 50 nA kick dies out in about 30 us at tt and ss_hot. Such a servo slews
+  only at xnm's 4.4 nA over 21.6 pF, about 0.2 V/ms, and with xcs to vdd vsx started near vdd with xpref
+  off, so the power-up took 0.5 ms at ff_hot and 1.2 ms at ss_hot. xcs therefore goes to vss: vsx starts
+  at 0 V, hr starts above its target, and xpst, which then carries far more than its 4.4 nA, brings vsx up
+  to its operating point.
+  The scaler_powerup bench checks it. It ramps the supply of the whole filter from 0 V with the logic as
+  the calibration holds it (cal, rst_int and samp high, code 16) and compares hr, drna, srca and gatea of
+  all three scalers 250 us after the ramp with the filter's operating point. The largest distance is
+  0.0004 mV at tt, 0.005 mV at ff_hot and 0.005 mV at ss_hot (schematic). At ss_cold the whole filter's
+  operating point does not converge (gmin and source stepping fail, with the cells on main as well), so
+  the bench prints no figure there. A 600 us run at ss_cold ends where the 300 us run ends to 0.08 mV.
+  Taken from the same runs, the four nodes come within 5 mV of their final values 95 us (ff_hot), 147 us
+  (tt), 176 us (ss_hot) and 224 us (ss_cold) after the ramp. The calibration's first trial starts 147 us
+  after the ramp, when hr is still 40 mV low at ss_hot and 0.36 V low at ss_cold.
+- **Start-up paths, attempts.** Each row was a power-up of the whole filter (300 us, schematic). The
+  stable servo means the sizes of the fix above.
 
+  | Change | Result |
+  |---|---|
+  | stable servo, xcs to vdd, PMOS from vdd into vsh with its gate on hr (0.5u/10u) | a 12 us limit cycle at tt in which the shift sinks take gr to the rail |
+  | stable servo, xcs to vdd, hr-low detector (PMOS on hr against a vbn sink) switching a 0.5u/4u sink on vsx | a 20 us limit cycle at tt and ff_hot, vsx between 0.03 and 0.66 V |
+  | the same with a 0.5u/64u sink | a 100 us limit cycle at tt, with gr near the rail for much of it |
+  | stable servo, xcs to vss, detector current mirrored 1:1 onto vsx | settles 120 us after the ramp at ss_cold, but its leakage lifts hr by 24 mV at ff_hot |
+  | the same, detector against a vbn sink switching a 0.5u/64u sink | the ss_cold run stops at 27 us (timestep too small) |
+  | xcs's bottom plate on a PMOS diode at xpref's density (about 140 nA) | tt settles 50 us after the ramp, but the diode sits 132 mV below (ff_hot) to 210 mV above (ss_cold) vsx's operating point, and in series with xcs it leaves -12 to 37 deg at ss_cold |
+  | 2 MOhm in xpst's source | xpst lifts vsx at 1.6 mV/us at most, settling takes 180 us (ss_hot) to 250 us (ss_cold) after the ramp, and hr's target rises by 16 mV |
+  | xcs split 3:1 between vss and vdd | vsx overshoots further at ss_hot (0.56 V against 0.50 V) and hr is still 0.18 V low 250 us after the ramp |
+  | stable servo at a quarter of the current instead of an eighth | 20 deg at ss_cold |
+
+  Every path that acts while hr is far from its target meets the servo's plant with a gain near 20 and a
+  lag near 10 us, so it either overshoots into a new cycle or leaks into vsx at the operating point. Starting
+  vsx at 0 V needs no device.
+- **fvf_loop at ss_cold after the servo fix.** fvf_loop_gain fell from 30.2 to 29.7 dB at ss_cold (row
+  missed by 0.3 dB), and by up to 0.3 dB at the other corners. fvf_loop breaks half a alone, so its
+  injected current runs through s2 into the replica's M2r, and the revised servo, which had 47 dB of loop
+  gain at 3 kHz, held hr and vsh still against it. The stable servo has 18 to 24 dB there. Attempts (ss_cold
+  gain, then scaler_op's worst margin at ff_hot):
+
+  | Change | fvf_loop gain at ss_cold | scaler_op at ff_hot |
+  |---|---|---|
+  | none | 29.72 dB | 52.6 mV |
+  | servo at 1.5 times the current | 29.79 dB | 52.6 mV |
+  | xpst at 1.15u, 1.25u (hr's target up by a few mV) | 29.77, 29.86 dB | 51.6, 49.3 mV |
+  | xrs2 at 17 kOhm | 29.93 dB | 47.7 mV (xmsa) |
+  | M2r and xm2c on their own 65 kOhm source | 30.20 dB | 40.0 mV (xmsa, s2 falls to 32 mV) |
+  | the same with xrs2 at 28.75 kOhm, s2 back at its drop | 29.20 dB | 52.6 mV |
+  | returns at 4u/4u, or xcs to vdd | 29.71 dB | |
+
+  The replica on its own source shows where the 0.5 dB goes. Holding both the drop on s2 and its 20 kOhm
+  would need a current source of about 2*I1 into s2, which adds about 0.75 uA to each scaler; it is not
+  taken.
 - **Saturation at ff_hot.** PSP's V_DSsat of an sg13_lv device never falls below about 0.13 V at 85 C, however
   weak its inversion, so a node that sits one NMOS V_GS above vss leaves no 50 mV for a transistor below it.
   scaler_op on the merged cells read -6 mV at ff_hot (shift sinks, V_DS = V_GS2 = 0.144 V) and 22 mV at tt
@@ -116,8 +176,8 @@ common-mode current below 71 nA. cells/scaler_c1.spice is still the cell before 
   are 4u/8u for a low V_DSsat. fvf_loop breaks half a alone, so its injected current does run through s2
   and the bench reads about 1 dB less loop gain than the differential mode has.
 - **Servo and balance nodes.** vsh is the shift sinks' V_GS (0.13 V at ff_hot), and the NMOS that pulled it
-  down sat at that V_DS. Now xpst feeds vsx against a 35 nA sink on vbn, vsx carries the servo's 5.4 pF to
-  vdd, and xpref drives vsh into 2 MOhm of rppd. The balance node nbal sat at V_GS of a 1u/4u xnd (0.18 V at
+  down sat at that V_DS. Now xpst feeds vsx against a sink on vbn, vsx carries the servo's capacitor, and
+  xpref drives vsh into 2 MOhm of rppd (the sizes are in the power-up entry above). The balance node nbal sat at V_GS of a 1u/4u xnd (0.18 V at
   ff_hot, xm2c 36 mV), so xnd is 0.5u/16u. The cascode level cn is taken by a resistor (xrcn) instead of xcns.
 - **Common-mode current.** The output sinks were a vbn copy of 3.6 I_S while mirror 3 gives 8 I(M3), so the
   scaler pushed 0.6 uA (tt) to 1.5 uA (ff_hot) into its nodes. Fix: one extra mirror-1 unit per half (xp1ac,
@@ -160,24 +220,32 @@ common-mode current below 71 nA. cells/scaler_c1.spice is still the cell before 
 
   | Bench | tt | ss_cold | ff_hot | ss_hot |
   |---|---|---|---|---|
-  | scaler_ac band, rest (Hz) | 34 to 35.0k | 32 to 21.1k | 189 to 50.9k | 143 to 36.5k |
-  | scaler_ac ceq_error, rest | +2.9% | +12.1% | -7.1% | +10.8% |
-  | scaler_ac at +-210 mV | -4.0%, +0.23 deg at 3 kHz | -4.7 deg at 3 kHz | -0.9%, +0.50 deg | +3.4 deg at 3 kHz |
-  | fvf_loop margin (deg) | 52.1 | 50.3 | 53.9 | 48.2 |
-  | fvf_loop gain at 3 kHz / 20 kHz (dB) | 30.7 / 25.7 | 30.2 / 24.0 | 31.0 / 26.9 | 33.0 / 25.2 |
-  | scaler_step ring_ratio, collapsed | 6.7e-6, 0 | 5.0e-6, 0 | 4.1e-5, 0 | 2.2e-5, 0 |
-  | worst saturation margin, scaler_op (mV) | 62 | 52 | 52 | 66 |
-  | DC common-mode current, scaler_op (nA) | -9 | -57 | +71 | +4 |
-  | supply, scaler_ac idd_ua (uA) | 12.8 | 7.7 | 19.8 | 13.1 |
+  | scaler_ac band, rest (Hz) | 31 to 34.7k | 42 to 20.3k | 190 to 51.2k | 139 to 36.2k |
+  | scaler_ac ceq_error, rest | +2.9% | +12.0% | -7.1% | +10.7% |
+  | scaler_ac at +-210 mV | -4.0%, +0.20 deg at 3 kHz | -5.3 deg at 3 kHz | -0.9%, +0.50 deg | +2.9 deg at 3 kHz |
+  | fvf_loop margin (deg) | 50.7 | 48.3 | 52.7 | 47.8 |
+  | fvf_loop gain at 3 kHz / 20 kHz (dB) | 30.5 / 25.6 | 29.7 / 23.9 | 31.0 / 26.9 | 32.7 / 25.0 |
+  | scaler_step ring_ratio, collapsed | 5.8e-6, 0 | 6.4e-6, 0 | 4.1e-5, 0 | 2.0e-5, 0 |
+  | worst saturation margin, scaler_op (mV) | 55.7 (xp3a) | 51.0 (xnoa) | 52.6 (xnoca) | 68.9 (xn2ac) |
+  | DC common-mode current, scaler_op (nA) | -9 | -58 | +70 | +3 |
+  | supply, scaler_ac idd_ua (uA) | 12.8 | 7.7 | 19.7 | 13.1 |
+  | servo loop at xpref's gate, scaler on the bias cell | 67 deg at 22 kHz | 55 deg at 40 kHz | | |
+  | power-up in the filter, hr, drna, srca, gatea within 5 mV (us after the ramp) | 147 | 224 | 95 | 176 |
 
   ss_cold and ss_hot rest bands come from tools/ceq.py on the rest run alone, because the post stops on the
-  offset runs there. fvf_loop gives 50.2 deg and 32.2 dB at ff_wcs and 51.1 deg and 32.9 dB at ff_hot_low.
-  In the filter at tt (inplace, code_sweep) the integrators sit within 0.07 deg at 3 kHz, the ladder model
-  within 0.07 deg at 3 kHz, the ladder model within 0.10%, and the AC edge is 2879 and 3054 Hz at codes
-  16 and 18, rising with every code. At ff_hot the integrator at node a reads 0.131 deg (Gba at +0.074 deg
-  and node a at -0.057 deg, of which scaler_c1 gives -0.036 deg through its loss), the ladder model 0.48%,
-  and the edge rises from 1887 Hz (code 0) to 5300 Hz (code 31). At ss_hot they read 0.036 deg, 0.28% and
-  1192 to 3557 Hz.
+  offset runs there. In the filter at tt (inplace, code_sweep) the integrators sit within 0.07 deg at
+  3 kHz (0.068 deg), the ladder model within 0.10% (0.097%), and the AC edge is 2875 and 3050 Hz at codes
+  16 and 18, rising with every code. The following in-filter figures were taken before the servo change.
+  At ff_hot the integrator at node a read 0.131 deg (Gba at +0.074 deg and node a at -0.057 deg, of which
+  scaler_c1 gave -0.036 deg through its loss), the ladder model 0.48%, and the edge rose from 1887 Hz
+  (code 0) to 5300 Hz (code 31). At ss_hot they read 0.036 deg, 0.28% and 1192 to 3557 Hz. fvf_loop gave
+  50.2 deg and 32.2 dB at ff_wcs and 51.1 deg and 32.9 dB at ff_hot_low.
+- **Calibration.** The calibrated bench calibrates at tt to code 18 (band edge +1.66%) and at ss_hot to
+  code 24 (+0.02%), where the cell before the revision gave code 16 (-2.2%) and code 20 (-8.1%). Node a
+  ramps in every trial, the first one 147 us after the ramp included, at the same fraction of G*Vref/338.7 pF
+  (0.93 at tt, 0.74 at ss_hot, the rest being node a's other capacitance and the OTAs' G at the corner). The
+  common mode of node a at the strobe is 1.2 mV at tt and 63.9 mV at ss_hot (86.0 mV with the cell before
+  the revision), so strobe_common_mode is still missed at ss_hot.
 - **Open.** The +-210 mV runs leave the 1-degree band at 3 kHz at ss_cold and ss_hot, both at 1.08 V. At
   ss_cold the low side's M2 keeps 0.02 V of V_DS (inn 0.285 V less V_GS1 of 0.27 V, over s2), so M2 and
   M4 work in triode, where a few mV between repb and srcb become a negative conductance through the mirror
