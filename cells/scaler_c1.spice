@@ -59,21 +59,21 @@ xpst vsx vtar hr hr sg13_lv_pmos w=1.1u l=1u
 * In its own well, so hr settles V_SG(xpw) - V_SG(xpst) below vdd. The thresholds cancel, and the rest
 * grows with temperature as the V_SDsat of MY does.
 xnm vsx vbn vss vss sg13_lv_nmos w=0.5u l=384u
-* about 4.4 nA, the current xpst settles at. xpst and xnm set the servo's gain against xcs, an eighth
-* of what 35 nA gave, because the servo must cross over below the replica's own pole near 18 kHz.
+* about 4.4 nA, the current xpst settles at, low so the servo crosses over below the replica's pole
+* near 18 kHz
 xpref vsh vsx vdd vdd sg13_lv_pmos w=0.5u l=32u
 xrvs vsh vss vss rppd w=0.5u l=4000u
 * vsh is a resistor's drop, because no transistor at vsh's 0.13 V keeps its V_DSsat at ff_hot
 xnm3 ret1 vbn vss vss sg13_lv_nmos w=0.5u l=384u
 xpr1 ret1 ret1 vdd vdd sg13_lv_pmos w=1u l=8u
 xpr2 hr ret1 vdd vdd sg13_lv_pmos w=1u l=8u
-* returns what xpst draws from hr, so the replica's currents are those of a half, at 4.4 nA a narrow
-* diode, so that its V_SG covers its V_SDsat at ff_hot
+* returns what xpst draws from hr, so the replica's currents are those of a half. Narrow, so the 4.4 nA
+* diode's V_SG covers its V_SDsat at ff_hot.
 xrz vsx vsxc vss rppd w=0.5u l=500u
 xcs vsxc vss cap_cmim w=120u l=120u
-* Dominant pole of the servo, 21.6 pF, with a zero near 30 kHz from the 250 kOhm in series. xcs goes to
-* vss, so vsx starts at 0 V, the shift sinks start fully on and hr starts above its target. xpst then
-* lifts vsx with far more than its 4.4 nA. From vdd, xpref started off and only xnm walked vsx down.
+* Dominant pole of the servo, 21.6 pF, with a zero near 30 kHz from xrz. On vss, so that at power-up vsx
+* starts at 0 V and hr above its target, where xpst lifts vsx quickly. From vdd, vsx would start with
+* xpref off and only xnm's 4.4 nA to walk it down.
 xpd vsp vsp vdd vdd sg13_lv_pmos w=4u l=8u
 xnd vsp nbal vss vss sg13_lv_nmos w=0.5u l=16u
 * vsp sets the shift supplies. Narrow and long, so nbal sits well above xm2c's V_DSsat.
