@@ -255,7 +255,9 @@ calibrates but misses scaler_saturation, fvf_loop_gain and the common-mode curre
   servo target do not leave at 1.08 V (see the follower window below). A lower V_SD target alone costs
   mirror 3's diode its margin, and an output bias cut toward 0.8 uA, which also serves the DC error, is
   not tried yet. The scaler's DC error (142 to 163 nA) is 4 to 5
-  times the 35 nA budget, and each scaler draws 12.8 uA at tt against 6 uA.
+  times the 35 nA budget, and each scaler draws 12.8 uA at tt against 6 uA. With the servo fix the offset
+  runs read -5.3 deg at ss_cold and +2.9 deg at ss_hot at 3 kHz (scaler_ac), and the DC error 163 nA at
+  tt and 142 nA at ss_hot (sensitivity_scaler_c1), as before it.
 - **Offset runs against vcm.** With vcm_drop at 0.22 V instead of 0.18 V (vcm 0.524 V at ss_cold, about
   30 mV up at every corner) the scaler alone on the bias cell holds 3 kHz in band at ss_cold (-0.90 deg at
   +-210 mV, Ceq -8.2%), and tt and ff_hot improve (-1.0% and -0.7% at +-210 mV, band_low 153 Hz at
