@@ -160,10 +160,15 @@ calibrates but misses scaler_saturation, fvf_loop_gain and the common-mode curre
   | M2r and xm2c on their own 65 kOhm source | 30.20 dB | 40.0 mV (xmsa, s2 falls to 32 mV) |
   | the same with xrs2 at 28.75 kOhm, s2 back at its drop | 29.20 dB | 52.6 mV |
   | returns at 4u/4u, or xcs to vdd | 29.71 dB | |
+  | xm2c alone on its own 131 kOhm source, xrs2 at 23.5 kOhm | 32.05 dB | 52.0 mV, but 48.5 mV at ss_cold (xnoa) |
+  | the same with xrs2 at 22.5 to 25 kOhm and xrs2c at 125 to 131 kOhm | 31.9 dB and up | 47.5 to 53.1 mV at ss_cold and ff_hot, never both above 50 |
 
-  The replica on its own source shows where the 0.5 dB goes. Holding both the drop on s2 and its 20 kOhm
-  would need a current source of about 2*I1 into s2, which adds about 0.75 uA to each scaler; it is not
-  taken.
+  The path that costs the loop gain runs from s2 through xm2c and nbal to the shift supplies, which feed
+  drna directly; with xm2c's source held at a fixed voltage the bench reads 32.1 dB at ss_cold, and with
+  M2r's instead 25.8 dB. xm2c on its own source would close this row, but the small drop difference
+  between s2 and s2c moves gr, and with it mirror 3 and the output sinks, by enough to cost 2 to 3 mV of
+  margin at ss_cold or ff_hot. It needs s2c to track s2 across the corners better than one resistor ratio
+  does.
 - **Saturation at ff_hot.** PSP's V_DSsat of an sg13_lv device never falls below about 0.13 V at 85 C, however
   weak its inversion, so a node that sits one NMOS V_GS above vss leaves no 50 mV for a transistor below it.
   scaler_op on the merged cells read -6 mV at ff_hot (shift sinks, V_DS = V_GS2 = 0.144 V) and 22 mV at tt
