@@ -126,7 +126,9 @@ calibrates but misses scaler_saturation, fvf_loop_gain and the common-mode curre
   the bench prints no figure there. A 600 us run at ss_cold ends where the 300 us run ends to 0.08 mV.
   Taken from the same runs, the four nodes come within 5 mV of their final values 95 us (ff_hot), 147 us
   (tt), 176 us (ss_hot) and 224 us (ss_cold) after the ramp. The calibration's first trial starts 147 us
-  after the ramp, when hr is still 40 mV low at ss_hot and 0.36 V low at ss_cold.
+  after the ramp, when hr is still 40 mV low at ss_hot and 0.36 V low at ss_cold. With a 2 ms supply ramp
+  the servo follows the supply and hr is within 1 mV of its final value 100 us after the ramp at tt and
+  ss_cold.
 - **Start-up paths, attempts.** Each row was a power-up of the whole filter (300 us, schematic). The
   stable servo means the sizes of the fix above.
 
@@ -164,8 +166,8 @@ calibrates but misses scaler_saturation, fvf_loop_gain and the common-mode curre
   | the same with xrs2 at 22.5 to 25 kOhm and xrs2c at 125 to 131 kOhm | 31.9 dB and up | 47.5 to 53.1 mV at ss_cold and ff_hot, never both above 50 |
 
   The path that costs the loop gain runs from s2 through xm2c and nbal to the shift supplies, which feed
-  drna directly; with xm2c's source held at a fixed voltage the bench reads 32.1 dB at ss_cold, and with
-  M2r's instead 25.8 dB. xm2c on its own source would close this row, but the small drop difference
+  drna directly. With xm2c's source held at s2's DC voltage by an ideal source (a diagnosis only) the bench
+  reads 32.1 dB at ss_cold, and with M2r's instead 25.8 dB. xm2c on its own source would close this row, but the small drop difference
   between s2 and s2c moves gr, and with it mirror 3 and the output sinks, by enough to cost 2 to 3 mV of
   margin at ss_cold or ff_hot. It needs s2c to track s2 across the corners better than one resistor ratio
   does.
