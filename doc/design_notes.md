@@ -121,9 +121,10 @@ calibrates but misses scaler_saturation, fvf_loop_gain and the common-mode curre
   The scaler_powerup bench checks it. It ramps the supply of the whole filter from 0 V with the logic as
   the calibration holds it (cal, rst_int and samp high, code 16) and compares hr, drna, srca and gatea of
   all three scalers 250 us after the ramp with the filter's operating point. The largest distance is
-  0.0004 mV at tt, 0.005 mV at ff_hot and 0.005 mV at ss_hot (schematic). At ss_cold the whole filter's
+  0.0004 mV at tt, 0.003 mV at ff_hot and 0.005 mV at ss_hot (schematic). At ss_cold the whole filter's
   operating point does not converge (gmin and source stepping fail, with the cells on main as well), so
-  the bench prints no figure there. A 600 us run at ss_cold ends where the 300 us run ends to 0.08 mV.
+  the bench prints no figure there. In a 600 us run at ss_cold the four nodes are
+  within 0.08 mV of their final values at 300 us.
   Taken from the same runs, the four nodes come within 5 mV of their final values 95 us (ff_hot), 147 us
   (tt), 176 us (ss_hot) and 224 us (ss_cold) after the ramp. The calibration's first trial starts 147 us
   after the ramp, when hr is still 40 mV low at ss_hot and 0.36 V low at ss_cold. With a 2 ms supply ramp
