@@ -12,35 +12,35 @@ set out_dir build/layout
 set row_a {
     xz1aa xz1ab xcsa xcb1 xcb2 xcb3 xcda1
     xcs xcbal xcbd xcsr
-    xmyr xmtr xmsr xm1r1 xm1r2 xmcr xm2r xpw xnw xpst xnm xnm2 xpref xnm3 xpr1 xpr2 xpd xnd xmyc xm2c
-    xpa xna xns xcn1 xpcn xcns xpc xnc xnc2 xpr3 xpr4
-    xccn xcc3
+    xmyr xmtr xmsr xm1r1 xm1r2 xmcr xm2r xpw xnw xpst xnm xpref xnm3 xpr1 xpr2 xpd xnd xmyc xm2c
+    xpa xna xns xcn1 xpcn xpc xnc xnc2 xpr3 xpr4 xsk xskc xsf
+    xccn xcc3 xcsk
     xcda2 xcb4 xcb5 xcb6 xcsb xz1bb xz1ba
 }
 set row_b {
-    xrda xrsa1 xrsa2 xrsa3 xrsa4 xr1a xr1aa xr1ab xr2a xr2aa xr2ab
+    xrda xrsa1 xrsa2 xrsa3 xrsa4 xr1a xr1aa xr1ab xr1ac xr2a xr2aa xr2ab
     xm1a xmca xmya xmta xmsa
     dummy/xm2a/7 xm2a/7 xm4a/9 xm2a/7 xm4a/9 xm4a/9 xm2a/7 xm4a/9 xm4a/9 dummy/xm2a/7
     xm2a/7 xm4a/9 xm2a/7 xm4a/9 xm4a/9 xm2a/7 xm2a/7 xm4a/9 dummy/xm2a/7
     xm3a
-    dummy/xp1a/1 xp1aa xp1a xp1ab dummy/xp1a/1
+    dummy/xp1a/1 xp1ac xp1aa xp1a xp1ab dummy/xp1a/1
     dummy/xn2a/1 xn2aa xn2a xn2ab dummy/xn2a/1
     xn2ac
     dummy/xp3a/1 xp3ao/2 xp3a xp3ao/2 dummy/xp3a/1
     dummy/xp3ac/1 xp3aoc/2 xp3ac xp3aoc/2 dummy/xp3ac/1
     xnoa xnoca
-    xrsr1 xrsr2 xrn xrp xrsr3 xrsr4
+    xrvs xrsr1 xrsr2 xrs2 xrn xrp xrcn xrsr3 xrsr4 xrsk
     xnocb xnob
     dummy/xp3bc/1 xp3boc/2 xp3bc xp3boc/2 dummy/xp3bc/1
     dummy/xp3b/1 xp3bo/2 xp3b xp3bo/2 dummy/xp3b/1
     xn2bc
     dummy/xn2b/1 xn2bb xn2b xn2ba dummy/xn2b/1
-    dummy/xp1b/1 xp1bb xp1b xp1ba dummy/xp1b/1
+    dummy/xp1b/1 xp1bb xp1b xp1ba xp1bc dummy/xp1b/1
     xm3b
     dummy/xm4b/9 xm4b/9 xm2b/7 xm2b/7 xm4b/9 xm4b/9 xm2b/7 xm4b/9 xm2b/7
     dummy/xm4b/9 xm4b/9 xm4b/9 xm2b/7 xm4b/9 xm4b/9 xm2b/7 xm4b/9 xm2b/7 dummy/xm4b/9
     xmsb xmtb xmyb xmcb xm1b
-    xr2bb xr2ba xr2b xr1bb xr1ba xr1b xrsb4 xrsb3 xrsb2 xrsb1 xrdb
+    xr2bb xr2ba xr2b xr1bc xr1bb xr1ba xr1b xrsb4 xrsb3 xrsb2 xrsb1 xrdb
 }
 
 # Longest resistor segment (um). A resistor is drawn as an even number of equal straight segments in
