@@ -4,50 +4,82 @@ set netlist cells/scaler_c1.spice
 set cell scaler_c1
 set out_dir build/layout
 
-# Row contents, left to right, with half b mirroring half a about the middle. NAME is a whole device,
-# NAME/K one of K equal units of it, and dummy/NAME/K a dummy of that unit with every terminal on the
-# device's body. Mirrors and the M2:M4 pairs are common-centroid arrays with a dummy at each end.
-# M2:M4 has 7 and 9 units, which no mirror-symmetric order takes, so it fills 17 places with a dummy in the
-# middle and both centroids exactly on it.
-set row_a {
-    xz1aa xz1ab xcsa xcb1 xcb2 xcb3 xcda1
-    xcs xcbal xcbd xcsr
-    xmyr xmtr xmsr xm1r1 xm1r2 xmcr xm2r xpw xnw xpst xnm xpref xnm3 xpr1 xpr2 xpd xnd xmyc xm2c
-    xpa xna xns xcn1 xpcn xpc xnc xnc2 xpr3 xpr4 xsk xskc xsf
-    xccn xcc3 xcsk
-    xcda2 xcb4 xcb5 xcb6 xcsb xz1bb xz1ba
-}
-set row_b {
-    xrda xrsa1 xrsa2 xrsa3 xrsa4 xr1a xr1aa xr1ab xr1ac xr2a xr2aa xr2ab
-    xm1a xmca xmya xmta xmsa
-    dummy/xm2a/7 xm2a/7 xm4a/9 xm2a/7 xm4a/9 xm4a/9 xm2a/7 xm4a/9 xm4a/9 dummy/xm2a/7
-    xm2a/7 xm4a/9 xm2a/7 xm4a/9 xm4a/9 xm2a/7 xm2a/7 xm4a/9 dummy/xm2a/7
-    xm3a
-    dummy/xp1a/1 xp1ac xp1aa xp1a xp1ab dummy/xp1a/1
-    dummy/xn2a/1 xn2aa xn2a xn2ab dummy/xn2a/1
-    xn2ac
-    dummy/xp3a/1 xp3ao/2 xp3a xp3ao/2 dummy/xp3a/1
-    dummy/xp3ac/1 xp3aoc/2 xp3ac xp3aoc/2 dummy/xp3ac/1
-    xnoa xnoca
-    xrvs xrsr1 xrsr2 xrs2 xrn xrp xrcn xrsr3 xrsr4 xrsk
-    xnocb xnob
-    dummy/xp3bc/1 xp3boc/2 xp3bc xp3boc/2 dummy/xp3bc/1
-    dummy/xp3b/1 xp3bo/2 xp3b xp3bo/2 dummy/xp3b/1
-    xn2bc
-    dummy/xn2b/1 xn2bb xn2b xn2ba dummy/xn2b/1
-    dummy/xp1b/1 xp1bb xp1b xp1ba xp1bc dummy/xp1b/1
-    xm3b
-    dummy/xm4b/9 xm4b/9 xm2b/7 xm2b/7 xm4b/9 xm4b/9 xm2b/7 xm4b/9 xm2b/7
-    dummy/xm4b/9 xm4b/9 xm4b/9 xm2b/7 xm4b/9 xm4b/9 xm2b/7 xm4b/9 xm2b/7 dummy/xm4b/9
-    xmsb xmtb xmyb xmcb xm1b
-    xr2bb xr2ba xr2b xr1bc xr1bb xr1ba xr1b xrsb4 xrsb3 xrsb2 xrsb1 xrdb
+# Floorplan: bands stacked top to bottom, each a row above its own Metal4 channel and a row below it.
+# Band 1 runs the whole width, with the long resistors hanging from its channel in two columns at the
+# cell's edges. The other bands sit between the columns, centred, half a on the left and half b mirrored
+# on the right. Each entry is: band, row (a above the channel, b below), alignment (left, right or
+# centre), longest resistor segment in um, and the contents left to right.
+# NAME is a whole device, NAME/K one of K equal units of it, and dummy/NAME/K a dummy of that unit with
+# every terminal on the device's body. Mirrors and the M2:M4 pairs are common-centroid arrays with a
+# dummy at each end. M2:M4 has 7 and 9 units, which no mirror-symmetric order takes, so it fills 17
+# places with a dummy in the middle and both centroids exactly on it.
+set rows {
+    1 a centre 0 {
+        xcb1 xcb2 xcb3 xcb4 xcb5 xcb6
+    }
+    1 b left 400 {
+        xrda xr2a xr2aa xr2ab xr1ac xr1a xr1aa xr1ab xrsa1 xrsa2 xrsa3 xrsa4 xrvs xrsr1 xrsr2 xrs2
+    }
+    1 b right 400 {
+        xrcn xrsk xrsr3 xrsr4 xrsb4 xrsb3 xrsb2 xrsb1 xr1bb xr1ba xr1b xr1bc xr2bb xr2ba xr2b xrdb
+    }
+    2 a centre 0 {
+        xcda1 xcbal xcs xcda2
+    }
+    2 b centre 0 {
+        xz1aa xz1ab xcsa xcsb xz1bb xz1ba
+    }
+    3 a centre 0 {
+        xcsr xcbd xccn xcc3 xcsk xsk xskc xpc xnc
+    }
+    3 b centre 0 {
+        xnm xm1a xmca xmya xmta xmsa xrn xrp xmsb xmtb xmyb xmcb xm1b
+    }
+    4 a centre 0 {
+        dummy/xm2a/7 xm2a/7 xm4a/9 xm2a/7 xm4a/9 xm4a/9 xm2a/7 xm4a/9 xm4a/9 dummy/xm2a/7
+        xm2a/7 xm4a/9 xm2a/7 xm4a/9 xm4a/9 xm2a/7 xm2a/7 xm4a/9 dummy/xm2a/7
+        xm3a
+    }
+    4 b centre 0 {
+        xm3b
+        dummy/xm4b/9 xm4b/9 xm2b/7 xm2b/7 xm4b/9 xm4b/9 xm2b/7 xm4b/9 xm2b/7
+        dummy/xm4b/9 xm4b/9 xm4b/9 xm2b/7 xm4b/9 xm4b/9 xm2b/7 xm4b/9 xm2b/7 dummy/xm4b/9
+    }
+    5 a centre 0 {
+        xpw xnw
+        dummy/xp1a/1 xp1ac xp1aa xp1a xp1ab dummy/xp1a/1
+        dummy/xn2a/1 xn2aa xn2a xn2ab dummy/xn2a/1
+        xn2ac xpst xn2bc
+        dummy/xn2b/1 xn2bb xn2b xn2ba dummy/xn2b/1
+        dummy/xp1b/1 xp1bb xp1b xp1ba xp1bc dummy/xp1b/1
+        xnd xpd
+    }
+    5 b centre 0 {
+        dummy/xp3a/1 xp3ao/2 xp3a xp3ao/2 dummy/xp3a/1
+        dummy/xp3ac/1 xp3aoc/2 xp3ac xp3aoc/2 dummy/xp3ac/1
+        xnoca xnoa
+    }
+    6 a centre 0 {
+        xnob xnocb
+        dummy/xp3bc/1 xp3boc/2 xp3bc xp3boc/2 dummy/xp3bc/1
+        dummy/xp3b/1 xp3bo/2 xp3b xp3bo/2 dummy/xp3b/1
+    }
+    6 b centre 0 {
+        xmyr xmtr xmsr xm1r1 xm1r2 xmcr xm2r xpref xnm3 xpr1 xpr2
+    }
+    7 a centre 0 {
+        xmyc xm2c xpa xna xns xcn1 xpcn xnc2 xpr3 xpr4
+    }
+    7 b centre 0 {
+        xsf
+    }
 }
 
-# Longest resistor segment (um). A resistor is drawn as an even number of equal straight segments in
-# series, so both its ends face the channel.
-set segment_max 100.0
+# Resistor segments of one element sit at segment_pitch. A resistor is drawn as an even number of equal
+# straight segments in series, so both its ends face the channel.
 set segment_pitch 1.4
 set element_gap 2.0
+set band_gap 2.0
 set track_pitch 0.8
 set track_width 0.4
 set tap_width 0.3
@@ -195,12 +227,12 @@ proc mos_element {entry side} {
         taps $taps bbox $bbox]
 }
 
-proc res_element {name side} {
-    global devices segment_max segment_pitch
+proc res_element {name side reach} {
+    global devices segment_pitch
     set device [dict get $devices $name]
     set l [value_um [dict get $device params l]]
     set w [value_um [dict get $device params w]]
-    set count [expr {2 * int(ceil($l / (2.0 * $segment_max)))}]
+    set count [expr {2 * int(ceil($l / (2.0 * $reach) - 1e-9))}]
     set length [expr {$l / $count}]
     set head [expr {$length / 2.0 + 0.24}]
     set near [expr {$side eq "b" ? $head : -$head}]
@@ -232,13 +264,13 @@ proc cap_element {name side} {
         taps $taps bbox $bbox]
 }
 
-proc make_element {entry side} {
+proc make_element {entry side reach} {
     global devices
     set name [lindex [split [string map {dummy/ ""} $entry] /] 0]
     set model [dict get $devices $name model]
     switch -glob -- $model {
         sg13_lv_* { return [mos_element $entry $side] }
-        rppd { return [res_element $name $side] }
+        rppd { return [res_element $name $side $reach] }
         cap_cmim { return [cap_element $name $side] }
     }
     error "no drawing for $name ($model)"
@@ -362,11 +394,13 @@ proc wire_cap {element ox oy} {
 read_netlist $netlist $cell
 
 # Row lists against the netlist: a device that has left the netlist is skipped, a new one joins the end of
-# row A (row B for a resistor), and the units drawn of a device must add up to it.
+# the last band's row B if it is a resistor and its row A otherwise, and the units drawn of a device must
+# add up to it.
+set row_count [expr {[llength $rows] / 5}]
 set drawn_units [dict create]
-foreach row {row_a row_b} {
+for {set r 0} {$r < $row_count} {incr r} {
     set kept {}
-    foreach entry [set $row] {
+    foreach entry [lindex $rows [expr {5 * $r + 4}]] {
         set parts [split $entry /]
         if {[lindex $parts 0] eq "dummy"} {
             set parts [lrange $parts 1 end]
@@ -392,21 +426,24 @@ foreach row {row_a row_b} {
             }
         }
     }
-    set $row $kept
+    lset rows [expr {5 * $r + 4}] $kept
 }
+set last_band [lindex $rows [expr {5 * ($row_count - 1)}]]
 dict for {name device} $devices {
     if {![dict exists $drawn_units $name]} {
         puts "scaler_c1: $name is in no row list, placed at the end of a row"
-        if {[dict get $device model] eq "rppd"} {
-            lappend row_b $name
-        } else {
-            lappend row_a $name
+        set side [expr {[dict get $device model] eq "rppd" ? "b" : "a"}]
+        for {set r [expr {$row_count - 1}]} {$r >= 0} {incr r -1} {
+            if {[lindex $rows [expr {5 * $r}]] == $last_band && [lindex $rows [expr {5 * $r + 1}]] eq $side} {
+                lset rows [expr {5 * $r + 4}] [concat [lindex $rows [expr {5 * $r + 4}]] $name]
+                break
+            }
         }
         dict set drawn_units $name 1
     }
 }
-foreach row {row_a row_b} {
-    foreach entry [set $row] {
+for {set r 0} {$r < $row_count} {incr r} {
+    foreach entry [lindex $rows [expr {5 * $r + 4}]] {
         set parts [split [string map {dummy/ ""} $entry] /]
         if {[llength $parts] > 1 && [dict get $drawn_units [lindex $parts 0]] != [lindex $parts 1]} {
             error "[lindex $parts 0] is drawn in [dict get $drawn_units [lindex $parts 0]] of [lindex $parts 1] units"
@@ -419,76 +456,235 @@ cd $out_dir
 foreach old [glob -nocomplain *.mag] {
     file delete $old
 }
-set elements {}
-foreach {row entries} [list a $row_a b $row_b] {
+
+# Elements of each row, packed from the row's own left edge
+set bands {}
+set row_elements {}
+set row_width {}
+for {set r 0} {$r < $row_count} {incr r} {
+    lassign [lrange $rows [expr {5 * $r}] [expr {5 * $r + 4}]] band side align reach entries
+    if {[lsearch $bands $band] < 0} {
+        lappend bands $band
+    }
     set cursor 0.0
+    set packed {}
+    set previous ""
     foreach entry $entries {
-        set element [make_element $entry $row]
+        set element [make_element $entry $side $reach]
         lassign [dict get $element bbox] x1 y1 x2 y2
+        # resistors side by side keep the segment pitch
+        if {$previous eq "res" && [dict get $element kind] eq "res"} {
+            set cursor [expr {$cursor - $element_gap + $segment_pitch - 1.2}]
+        }
+        set previous [dict get $element kind]
         set ox [expr {$cursor - $x1}]
         set cursor [expr {$ox + $x2 + $element_gap}]
-        dict set element side $row
-        dict set element ox [g $ox]
-        lappend elements $element
+        dict set element band $band
+        dict set element side $side
+        dict set element local_x $ox
+        lappend packed $element
     }
-    set row_width($row) $cursor
+    lappend row_elements $packed
+    lappend row_width [expr {max(0.0, $cursor - $element_gap)}]
+}
+set bands [lsort -integer $bands]
+set top_band [lindex $bands 0]
+
+# Nets that reach more than one band get a riser: a vertical Metal5 line beside the columns
+set net_bands [dict create]
+foreach packed $row_elements {
+    foreach element $packed {
+        foreach tap [dict get $element taps] {
+            set net [lindex $tap 0]
+            if {![dict exists $net_bands $net] || [lsearch [dict get $net_bands $net] [dict get $element band]] < 0} {
+                dict lappend net_bands $net [dict get $element band]
+            }
+        }
+    }
+}
+set risers {}
+dict for {net list} $net_bands {
+    if {[llength $list] > 1} {
+        lappend risers $net
+    }
 }
 
-# Tracks: each net's span of taps, packed left edge first
-set spans [dict create]
-foreach element $elements {
-    foreach tap [dict get $element taps] {
-        lassign $tap net x
-        set x [expr {[dict get $element ox] + $x}]
+# Horizontal places. Columns hold to the cell's edges, the middle rows are centred between the riser
+# strips. Which strip a riser takes depends on where its taps fall, so the places are worked out twice.
+set strip_count {left 0 right 0}
+for {set pass 0} {$pass < 2} {incr pass} {
+    set column_left 0.0
+    set column_right 0.0
+    set middle 0.0
+    set full 0.0
+    for {set r 0} {$r < $row_count} {incr r} {
+        lassign [lrange $rows [expr {5 * $r}] [expr {5 * $r + 2}]] band side align
+        set width [lindex $row_width $r]
+        if {$align eq "left"} {
+            set column_left [expr {max($column_left, $width)}]
+        } elseif {$align eq "right"} {
+            set column_right [expr {max($column_right, $width)}]
+        } elseif {$band == $top_band} {
+            set full [expr {max($full, $width)}]
+        } else {
+            set middle [expr {max($middle, $width)}]
+        }
+    }
+    set strip_left [expr {[dict get $strip_count left] * $track_pitch + 2.0 * $element_gap}]
+    set strip_right [expr {[dict get $strip_count right] * $track_pitch + 2.0 * $element_gap}]
+    set inner [expr {$column_left + $strip_left + $middle + $strip_right + $column_right}]
+    set cell_width [expr {max($full, $inner)}]
+    set middle_left [expr {$column_left + $strip_left + ($cell_width - $inner) / 2.0}]
+    set middle_centre [expr {$middle_left + $middle / 2.0}]
+
+    set elements {}
+    for {set r 0} {$r < $row_count} {incr r} {
+        lassign [lrange $rows [expr {5 * $r}] [expr {5 * $r + 2}]] band side align
+        set width [lindex $row_width $r]
+        switch $align {
+            left { set shift 0.0 }
+            right { set shift [expr {$cell_width - $width}] }
+            default {
+                set centre [expr {$band == $top_band ? $cell_width / 2.0 : $middle_centre}]
+                set shift [expr {$centre - $width / 2.0}]
+            }
+        }
+        foreach element [lindex $row_elements $r] {
+            dict set element ox [g [expr {[dict get $element local_x] + $shift}]]
+            lappend elements $element
+        }
+    }
+
+    # riser x: left strip outward from the left column's edge, right strip mirrored
+    set sum [dict create]
+    foreach element $elements {
+        foreach tap [dict get $element taps] {
+            lassign $tap net x
+            if {[lsearch $risers $net] >= 0} {
+                dict lappend sum $net [expr {[dict get $element ox] + $x}]
+            }
+        }
+    }
+    set left_nets {}
+    set right_nets {}
+    foreach net $risers {
+        set xs [dict get $sum $net]
+        set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+        if {$mean < $cell_width / 2.0} {
+            lappend left_nets [list $net $mean]
+        } else {
+            lappend right_nets [list $net [expr {$cell_width - $mean}]]
+        }
+    }
+    set riser_x [dict create]
+    set index 0
+    foreach item [lsort -real -index 1 $left_nets] {
+        dict set riser_x [lindex $item 0] [g [expr {$column_left + $element_gap + ($index + 0.5) * $track_pitch}]]
+        incr index
+    }
+    set index 0
+    foreach item [lsort -real -index 1 $right_nets] {
+        dict set riser_x [lindex $item 0] [g [expr {$cell_width - $column_right - $element_gap - ($index + 0.5) * $track_pitch}]]
+        incr index
+    }
+    set strip_count [list left [llength $left_nets] right [llength $right_nets]]
+}
+
+# Tracks of each band's channel: each net's span of taps (and its riser), packed left edge first
+foreach band $bands {
+    set spans [dict create]
+    foreach element $elements {
+        if {[dict get $element band] != $band} continue
+        foreach tap [dict get $element taps] {
+            lassign $tap net x
+            set x [expr {[dict get $element ox] + $x}]
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] low high
+                dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+            } else {
+                dict set spans $net [list $x $x]
+            }
+        }
+    }
+    dict for {net x} $riser_x {
         if {[dict exists $spans $net]} {
             lassign [dict get $spans $net] low high
             dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        }
+    }
+    if {$band == $top_band} {
+        foreach port $ports {
+            if {![dict exists $net_bands $port]} {
+                dict set spans $port [list [expr {$cell_width / 2.0 - 1.0}] [expr {$cell_width / 2.0 + 1.0}]]
+            }
+        }
+    }
+    set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
+    set track_ends {}
+    set track_of [dict create]
+    foreach item $order {
+        set net [lindex $item 0]
+        lassign [dict get $spans $net] low high
+        set chosen -1
+        for {set t 0} {$t < [llength $track_ends]} {incr t} {
+            if {[lindex $track_ends $t] < $low - 1.0} {
+                set chosen $t
+                break
+            }
+        }
+        if {$chosen < 0} {
+            set chosen [llength $track_ends]
+            lappend track_ends $high
         } else {
-            dict set spans $net [list $x $x]
+            lset track_ends $chosen $high
         }
+        dict set track_of $net $chosen
     }
-}
-foreach port $ports {
-    if {![dict exists $spans $port]} {
-        dict set spans $port [list -4.0 -2.0]
-    }
-}
-set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
-set track_ends {}
-set track_of [dict create]
-foreach item $order {
-    set net [lindex $item 0]
-    lassign [dict get $spans $net] low high
-    set chosen -1
-    for {set t 0} {$t < [llength $track_ends]} {incr t} {
-        if {[lindex $track_ends $t] < $low - 1.0} {
-            set chosen $t
-            break
-        }
-    }
-    if {$chosen < 0} {
-        set chosen [llength $track_ends]
-        lappend track_ends $high
-    } else {
-        lset track_ends $chosen $high
-    }
-    dict set track_of $net $chosen
-}
-set tracks [llength $track_ends]
-set channel_top [expr {($tracks + 1) * $track_pitch}]
-proc track_y {index} {
-    global track_pitch
-    return [expr {($index + 1) * $track_pitch}]
+    set band_spans($band) $spans
+    set band_track_of($band) $track_of
+    set band_tracks($band) [llength $track_ends]
 }
 
-# Vertical places: row A above the channel, row B below it
+# Vertical places: each band's channel with its rows, the next band below the lowest row above it
+set band_top_y 0.0
+set column_bottom {}
+foreach band $bands {
+    set above 0.0
+    set below 0.0
+    foreach element $elements {
+        if {[dict get $element band] != $band} continue
+        lassign [dict get $element bbox] x1 y1 x2 y2
+        set x [dict get $element ox]
+        set middle_element [expr {$x > $column_left && $x < $cell_width - $column_right}]
+        if {[dict get $element side] eq "a"} {
+            set above [expr {max($above, $y2 - $y1)}]
+        } elseif {$band != $top_band || $middle_element} {
+            set below [expr {max($below, $y2 - $y1)}]
+        }
+    }
+    set channel [expr {($band_tracks($band) + 1) * $track_pitch}]
+    if {$band == $top_band} {
+        set base 0.0
+    } else {
+        set base [expr {$band_top_y - $band_gap - ($above > 0 ? $above + 2.0 : 0.0) - $channel}]
+    }
+    set channel_base($band) $base
+    set channel_top($band) [expr {$base + $channel}]
+    set band_top_y [expr {$base - ($below > 0 ? $below + 2.0 : 0.0)}]
+}
+proc track_y {band index} {
+    global track_pitch channel_base
+    return [expr {$channel_base($band) + ($index + 1) * $track_pitch}]
+}
+
 set placed {}
 foreach element $elements {
     lassign [dict get $element bbox] x1 y1 x2 y2
+    set band [dict get $element band]
     if {[dict get $element side] eq "a"} {
-        set oy [expr {$channel_top + 2.0 - $y1}]
+        set oy [expr {$channel_top($band) + 2.0 - $y1}]
     } else {
-        set oy [expr {-2.0 - $y2}]
+        set oy [expr {$channel_base($band) - 2.0 - $y2}]
     }
     dict set element oy [g $oy]
     lappend placed $element
@@ -524,11 +720,12 @@ foreach element $elements {
     set ox [dict get $element ox]
     set oy [dict get $element oy]
     set side [dict get $element side]
+    set band [dict get $element band]
     foreach tap [dict get $element taps] {
         lassign $tap net x y level
         set x [expr {$ox + $x}]
         set y [expr {$oy + $y}]
-        set ty [track_y [dict get $track_of $net]]
+        set ty [track_y $band [dict get $band_track_of($band) $net]]
         set half [expr {$tap_width / 2.0}]
         if {$side eq "a"} {
             if {$level <= 3} {
@@ -548,17 +745,29 @@ foreach element $elements {
     }
 }
 
-# Tracks and port labels
+# Tracks, risers and port labels
 set half [expr {$track_width / 2.0}]
-dict for {net span} $spans {
-    lassign $span low high
-    set y [track_y [dict get $track_of $net]]
-    rect metal4 [expr {$low - 0.2}] [expr {$y - $half}] [expr {$high + 0.2}] [expr {$y + $half}]
+foreach band $bands {
+    dict for {net span} $band_spans($band) {
+        lassign $span low high
+        set y [track_y $band [dict get $band_track_of($band) $net]]
+        rect metal4 [expr {$low - 0.2}] [expr {$y - $half}] [expr {$high + 0.2}] [expr {$y + $half}]
+    }
+}
+dict for {net x} $riser_x {
+    set ys {}
+    foreach band [dict get $net_bands $net] {
+        set y [track_y $band [dict get $band_track_of($band) $net]]
+        lappend ys $y
+        stack $x $y 4 5
+    }
+    rect metal5 [expr {$x - $half}] [tcl::mathfunc::min {*}$ys] [expr {$x + $half}] [tcl::mathfunc::max {*}$ys]
 }
 set index 0
 foreach port $ports {
-    lassign [dict get $spans $port] low high
-    set y [track_y [dict get $track_of $port]]
+    set band [expr {[dict exists $net_bands $port] ? [lindex [lsort -integer [dict get $net_bands $port]] 0] : $top_band}]
+    lassign [dict get $band_spans($band) $port] low high
+    set y [track_y $band [dict get $band_track_of($band) $port]]
     box values [g $low]um [g [expr {$y - $half}]]um [g [expr {$low + 0.3}]]um [g [expr {$y + $half}]]um
     label $port c metal4
     port make [incr index]
@@ -571,5 +780,6 @@ foreach item $vias {
 
 save $cell
 gds write $cell.gds
-puts "scaler_c1: [llength $elements] elements, $tracks tracks, rows [g $row_width(a)] and [g $row_width(b)] um"
+set widths [lmap width $row_width {g $width}]
+puts "scaler_c1: [llength $elements] elements, [llength $risers] risers, rows $widths um, width [g $cell_width] um"
 quit -noprompt
