@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Add EXTBlock (111/0) over each rppd, which Magic leaves out of its GDS."""
+"""Add EXTBlock (111/0) over the rppd, which Magic leaves out of its GDS."""
 
 import sys
 
@@ -10,21 +10,22 @@ POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
 # the halo Magic's own output rule gives the resistor poly
 GROW_UM = 0.18
+# EXTB.b, min. space or notch
+SPACE_UM = 0.31
 
 
 def main(path):
     layout = db.Layout()
     layout.read(path)
-    poly = layout.layer(*GATPOLY)
-    marker = layout.layer(*POLYRES)
-    block = layout.layer(*EXTBLOCK)
-    grow = round(GROW_UM / layout.dbu)
-    for cell in layout.each_cell():
-        body = db.Region(cell.shapes(marker))
-        if body.is_empty():
-            continue
-        heads = db.Region(cell.shapes(poly)).interacting(body.sized(1))
-        cell.shapes(block).insert((body + heads).merged().sized(grow))
+    top = layout.top_cell()
+    body = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES)))
+    heads = db.Region(top.begin_shapes_rec(layout.layer(*GATPOLY))).interacting(body.sized(1))
+    block = (body + heads).merged().sized(round(GROW_UM / layout.dbu))
+
+    # Segments side by side leave gaps under the space rule, so the gaps are filled.
+    close = round(SPACE_UM / 2 / layout.dbu) + 1
+    block = block.sized(close).sized(-close)
+    top.shapes(layout.layer(*EXTBLOCK)).insert(block)
     layout.write(path)
 
 

@@ -17,67 +17,58 @@ set rows {
     1 a centre 0 {
         xcb1 xcb2 xcb3 xcb4 xcb5 xcb6
     }
-    1 b left 400 {
-        xrda xr2a xr2aa xr2ab xr1ac xr1a xr1aa xr1ab xrsa1 xrsa2 xrsa3 xrsa4 xrvs xrsr1 xrsr2 xrs2
+    1 b left 410 {
+        xr2a xr2aa xr2ab xr1ac xr1a xr1aa xr1ab xrvs xrsr1 xrsr2 xrs2 xrda xrsa1 xrsa2 xrsa3 xrsa4
     }
-    1 b right 400 {
-        xrcn xrsk xrsr3 xrsr4 xrsb4 xrsb3 xrsb2 xrsb1 xr1bb xr1ba xr1b xr1bc xr2bb xr2ba xr2b xrdb
+    1 b right 410 {
+        xrsb4 xrsb3 xrsb2 xrsb1 xrdb xrcn xrsk xrsr3 xrsr4 xr1bb xr1ba xr1b xr1bc xr2bb xr2ba xr2b
     }
-    2 a centre 0 {
-        xcda1 xcbal xcs xcda2
-    }
-    2 b centre 0 {
-        xz1aa xz1ab xcsa xcsb xz1bb xz1ba
-    }
-    3 a centre 0 {
-        xcsr xcbd xccn xcc3 xcsk xsk xskc xpc xnc
-    }
-    3 b centre 0 {
-        xnm xm1a xmca xmya xmta xmsa xrn xrp xmsb xmtb xmyb xmcb xm1b
-    }
-    4 a centre 0 {
+    1 b centre 0 {
         dummy/xm2a/7 xm2a/7 xm4a/9 xm2a/7 xm4a/9 xm4a/9 xm2a/7 xm4a/9 xm4a/9 dummy/xm2a/7
         xm2a/7 xm4a/9 xm2a/7 xm4a/9 xm4a/9 xm2a/7 xm2a/7 xm4a/9 dummy/xm2a/7
-        xm3a
     }
-    4 b centre 0 {
-        xm3b
+    2 a centre 0 {
+        xcsa xmsa xm1a xmca xmya xmta xrn xrp xmtb xmyb xmcb xm1b xmsb xcsb
+    }
+    2 b centre 0 {
         dummy/xm4b/9 xm4b/9 xm2b/7 xm2b/7 xm4b/9 xm4b/9 xm2b/7 xm4b/9 xm2b/7
         dummy/xm4b/9 xm4b/9 xm4b/9 xm2b/7 xm4b/9 xm4b/9 xm2b/7 xm4b/9 xm2b/7 dummy/xm4b/9
     }
+    3 a centre 0 {
+        xm3a dummy/xp1a/1 xp1ac xp1aa xp1a xp1ab dummy/xp1a/1 dummy/xn2a/1 xn2aa xn2a xn2ab dummy/xn2a/1 xn2ac
+        xn2bc dummy/xn2b/1 xn2bb xn2b xn2ba dummy/xn2b/1 dummy/xp1b/1 xp1bb xp1b xp1ba xp1bc dummy/xp1b/1 xm3b
+    }
+    3 b centre 0 {
+        dummy/xp3a/1 xp3ao/2 xp3a xp3ao/2 dummy/xp3a/1 dummy/xp3ac/1 xp3aoc/2 xp3ac xp3aoc/2 dummy/xp3ac/1
+        xnoca xnocb
+        dummy/xp3bc/1 xp3boc/2 xp3bc xp3boc/2 dummy/xp3bc/1 dummy/xp3b/1 xp3bo/2 xp3b xp3bo/2 dummy/xp3b/1
+    }
+    4 a centre 0 {
+        xmyr xmtr xm1r1 xnoa xpr3 xpr4 xmsr xnw
+    }
+    4 b centre 0 {
+        xmcr xm2r xnob xm1r2 xpw
+    }
     5 a centre 0 {
-        xpw xnw
-        dummy/xp1a/1 xp1ac xp1aa xp1a xp1ab dummy/xp1a/1
-        dummy/xn2a/1 xn2aa xn2a xn2ab dummy/xn2a/1
-        xn2ac xpst xn2bc
-        dummy/xn2b/1 xn2bb xn2b xn2ba dummy/xn2b/1
-        dummy/xp1b/1 xp1bb xp1b xp1ba xp1bc dummy/xp1b/1
-        xnd xpd
+        xcsr xcbd xpc xnc xnm xccn xcc3 xcsk
     }
     5 b centre 0 {
-        dummy/xp3a/1 xp3ao/2 xp3a xp3ao/2 dummy/xp3a/1
-        dummy/xp3ac/1 xp3aoc/2 xp3ac xp3aoc/2 dummy/xp3ac/1
-        xnoca xnoa
+        xsf xpr1 xpr2 xpd xnd xpst
     }
     6 a centre 0 {
-        xnob xnocb
-        dummy/xp3bc/1 xp3boc/2 xp3bc xp3boc/2 dummy/xp3bc/1
-        dummy/xp3b/1 xp3bo/2 xp3b xp3bo/2 dummy/xp3b/1
+        xmyc xm2c xpa xna xns xcn1 xpcn xsk xskc xnc2 xpref
     }
     6 b centre 0 {
-        xmyr xmtr xmsr xm1r1 xm1r2 xmcr xm2r xpref xnm3 xpr1 xpr2
+        xz1aa xz1ab xnm3 xz1bb xz1ba
     }
     7 a centre 0 {
-        xmyc xm2c xpa xna xns xcn1 xpcn xnc2 xpr3 xpr4
-    }
-    7 b centre 0 {
-        xsf
+        xcda1 xcbal xcs xcda2
     }
 }
 
 # Resistor segments of one element sit at segment_pitch. A resistor is drawn as an even number of equal
 # straight segments in series, so both its ends face the channel.
-set segment_pitch 1.4
+set segment_pitch 1.0
 set element_gap 2.0
 set band_gap 2.0
 set track_pitch 0.8
@@ -85,6 +76,20 @@ set track_width 0.4
 set tap_width 0.3
 set pad 0.4
 set cut 0.2
+
+# Signal nodes of the follower and the mirrors keep a free track (and a free riser place) on either side,
+# because coupling to the neighbouring tracks raised the integrators' phase at 3 kHz.
+set quiet {inp inn srca srcb drn* gate* casc* rep*}
+
+proc is_quiet {net} {
+    global quiet
+    foreach pattern $quiet {
+        if {[string match $pattern $net]} {
+            return 1
+        }
+    }
+    return 0
+}
 
 # Grid and painting
 
@@ -261,7 +266,7 @@ proc cap_element {name side} {
         set bbox [list [expr {-$edge}] [expr {-$reach}] $edge $edge]
     }
     return [dict create kind cap entry $name cellname dev_$name size $size edge $edge sign $sign \
-        taps $taps bbox $bbox]
+        hand 1.0 taps $taps bbox $bbox]
 }
 
 proc make_element {entry side reach} {
@@ -372,8 +377,9 @@ proc wire_cap {element ox oy} {
     set size [dict get $element size]
     set edge [dict get $element edge]
     set sign [dict get $element sign]
-    set bottom_x [expr {$ox - $size / 4.0}]
-    set top_x [expr {$ox + $size / 4.0}]
+    set hand [dict get $element hand]
+    set bottom_x [expr {$ox - $hand * $size / 4.0}]
+    set top_x [expr {$ox + $hand * $size / 4.0}]
 
     # bottom plate tab on Metal5
     rect metal5 [expr {$bottom_x - 0.5}] [expr {$oy + $sign * ($edge - 0.1)}] \
@@ -484,8 +490,22 @@ for {set r 0} {$r < $row_count} {incr r} {
         dict set element local_x $ox
         lappend packed $element
     }
+    set width [expr {max(0.0, $cursor - $element_gap)}]
+
+    # capacitors in the right half of a centred row take their tabs mirrored
+    if {$align eq "centre"} {
+        set turned {}
+        foreach element $packed {
+            if {[dict get $element kind] eq "cap" && [dict get $element local_x] > $width / 2.0} {
+                dict set element hand -1.0
+                dict set element taps [lmap tap [dict get $element taps] {lset tap 1 [expr {-[lindex $tap 1]}]}]
+            }
+            lappend turned $element
+        }
+        set packed $turned
+    }
     lappend row_elements $packed
-    lappend row_width [expr {max(0.0, $cursor - $element_gap)}]
+    lappend row_width $width
 }
 set bands [lsort -integer $bands]
 set top_band [lindex $bands 0]
@@ -578,16 +598,29 @@ for {set pass 0} {$pass < 2} {incr pass} {
     }
     set riser_x [dict create]
     set index 0
-    foreach item [lsort -real -index 1 $left_nets] {
-        dict set riser_x [lindex $item 0] [g [expr {$column_left + $element_gap + ($index + 0.5) * $track_pitch}]]
-        incr index
+    foreach {side nets} [list left $left_nets right $right_nets] {
+        set index 0
+        set spaced 1
+        foreach item [lsort -real -index 1 $nets] {
+            set net [lindex $item 0]
+            if {[is_quiet $net] && !$spaced} {
+                incr index
+            }
+            set offset [expr {$element_gap + ($index + 0.5) * $track_pitch}]
+            if {$side eq "left"} {
+                dict set riser_x $net [g [expr {$column_left + $offset}]]
+            } else {
+                dict set riser_x $net [g [expr {$cell_width - $column_right - $offset}]]
+            }
+            incr index
+            set spaced 0
+            if {[is_quiet $net]} {
+                incr index
+                set spaced 1
+            }
+        }
+        dict set strip_count $side $index
     }
-    set index 0
-    foreach item [lsort -real -index 1 $right_nets] {
-        dict set riser_x [lindex $item 0] [g [expr {$cell_width - $column_right - $element_gap - ($index + 0.5) * $track_pitch}]]
-        incr index
-    }
-    set strip_count [list left [llength $left_nets] right [llength $right_nets]]
 }
 
 # Tracks of each band's channel: each net's span of taps (and its riser), packed left edge first
@@ -625,18 +658,24 @@ foreach band $bands {
     foreach item $order {
         set net [lindex $item 0]
         lassign [dict get $spans $net] low high
+        set reach [expr {[is_quiet $net] ? 1 : 0}]
         set chosen -1
-        for {set t 0} {$t < [llength $track_ends]} {incr t} {
-            if {[lindex $track_ends $t] < $low - 1.0} {
+        for {set t 0} {$chosen < 0} {incr t} {
+            set free 1
+            for {set near [expr {$t - $reach}]} {$near <= $t + $reach} {incr near} {
+                if {$near >= 0 && $near < [llength $track_ends] && [lindex $track_ends $near] >= $low - 1.0} {
+                    set free 0
+                }
+            }
+            if {$free} {
                 set chosen $t
-                break
             }
         }
-        if {$chosen < 0} {
-            set chosen [llength $track_ends]
-            lappend track_ends $high
-        } else {
-            lset track_ends $chosen $high
+        for {set near [expr {max(0, $chosen - $reach)}]} {$near <= $chosen + $reach} {incr near} {
+            while {[llength $track_ends] <= $near} {
+                lappend track_ends -1e9
+            }
+            lset track_ends $near $high
         }
         dict set track_of $net $chosen
     }
