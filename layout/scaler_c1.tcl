@@ -6,9 +6,9 @@ set out_dir build/layout
 
 # Floorplan: bands stacked top to bottom, each a row above its own Metal4 channel and a row below it.
 # Band 1 runs the whole width, with the long resistors hanging from its channel in two columns at the
-# cell's edges. The other bands sit between the columns, centred, half a on the left and half b mirrored
-# on the right. Each entry is: band, row (a above the channel, b below), alignment (left, right or
-# centre), longest resistor segment in um, and the contents left to right.
+# cell's edges. The other bands sit between the columns, centred, and a row that holds both halves has
+# half a on the left and half b mirrored on the right. Each entry is: band, row (a above the channel, b
+# below), alignment (left, right or centre), longest resistor segment in um, and the contents left to right.
 # NAME is a whole device, NAME/K one of K equal units of it, and dummy/NAME/K a dummy of that unit with
 # every terminal on the device's body. Mirrors and the M2:M4 pairs are common-centroid arrays with a
 # dummy at each end. M2:M4 has 7 and 9 units, which no mirror-symmetric order takes, so it fills 17
@@ -77,8 +77,8 @@ set tap_width 0.3
 set pad 0.4
 set cut 0.2
 
-# Signal nodes of the follower and the mirrors keep a free track (and a free riser place) on either side,
-# because coupling to the neighbouring tracks raised the integrators' phase at 3 kHz.
+# The follower nodes, the inputs and Cb's plates keep a free track (and a free riser place) on either
+# side, because coupling to the neighbouring tracks raised the integrators' phase at 3 kHz.
 set quiet {inp inn srca srcb drn* gate* casc* rep*}
 
 proc is_quiet {net} {
@@ -434,19 +434,43 @@ for {set r 0} {$r < $row_count} {incr r} {
     }
     lset rows [expr {5 * $r + 4}] $kept
 }
-set last_band [lindex $rows [expr {5 * ($row_count - 1)}]]
+proc row_extent {r} {
+    global rows element_gap
+    lassign [lrange $rows [expr {5 * $r}] [expr {5 * $r + 4}]] band side align reach entries
+    set width 0.0
+    set height 0.0
+    foreach entry $entries {
+        lassign [dict get [make_element $entry $side $reach] bbox] x1 y1 x2 y2
+        set width [expr {$width + $x2 - $x1 + $element_gap}]
+        set height [expr {max($height, $y2 - $y1)}]
+    }
+    return [list $width $height]
+}
+
+# A device in no list goes to the narrower resistor column if it is a resistor, and otherwise to the
+# narrowest row between the columns that is already as tall as the device (any row if none is).
+set top_band [tcl::mathfunc::min {*}[lmap {band side align reach entries} $rows {set band}]]
 dict for {name device} $devices {
-    if {![dict exists $drawn_units $name]} {
-        puts "scaler_c1: $name is in no row list, placed at the end of a row"
-        set side [expr {[dict get $device model] eq "rppd" ? "b" : "a"}]
-        for {set r [expr {$row_count - 1}]} {$r >= 0} {incr r -1} {
-            if {[lindex $rows [expr {5 * $r}]] == $last_band && [lindex $rows [expr {5 * $r + 1}]] eq $side} {
-                lset rows [expr {5 * $r + 4}] [concat [lindex $rows [expr {5 * $r + 4}]] $name]
-                break
+    if {[dict exists $drawn_units $name]} continue
+    puts "scaler_c1: $name is in no row list, placed at the end of a row"
+    set resistor [expr {[dict get $device model] eq "rppd"}]
+    set best -1
+    foreach tall {1 0} {
+        for {set r 0} {$r < $row_count} {incr r} {
+            lassign [lrange $rows [expr {5 * $r}] [expr {5 * $r + 3}]] band side align reach
+            if {$resistor ? $align eq "centre" : ($align ne "centre" || $band == $top_band)} continue
+            lassign [dict get [make_element $name $side $reach] bbox] x1 y1 x2 y2
+            lassign [row_extent $r] width height
+            if {$tall && $height < $y2 - $y1} continue
+            if {$best < 0 || $width < $best_width} {
+                set best $r
+                set best_width $width
             }
         }
-        dict set drawn_units $name 1
+        if {$best >= 0} break
     }
+    lset rows [expr {5 * $best + 4}] [concat [lindex $rows [expr {5 * $best + 4}]] $name]
+    dict set drawn_units $name 1
 }
 for {set r 0} {$r < $row_count} {incr r} {
     foreach entry [lindex $rows [expr {5 * $r + 4}]] {

@@ -581,36 +581,77 @@ where every code now converges by gmin stepping.
 
 scaler_c1 is drawn by `make layout`, which runs layout/scaler_c1.tcl in Magic and writes
 build/layout/scaler_c1.gds. The script reads every size from cells/scaler_c1.spice at run time, so a change of
-w, l, ng or a capacitor's side needs no edit of the layout. The three row lists at the top of the script give
-the order of the devices. A device missing from them is placed at the end of a row (rppd below the channel,
-the rest above it), one that has left the netlist is skipped, and the run stops if the units drawn of a
-device do not add up to its ng. Every device is drawn by the kit's generator
-(sg13g2::*_draw) in a cell of its own, and the top cell only places them and wires them.
+w, l, ng or a capacitor's side needs no edit of the layout. The row lists at the top of the script give, for
+each row, its band, its side of the band's channel, its alignment, the longest resistor segment in it and the
+devices in order. A device missing from the lists goes to the end of the narrower resistor column if it is an
+rppd, and otherwise to the narrowest row between the columns that is already as tall as the device. One that
+has left the netlist is skipped, and the run stops if the units drawn of a device do not add up to its ng. As
+a trial, two MOS, a 120 um rppd and a 10 um cap_cmim added to a copy of the netlist were placed this way, and
+the cell stayed DRC and LVS clean at 222,672 um2. Every device is drawn by the kit's generator (sg13g2::*_draw) in a
+cell of its own, and the top cell only places them and wires them.
 
-The floorplan is one horizontal channel with a row above and a row below it. Every net has its own Metal4
-track in the channel (nets whose spans do not overlap share a track, left edge first). Devices above the
-channel reach their tracks by straight Metal3 taps and devices below it by Metal5 taps, so a tap never
-meets a tap of the other side. Inside a device we keep to Metal1 and Metal2: drains are strapped below the
-device, sources above it, and the gate leaves through the open top of the guard ring.
+### Floorplan
 
-| Row | Contents, left to right |
-| --- | --- |
-| above the channel | half a's bypass capacitors, Cb units 1 to 3 and a Cd unit, the shared capacitors, the shared replica, servo and cascode-gate devices, then the same capacitors of half b in mirror order |
-| below the channel | half a's rppd, half a's devices, the reset gate between the replica's shift resistors, then half b's devices and rppd in mirror order |
+The cell is a stack of bands. A band is a row above its own Metal4 channel and a row below it, and every net
+of the band has a track in that channel (nets whose spans do not overlap share a track, left edge first).
+Devices above a channel reach their tracks by straight Metal3 taps and devices below it by Metal5 taps, so a
+tap never meets a tap of the other side. A net that reaches more than one band gets a riser, a vertical
+Metal5 line in one of the two strips beside the resistor columns (on the side where most of its taps lie),
+with a Via4 to its track in each band. Inside a device we keep to Metal1 and Metal2. Drains are strapped below
+the device, sources above it, and the gate leaves through the open top of the guard ring.
 
-Half b mirrors half a about the middle of the cell, so each input sees tracks of about the same length.
+Band 1 runs the whole width. The long resistors hang from its channel in two columns at the cell's edges,
+and the other bands are centred between the riser strips.
 
-Every MOS has its own guard ring (P+ for NMOS, an N+ ring in its own NWell for PMOS) tied to its body net,
-so every NMOS has a substrate tie within a micron and the PMOS wells on hr (xpst, xpc) stay apart from those
-on vdd. Each resistor is split into an even number of equal straight segments of at most 100 um, joined end
-to end on Metal1, so both of its ends face the channel. LVS merges the segments back into the schematic's
-resistor.
+| Band | Above the channel | Below the channel |
+| --- | --- | --- |
+| 1 | Cb units 1 to 6 | resistor columns (half a's on the left, half b's on the right, the shared ones split between them), M2:M4 of half a between them |
+| 2 | both front ends (the shift bypass cap, the shift sink, M1, MC, MY and MT of each half) either side of the reset gate | M2:M4 of half b |
+| 3 | M3, mirror 1 and mirror 2 of both halves | mirror 3 of both halves, the output cascodes between them |
+| 4 | xnoa, xm1r1 and part of the replica | xnob, xm1r2 and the rest of the replica |
+| 5 | small shared capacitors, xpc, xnc and xnm | xsf, xpst and the servo's current devices |
+| 6 | balance loop, NMOS cascode-gate and sink-reference devices | mirror-1 bypass capacitors and xnm3 |
+| 7 | Cd units, xcbal and xcs | none |
 
-Mirrors 1, 2 and 3 (and mirror 3's cascodes) are rows of unit devices with the diode in the middle and a
-dummy at each end. M2 and M4 of each half are 16 units of 0.5/5 um in one row of 17 places, M2 at places
-0, 2, 5, 9, 11, 14 and 15, M4 at 1, 3, 4, 6, 7, 10, 12, 13 and 16, and a dummy in place 8 and at both ends.
+The arrangement gives both halves the same channels for their follower nodes. M2:M4 of half a hangs from
+channel 1, where the shift resistors end, and M2:M4 of half b sits below channel 2, where its front end is,
+so gatea, gateb, drna, drnb, srca and srcb each use channels 1 and 2 with risers of about the same length.
+The current chain of a half (M3 and mirrors 1, 2 and 3) shares channel 3, so in1, in2, cas2, in3, mid3 and
+out3 never leave it. Capacitors in the right half of a centred row take mirrored tabs, so the Cb units of
+half b are the mirror image of those of half a.
+
+The follower nodes of both halves (drn, gate, casc and rep), inp, inn, srca and srcb keep a free track on
+either side of theirs, and a free riser place on either side in the strips. At a track pitch of 0.8 um the
+coupling to neighbouring tracks was a large part of these nodes' wiring, and it shows in the integrators'
+phase at 3 kHz (see below).
+
+Every MOS has its own guard ring (P+ for NMOS, an N+ ring in its own NWell for PMOS) tied to its body net, so
+every NMOS has a substrate tie within a micron and the PMOS wells on hr (xpst, xpc) stay apart from those on
+vdd. Mirrors 1, 2 and 3 (and mirror 3's cascodes) are rows of unit devices with the diode in the middle and a
+dummy at each end. M2 and M4 of each half are 16 units of 0.5/5 um in one row of 17 places, M2 at places 0,
+2, 5, 9, 11, 14 and 15, M4 at 1, 3, 4, 6, 7, 10, 12, 13 and 16, and a dummy in place 8 and at both ends.
 With 7 and 9 units no mirror-symmetric order exists, so we chose this one because both centroids fall
 exactly on place 8. Dummies have gate, source and drain on the body net, so LVS drops them.
+
+### Resistors
+
+Each rppd is an even number of equal straight segments in series, joined on Metal1 at alternate ends, so both
+of its ends face the channel. LVS merges the segments back into the schematic's resistor. Every resistor is
+in the columns, with segments of at most 410 um at a 1.0 um pitch:
+
+| Resistor | Length | Segments |
+| --- | --- | --- |
+| shift resistors (xrsa*, xrsb*, xrsr*) | 2250 um | 6 of 375 um |
+| xrvs, xrsk | 4000 um | 10 of 400 um |
+| xrcn | 700 um | 2 of 350 um |
+| mirror-1 degeneration (xr1*) | 500 um | 2 of 250 um |
+| mirror-2 degeneration (xr2*) | 250 um | 2 of 125 um |
+| xrs2, xrda, xrdb | 40, 9.8 um | 2 each |
+
+The extracted netlist holds 364 devices (128 of them rppd segments) and 241 internal nodes. The same cell
+drawn as one long channel with segments of at most 100 um gave 690 devices (454 rppd) and 893 internal
+nodes. layout/add_extblock.py draws one EXTBlock (111/0) in the top cell over every resistor body and head,
+0.18 um wider, and fills the gaps between neighbouring segments, which are under EXTB.b's 0.31 um.
 
 ### Checks
 
@@ -621,32 +662,103 @@ exactly on place 8. Dummies have gate, source and drain on the body net, so LVS 
 | LU.b, own script | 0 violations | `make layout-check` |
 | M1.e, M1.f, Mn.e, Mn.f, TM2.bR, own script | 0 violations | `make layout-check` |
 | LVS fault (dummy sources left on their device's net) | caught | `signoff run signoff/scaler_c1.toml --only faults` |
-
-The cell measures 291,512 um2, with 8.3 pF of wiring capacitance in Magic's extraction (parasitics "c"),
-most of it on vss. With half b mirrored about the middle, inp carries 162 fF and inn 229 fF. The bottom plates
-of the six Cb units all sit on srcb, which gives srcb 591 fF against 373 fF on srca. Turning three of the units
-round in the schematic (srcb first) would balance the two.
-
-scaler_ac on the extracted scaler_c1, biased through the bias cell's schematic (`signoff run
-signoff/scaler_c1.toml` with scaler_ac as its bench; the configuration now runs scaler_op, the shortest
-scaler bench, because no bench can give a figure on extracted cells alone while the bias cell is not drawn):
-
-| Corner | band_low_hz | band_high_hz | ceq_error_pct |
-| --- | --- | --- | --- |
-| tt | 111.7 | 27,668 | +1.53 |
-| ss_cold | no band | no band | no figure |
-| ff_hot | no band | no band | no figure |
-| ss_hot | no band | no band | no figure |
-
-At ss_cold, ff_hot and ss_hot the runs with 210 mV of offset leave the 1-degree band at 3 kHz (-92.31, -85.94
-and -134.14 deg), as the schematic does, so ceq.py gives no figure. Signoff counts the row as not measured
-until the bias cell is drawn too.
+| Area | 219,037 um2 (427.4 x 512.4 um), at most 225,500 | `signoff run signoff/scaler_c1.toml` |
 
 The kit-rule scripts are tools/kit_rules/lu_b.py and tools/kit_rules/wide_metal.py. Their values are those of
 the kit deck (sg13g2_tech_default.json). Note that our LU.b is stricter than the deck's, which passes an N+
 area as soon as any part of it is near a tie, while ours measures every part of it.
 
 doc/scaler_c1_layout.png is drawn from the built GDS by `make layout-plot`.
+
+### Extracted wiring
+
+Magic's extraction (parasitics "c") finds 9.47 pF of wiring capacitance, most of it on vss. The table gives
+each net's total, coupling to other nets included, for the nets that must match between the halves.
+
+| Half a | fF | Half b | fF |
+| --- | --- | --- | --- |
+| inp | 107.6 | inn | 102.1 |
+| srca | 244.5 | srcb | 265.9 |
+| drna | 48.3 | drnb | 46.4 |
+| gatea | 136.6 | gateb | 123.2 |
+| casca | 11.4 | cascb | 9.1 |
+| repa | 48.1 | repb | 52.7 |
+| in1a | 28.2 | in1b | 28.4 |
+| in2a | 28.8 | in2b | 30.3 |
+| cas2a | 14.5 | cas2b | 13.0 |
+| in3a | 36.4 | in3b | 33.6 |
+| mid3a | 16.6 | mid3b | 14.8 |
+| out3a | 25.5 | out3b | 23.2 |
+| sinkoa | 80.4 | sinkob | 89.0 |
+| deg1a | 73.0 | deg1b | 71.1 |
+| deg2a | 76.5 | deg2b | 75.1 |
+| dampa | 105.5 | dampb | 176.4 |
+
+dampb carries the bottom plates of both Cd units, which is most of its 71 fF over dampa. Turning one unit
+round in the schematic (xcda2 from dampb to dampa) would balance the two, as it did for srca and srcb. Of
+gatea's 137 fF, 90 fF is to vss, and about 14 fF of that is the bottom plate of the shift bypass cap xcsa (1,384 um2 of Metal5).
+
+### The drawn cell in the whole filter
+
+The models configuration still simulates scaler_c1's schematic. To simulate the drawn cell, scaler_c1 gets
+its layout key in a copy of signoff/nano_scaler.toml:
+
+```toml
+[[cell]]
+name = "scaler_c1"
+layout = "build/layout/scaler_c1.gds"
+parasitics = "c"
+```
+
+scaler_ac biases the scaler through the bias cell's schematic. Every operating point below converged without the
+transient fallback, on the extracted cell as on the schematic. Times are those of `signoff sim` for one corner
+on one ngspice thread.
+
+| Run | Cell | band_low_hz | band_high_hz | ceq_error_pct | Time |
+| --- | --- | --- | --- | --- | --- |
+| scaler_ac, tt | schematic | 34.1 | 34,954 | +2.89 | 5 s |
+| scaler_ac, tt | extracted | 34.0 | 26,264 | +3.23 | 32 s |
+| scaler_ac, ss_cold | schematic | no figure | no figure | no figure | 5 s |
+| scaler_ac, ss_cold | extracted | no figure | no figure | no figure | 43 s |
+
+At ss_cold the runs with 210 mV of offset leave the 1-degree band at 3 kHz on both (-94.71 deg on the
+schematic, -94.55 deg extracted), so ceq.py gives no figure. The drawing as one long channel had not finished
+scaler_ac at tt after 20 minutes. scaler_op on the extracted cell gives a saturation margin of 62.2 mV at tt
+and 52.4 mV at ff_hot.
+
+The inplace bench (every other cell on its schematic) gives the integrators' phase at 3 kHz. Node b is
+scaler_c2, which stays on its schematic, so its rows do not change.
+
+| Corner | Cell | Integrator a, b, c (deg) | Node a: C (pF), error, phase | Node c: C (pF), error, phase | Time |
+| --- | --- | --- | --- | --- | --- |
+| tt | schematic | 0.067, -0.042, 0.004 | 350.94, +3.61%, -0.019 deg | 350.91, +3.60%, -0.019 deg | 9 s |
+| tt | extracted | 0.118, -0.042, 0.055 | 352.03, +3.94%, -0.071 deg | 352.00, +3.93%, -0.070 deg | 15 s |
+| ss_cold | schematic | 0.105, -0.021, 0.046 | 381.26, +12.57%, -0.075 deg | 381.19, +12.54%, -0.074 deg | 10 s |
+| ss_cold | extracted | 0.170, -0.020, 0.112 | 382.39, +12.90%, -0.140 deg | 382.32, +12.88%, -0.140 deg | 18 s |
+| ff_hot | schematic | 0.105, -0.012, 0.037 | 318.24, -6.04%, -0.044 deg | 318.26, -6.04%, -0.040 deg | 11 s |
+| ff_hot | extracted | 0.145, -0.011, 0.077 | 319.31, -5.72%, -0.084 deg | 319.34, -5.72%, -0.080 deg | 18 s |
+| ss_hot | schematic | 0.060, -0.008, -0.011 | 376.89, +11.28%, +0.010 deg | 376.81, +11.25%, +0.011 deg | 7 s |
+| ss_hot | extracted | 0.117, -0.008, 0.047 | 377.98, +11.60%, -0.047 deg | 377.90, +11.58%, -0.047 deg | 17 s |
+
+Node b reads 241.45 pF, +3.76%, +0.014 deg at tt on both. The ladder model holds within 0.10% (tt), 0.23%
+(ss_cold), 0.31% (ff_hot) and 0.29% (ss_hot) on the extracted cell.
+
+The wiring still costs 0.04 to 0.07 deg of integrator phase against the 0.1 deg limit. To see where, we
+cleared the wiring capacitance of groups of nets from the extracted netlist and ran inplace at tt again:
+
+| Nets cleared | Integrator a at tt (deg) |
+| --- | --- |
+| none | 0.118 |
+| drn, gate, casc and rep of both halves | 0.072 |
+| gatea, gateb | 0.089 |
+| drna, drnb | 0.106 |
+| repa, repb, casca, cascb | 0.108 |
+| in1, in2, cas2, in3, mid3, out3 of both halves | 0.097 |
+| inp, inn, srca, srcb, dampa, dampb, sinkoa, sinkob | 0.110 |
+| hr, gr, s2, vsp, vsh, vsx, nbal, vcn, cn, vc3, ncm, ngk, skm | 0.111 |
+
+The follower nodes carry most of it, gatea and gateb first. Their wiring joins the gates of 16 M2:M4 units,
+xcsa's bottom plate and the end of the shift resistor across two channels.
 
 ### Failures met while drawing
 
@@ -659,24 +771,39 @@ doc/scaler_c1_layout.png is drawn from the built GDS by `make layout-plot`.
 - **pSD.i and pSD.j.** With the gate contact at the top only, the generator moves the diffusion down but not
   the guard ring, which left the implant 0.22 um from the gate. Fix: gate contacts at both ends.
 - **rppd not extracted.** Magic writes rppd without EXTBlock (111/0), so LVS saw no resistor. Fix:
-  layout/add_extblock.py adds it over each resistor body and its heads, 0.18 um wider.
+  layout/add_extblock.py adds it over the resistor bodies and heads, 0.18 um wider.
 - **M2.d and M4.b.** The generator's Metal2 on a resistor head is 0.133 um2 (0.144 needed), and 0.4 um pads on
   0.3 um tracks left notches of 0.17 um. Fix: 0.4 um Metal2 on every head, and tracks as wide as their pads.
-- **Inputs unbalanced.** The first floorplan put every rppd at the left end of row B, so inn's track ran the
-  whole cell. inn carried 434 fF and inp 229 fF, and scaler_ac at tt on the extracted cell gave an upper band
-  edge of 23.5 kHz. Fix: half b mirrored about the reset gate, each half's resistors at its own end. That gives
-  162 and 229 fF and 27.7 kHz.
-
-### The drawn cell in the whole filter
-
-With scaler_c1's layout key in the models configuration, the whole filter was run on the extracted cell
-(`signoff sim signoff/nano_scaler.toml inplace` and `code_sweep`, bias and the other cells on their
-schematics). The edge still rises with every code step at tt, ff_hot and ss_hot, and the ladder model holds
-within 0.43%, but the integrator phase rises to 0.120, 0.173 and 0.164 deg at tt, ff_hot and ss_hot (0.068,
-0.091 and 0.059 deg on the schematic), and the operating point at ss_cold fails again, with singular-matrix
-warnings at the resistor-segment nodes. scaler_ac on the extracted cell takes about 8 minutes a corner
-against 1 on the schematic, because every operating point goes through gmin stepping on some 650 devices.
-KLU cut that to 49 s at tt but moved the phase at 3 kHz out of the 1-degree band, so it was not kept. The
-models configuration therefore still simulates scaler_c1's schematic, and the extracted figures stand in
-signoff/pending until the mirror-1 bypass is retuned on the layout's wiring and CI's length with the
-extracted cell is measured.
+- **Inputs unbalanced in the one-channel drawing.** With every rppd at the left end of the lower row, inn's
+  track ran the whole cell (inn 434 fF, inp 229 fF) and scaler_ac at tt gave an upper band edge of 23.5 kHz.
+  Fix at the time: half b mirrored about the reset gate.
+- **Bent resistors.** sg13g2::rppd_draw with snake geometry stops with "Empty stack", because the snake
+  routine pops one box more than it pushes. With spare boxes pushed first it draws, but Magic extracts the
+  bent resistor as one device with both terminals on one node (four fingers of 100 um came out as l=804.68u,
+  w=9.47), and with three fingers as no device at all. Fix: straight segments, up to 400 um long, in two
+  columns.
+- **One channel too long for the revised cell.** The one-channel drawing took the revised netlist with DRC and
+  LVS clean, but measured 392,014 um2 (rows of 1,867 and 1,984 um), extracted to 690 devices, and its
+  scaler_ac at tt had not finished after 20 minutes. Fix: the band floorplan.
+- **No operating point at ss_cold.** The first band floorplan failed inplace at ss_cold: gmin stepping,
+  source stepping and the transient operating point all failed, with singular-matrix warnings at the noise
+  nodes of xskc, xmsb and xrp in xscc. Its resistors were split exactly as in the present drawing, which
+  converges, and variants with the long resistors in segments of 333, 250 and 190 um converged too. At DC
+  these netlists differ only in the order of their devices and in the junction areas Magic assigns, so we
+  did not find the cause. inplace at ss_cold has to be run again after every change of the floorplan.
+- **Phase lost in the wiring.** The first band floorplan gave an upper band edge of 16.9 kHz in scaler_ac at
+  tt, because M3 and mirror 1 sat in different bands (in1a 112 fF against 33 fF in the one-channel drawing).
+  With each half's chain in one band it gave 22.4 kHz, but still 0.148 deg of integrator phase at tt, with
+  gatea at 161 fF (40 fF of it to s2 on the next track). Doubling the track pitch brought that to 0.127 deg
+  at 287,345 um2. Fix: the free tracks beside the follower and input nodes only, which gives 0.118 deg and
+  26.3 kHz.
+- **EXTB.b.** At a 1.0 um segment pitch, the EXTBlock drawn in each resistor cell left 126 gaps under
+  0.31 um between neighbouring segments. Fix: one EXTBlock in the top cell, with the gaps filled.
+- **srca against srcb.** Every Cb unit had its top tab right of its centre, so srcb's track in channel 1 ran
+  from the left end of the row to the right end (386 against 319 um). Fix: mirrored tabs in the right half of
+  a centred row.
+- **inp against inn.** xm1r1 and xm1r2 sat side by side left of the middle, so inp's track in band 4 ran
+  213 um and inn's 42 um (119 against 101 fF). Fix: xm1r1 left of xnoa and xm1r2 right of xnob.
+- **Half b's risers longer.** With M2:M4 and the front end of half b two bands below those of half a, drnb,
+  gateb and srcb had risers about 100 um longer than half a's (drnb 57 fF against drna 42 fF). Fix: M2:M4 of
+  half a hangs from channel 1 and both front ends share channel 2.
