@@ -106,9 +106,9 @@ xvcmd vcmd vcmd vss vss sg13_lv_nmos w=1u l=4u
 * replica drive, va - vb = V_R about vcm
 xpva va pg vdd vdd sg13_lv_pmos w=1u l=8u
 * 0.25 uA, the mismatch against xnvb flows into vcm
-xrva va vcm vss rppd w=0.5u l=371u
-* 2 x 189 kOhm gives V_R = 87 mV at 0.24 uA, G16 = 4 uS
-xrvb vcm vb vss rppd w=0.5u l=371u
+xrva va vcm vss rppd w=0.5u l=395u
+* 2 x 201 kOhm gives V_R = 97 mV at 0.24 uA, G16 = 4 uS
+xrvb vcm vb vss rppd w=0.5u l=395u
 xcvb vb vcas nvb vss sg13_lv_nmos w=1u l=2u
 * cascode keeps V_R steady while vcm moves with the code
 xnvb nvb dref vss vss sg13_lv_nmos w=4u l=8u ng=8

@@ -19,19 +19,26 @@ xrb sb1 sb2 vss rppd w=0.5u l=1950u
 xtb1 sb1 vbias vss vss sg13_lv_nmos w=0.66u l=4u
 xtb2 sb2 vbias vss vss sg13_lv_nmos w=0.66u l=4u
 
-* loads
-xps sense sense vdd vdd sg13_lv_pmos w=2u l=8u
-xpr ref ref vdd vdd sg13_lv_pmos w=2u l=8u
+* folded loads
+xps sense fc vdd vdd sg13_lv_pmos w=4u l=16u ng=4
+* four bias units, 1.32 uA, the most that the pairs can draw. A diode load held sense one PMOS
+* V_SG below vdd, so at 1.08 V the pair on the high output left saturation above about vcm + 0.1 V.
+xpr ref fc vdd vdd sg13_lv_pmos w=4u l=16u ng=4
+xcs fs fc sense vdd sg13_lv_pmos w=8u l=2u ng=4
+xcr cmfb fc ref vdd sg13_lv_pmos w=8u l=2u ng=4
+* 0.66 uA at balance. With three units, ref dropped out whenever the pairs drew more than the
+* load, and the whole filter found no operating point at tt.
+xnm fs fs vss vss sg13_lv_nmos w=8u l=17u ng=3
+* the current density and L of the OTA sinks put fs at the cmfb voltage
+xno cmfb fs vss vss sg13_lv_nmos w=8u l=17u ng=3
+* cmfb is a high-impedance node, so the loop gain is high and the scaler's common-mode current
+* leaves well under 1 mV at the node. The Miller caps sit in the OTA.
 
-* output stage, sense minus ref
-xpo cmfb sense vdd vdd sg13_lv_pmos w=2u l=8u
-xpm refm ref vdd vdd sg13_lv_pmos w=2u l=8u
-* xpo and xpm see the same drain voltage, so their mirror errors cancel
-xnm refm refm vss vss sg13_lv_nmos w=8u l=17u ng=3
-* the current density and L of the OTA sinks put refm at the cmfb voltage
-xno cmfb refm vss vss sg13_lv_nmos w=8u l=17u ng=3
-* cmfb is a high-impedance node, so the loop gain is about 65 dB and the scaler's
-* common-mode current leaves well under 1 mV at the node. The Miller caps sit in the OTA.
+* folding bias, a self-cascode diode
+xfb fc vbias vss vss sg13_lv_nmos w=0.66u l=4u
+* a third of a vbias unit, 0.33 uA
+xfd fx fc vdd vdd sg13_lv_pmos w=1u l=16u
+xfc fc fc fx vdd sg13_lv_pmos w=2u l=2u
 
 * output load
 xca outp vss cap_cmim w=52u l=52u

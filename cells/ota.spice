@@ -45,28 +45,32 @@ xtr sr vtail vss vss sg13_lv_nmos w=8u l=8u ng=4
 * PMOS cascode bias, a self-cascode diode
 xbt vpc vtail vss vss sg13_lv_nmos w=1u l=8u
 * about 0.3 uA from vtail
-xb1 vpc vpc vpx vdd sg13_lv_pmos w=2u l=2u
+xb1 vpc vpc vpx vdd sg13_lv_pmos w=8u l=2u ng=4
 * near the current density of the output cascodes, so their sources sit at vpx
-xb0 vpx vpc vdd vdd sg13_lv_pmos w=1u l=16u
-* sets the mirrors' V_SD, about 0.25 V at tt
+xb0 vpx vpc vdd vdd sg13_lv_pmos w=4u l=16u ng=4
+* Four 1u/16u units at a quarter of the current each set the mirrors' V_SD to 0.13 V at tt. A second
+* diode for the cascodes alone made the whole filter's operating point at ss_cold fall back at codes
+* 22 to 31, so xrq, xql and xqr copy this one at four times their former width.
 
 * output mirrors, low-voltage cascodes
-xpdl dlc dlg vdd vdd sg13_lv_pmos w=16u l=16u ng=4
-* 4:5 with xpol, I_o = 2.2 uA. The diode's V_SG keeps dl near 0.67 V, because the split between
-* M1 and MM follows the drain voltage of M1 (a dl 0.1 V higher raised G by 7 %).
-xcdl dl vpc dlc vdd sg13_lv_pmos w=16u l=2u ng=4
+xpdl dlc dlg vdd vdd sg13_lv_pmos w=64u l=4u ng=16
+* 4:5 with xpol, I_o = 2.2 uA. Moderate inversion (W/L 16), so the mirror works at 0.15 V of V_SD and
+* the output reaches vcm + 0.27 V at 1.08 V. At W/L 1 (l=16u) it needed 0.25 V. The lower V_SG puts
+* dl 0.19 V higher (0.85 V at tt), which raised G16 by 6%, so V_R in the bias cell is trimmed to match.
+xcdl dl vpc dlc vdd sg13_lv_pmos w=64u l=2u ng=16
 * the diode side sees the same V_SD as the output side, so the 4:5 ratio holds
-xrzl dl dlg vss rppd w=0.5u l=320u
-* 163 kOhm, near (1 + Cgd/Cgg)/gm of xpdl: the zero it adds cancels the mirror pole at dl (530 kHz),
-* which lagged G by 0.33 degree at 3 kHz. It carries no DC current. 7% above the tt cancellation,
-* since with the higher rout the OTA's own lag set node b's phase at ff_hot.
-xpol olc dl vdd vdd sg13_lv_pmos w=20u l=16u ng=5
-xcol outp vpc olc vdd sg13_lv_pmos w=20u l=2u ng=5
-xpdr drc drg vdd vdd sg13_lv_pmos w=16u l=16u ng=4
-xcdr dr vpc drc vdd sg13_lv_pmos w=16u l=2u ng=4
-xrzr dr drg vss rppd w=0.5u l=320u
-xpor orc dr vdd vdd sg13_lv_pmos w=20u l=16u ng=5
-xcor outn vpc orc vdd sg13_lv_pmos w=20u l=2u ng=5
+xrzl dl dlg vss rppd w=0.5u l=150u
+* 76 kOhm, about 2.3/gm of xpdl, since xpol's gate hangs on dl directly. The zero it adds cancels
+* the mirror pole at dl and leaves G about 0.02 deg of lead at 3 kHz at tt and ff_hot, as before.
+* It carries no DC current.
+xpol olc dl vdd vdd sg13_lv_pmos w=80u l=4u ng=20
+xcol outp vpc olc vdd sg13_lv_pmos w=80u l=2u ng=20
+* W/L 40, so its V_DSsat stays near 0.1 V
+xpdr drc drg vdd vdd sg13_lv_pmos w=64u l=4u ng=16
+xcdr dr vpc drc vdd sg13_lv_pmos w=64u l=2u ng=16
+xrzr dr drg vss rppd w=0.5u l=150u
+xpor orc dr vdd vdd sg13_lv_pmos w=80u l=4u ng=20
+xcor outn vpc orc vdd sg13_lv_pmos w=80u l=2u ng=20
 
 * output sinks set by cmfb, regulated cascodes
 xsl sinkl cmfb vss vss sg13_lv_nmos w=26.6u l=17u ng=10
@@ -84,8 +88,8 @@ xpbl gl sinkl pl vdd sg13_lv_pmos w=4u l=4u
 xnal nal nal vss vss sg13_lv_nmos w=2u l=8u
 * 16 um2, since an offset here moves sinkl. At 4 um2 the four devices added 8 nA to the DC error at tt.
 xnbl gl nal vss vss sg13_lv_nmos w=2u l=8u
-xql pl vpc vqlx vdd sg13_lv_pmos w=1u l=2u
-xqlx vqlx vpc vdd vdd sg13_lv_pmos w=1u l=32u
+xql pl vpc vqlx vdd sg13_lv_pmos w=4u l=2u ng=4
+xqlx vqlx vpc vdd vdd sg13_lv_pmos w=4u l=32u ng=4
 * half the self-cascode diode, about 0.15 uA
 xsr sinkr cmfb vss vss sg13_lv_nmos w=26.6u l=17u ng=10
 xcr outn gr sinkr vss sg13_lv_nmos w=16u l=2u ng=4
@@ -93,16 +97,17 @@ xpar nar vrs pr vdd sg13_lv_pmos w=4u l=4u
 xpbr gr sinkr pr vdd sg13_lv_pmos w=4u l=4u
 xnar nar nar vss vss sg13_lv_nmos w=2u l=8u
 xnbr gr nar vss vss sg13_lv_nmos w=2u l=8u
-xqr pr vpc vqrx vdd sg13_lv_pmos w=1u l=2u
-xqrx vqrx vpc vdd vdd sg13_lv_pmos w=1u l=32u
+xqr pr vpc vqrx vdd sg13_lv_pmos w=4u l=2u ng=4
+xqrx vqrx vpc vdd vdd sg13_lv_pmos w=4u l=32u ng=4
 
 * sink reference, a vtail-derived current in rppd
-xrqx vrqx vpc vdd vdd sg13_lv_pmos w=2u l=32u ng=2
-xrq vrs vpc vrqx vdd sg13_lv_pmos w=2u l=2u ng=2
+xrqx vrqx vpc vdd vdd sg13_lv_pmos w=8u l=32u ng=8
+xrq vrs vpc vrqx vdd sg13_lv_pmos w=8u l=2u ng=8
 * one self-cascode diode unit, about 0.25 uA
-xrref vrs vss vss rppd w=0.5u l=1250u
-* about 640 kOhm. The current rises with temperature, so vrs follows the sink's V_DSsat (0.10 V at
-* ss_cold, 0.16 V at tt, 0.22 V at ff_hot) and the output still reaches vcm - 0.27 V at ss_cold.
+xrref vrs vss vss rppd w=0.5u l=1180u
+* about 600 kOhm. The current rises with temperature, so vrs follows the sink's V_DSsat (0.10 V at
+* ss_cold, 0.15 V at tt, 0.22 V at ff_hot) and the output still reaches vcm - 0.27 V at ss_cold.
+* The copy carries about 7% more since the diode went to four units, so xrref is shorter by as much.
 
 * common-mode compensation
 xkl cmfb outp cap_cmim w=23u l=23u

@@ -386,14 +386,47 @@ common-mode current below 71 nA. cells/scaler_c1.spice is still the cell before 
   -0.090 deg). xrzl and xrzr at l=320u (163 kOhm, 7% above the tt cancellation) give every OTA about
   0.02 deg of lead at every corner. inplace (schematic), integrator_phase_worst_deg: 0.068 at tt (node b),
   0.056 at ss_cold (node a), 0.091 at ff_hot (node a) and 0.059 at ss_hot (node a).
-- **Output stack over vcm + 0.27 V, open.** The high side still limits at 1.08 V. ota_gm (schematic) gives
-  floor_error_na = 153.4 nA at ss_hot and 90.8 nA at ff_hot and 1.08 V, with the output common mode pushed
-  to 0.655 V and 0.595 V, because vcm + 0.27 V (0.81 V at ss_hot) lies above the top of the PMOS stack
-  (xpol's V_SD of about 0.26 V plus xcol's V_DSsat). A 0.12 V V_SD for xpol needs it in weak inversion,
-  which at the same area means W/L near 20 at l=4u, a lower ro under xcol, three times the mirrors' share
-  of the DC error, and a new mirror zero and G16 trim. This has not been simulated. A smaller V_SD from
-  xb0 alone (w=2u instead of 1u) left the ss_hot floor at 156 nA, put xpol in triode (rout 92 MOhm at
-  ss_hot) and moved G16 at ss_hot to 3.43 uS (ota_gm, schematic), so xb0 stays at 1u.
+- **Output stack over vcm + 0.27 V at 1.08 V.** ota_gm (schematic) gave floor_error_na = 153.4 nA at ss_hot and
+  90.8 nA at fast, hot and 1.08 V (crossing ff_hot_low), with the output common mode pushed to 0.655 V and
+  0.595 V. Two limits sat on the high side. The CMFB's diode loads held sense one PMOS V_SG below vdd
+  (0.46 V at ss_hot), so the pair on the high output (gate at vcm + 0.27 V = 0.81 V, source near 0.64 V) had
+  no drain voltage left and stopped conducting, and the CMFB balanced with the common mode 0.11 V high. With
+  the common mode held at vcm by an ideal source in a plain ngspice copy of the bench, the PMOS stack alone
+  still gave 12.2 nA at ss_hot, because xpol took 0.25 V of V_SD and xcol's V_DSsat 0.15 V more. A smaller
+  V_SD from xb0 alone (w=2u instead of 1u) left the ss_hot floor at 156 nA, put xpol in triode (rout
+  92 MOhm at ss_hot) and moved G16 at ss_hot to 3.43 uS (ota_gm, schematic). The fix has three parts. The
+  CMFB's loads are folded (a 1.32 uA PMOS self-cascode source on sense and on ref, PMOS cascodes into the
+  NMOS mirror), so sense sits about 0.15 V below vdd. The output mirrors work in moderate inversion at the
+  same area (xpdl 64u/4u, xpol 80u/4u, xcol 80u/2u). The cascode bias diode is four of its former units
+  (xb0 4u/16u, xb1 8u/2u) at a quarter of the current density each, which sets xpol's V_SD to 0.095 V at
+  ss_cold, 0.13 V at tt, 0.15 V at ss_hot and 0.17 V at ff_hot, every one above its V_DSsat. xrq, xql and
+  xqr copy the diode at four times their former width, and xrref is 6% shorter (1180u) to keep vrs where
+  it was. ota_gm (schematic) floor_error_na: 0.42 nA at tt, 0.43 nA at ss_cold, 1.81 nA at ff_hot, 0.97 nA
+  at ss_hot and 1.81 nA at ff_hot_low, with the output common mode within 4 mV of vcm at ss_hot and
+  ff_hot_low. At ss_cold the common mode still sags 37 mV, where the low-side CMFB tail sits below its
+  V_DSsat, and the floor there stays at 0.43 nA.
+- **Folded CMFB at 1 uA.** With three bias units (1 uA) in each folded load, ref dropped out whenever the
+  pairs drew more than the load, and code_sweep at tt found no operating point at code 0 (gmin and source
+  stepping failed, the transient fallback stopped with timestep too small). Each half alone (the new OTA
+  with the old CMFB, or the reverse) converged. Four units (1.32 uA, all that the pairs can draw) converge by
+  gmin stepping at every code.
+- **Second cascode bias diode.** The first version gave the output cascodes a diode of their own (0.3 uA
+  from vtail, xb0 and xb1 left for the copies). ota_gm met at every corner with it, but code_sweep at
+  ss_cold fell back on the transient operating point at every code from 22 to 31 (gmin and source stepping
+  failed). With the mirrors as above and the cascodes on the old diode, or with the old OTA and the new
+  CMFB, code 24 converged, and a second diode sized like the first still failed, so the extra branch
+  itself was the trigger. The four-unit diode above replaces it, and code_sweep at ss_cold converges by
+  gmin stepping at every code.
+- **Mirror zero and G16 after the moderate-inversion mirrors.** xpdl's gm rose about fourfold, so xrzl at
+  320u put the zero far below the mirror pole and G led by 0.14 deg at 3 kHz (an AC run of the ota_gm setting
+  at 3 kHz, tt and ff_hot). integrator_phase at ff_hot was 0.211 deg (inplace, schematic). At 150u (76 kOhm)
+  G's excess phase at 3 kHz is +0.017, +0.010, +0.023 and +0.019 deg at tt, ss_cold, ff_hot and ss_hot,
+  against +0.009, -0.009, +0.023 and +0.016 deg before the change. xpdl's lower V_SG also lifts dl by 0.19 V
+  (0.85 V at tt), which raised G16 at tt from 3.99 to 4.24 uS, so V_R is trimmed back (xrva and xrvb at
+  395u, 4.00 uS). The longer V_R resistors slow the bias start-up from 25.2 to 39.1 us at tt (startup,
+  schematic). The output mirrors' share of the DC error rose from 2.4 to 6.6 nA (xpdl) and 5.9 nA (xpol)
+  each at tt (sensitivity_ota, 26.0 nA in all against 22.3 nA), and each CMFB draws 0.33 uA more (idle at
+  tt 136.7 uA).
 - **Calibration at ff_hot, open.** calibrated at ff_hot (schematic, with the sink reference at 530 kOhm and
   the 4 um2 mirrors of commit b13c63b) lands on code 8 (passes 8 and 7), -5.6%, where the untrimmed edge of
   3719 Hz asks for code 10, and node a's common mode at the strobe is up to 40.6 mV off vcm. Node a's ramp
@@ -406,28 +439,28 @@ common-mode current below 71 nA. cells/scaler_c1.spice is still the cell before 
   under the swing, since its margin at rest is already below zero at ff_hot and ss_hot (scaler_op). A
   CMFB with more DC gain would cut the strobe's common-mode error but not this code error.
 - **Offset budget, open.** By gate-source sensitivity in the ota_gm setting (schematic, present cells) the
-  OTA's differential DC error is 22.3 nA sigma at tt and 19.5 nA at ss_hot (sensitivity_ota). At tt
-  the shares are MN 8.3 nA each, tails 8.1, M1 7.0, sinks 6.4, MM 3.5 and output mirrors 2.4. Reaching 8 nA needs about eight times the area of
-  every group, which was not tried.
+  OTA's differential DC error is 26.0 nA sigma at tt and 23.4 nA at ss_hot (sensitivity_ota). At tt the
+  shares are MN 8.9 nA each, tails 8.7, M1 7.2, xpdl 6.6, sinks 6.4, xpol 5.9 and MM 3.5. Reaching 8 nA
+  needs about eight times the area of every group, which was not tried.
 
 The figures below come from the schematic at the present state of the cells.
 
 | Bench, figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
-| ota_gm g16_us | 3.99 | 3.44 | 4.56 | 3.55 |
-| ota_gm tune_low_pct | -47.8 | -48.4 | -47.4 | -49.7 |
-| ota_gm tune_high_pct | +46.7 | +47.0 | +46.4 | +48.9 |
-| ota_gm rout_mohm | 1063 | 878 | 934 | 529 |
-| ota_gm floor_error_na | 0.60 | 0.66 | 2.1 | 153 |
-| cmfb_loop phase_margin_deg | 62.5 | 64.4 | 59.7 | 65.6 |
-| startup settle_us | 25.2 | 24.7 | 26.6 | 16.3 |
-| inplace integrator_phase_worst_deg | 0.068 | 0.056 | 0.091 | 0.059 |
-| OTA differential DC error, sensitivity sum (nA) | 22.3 | | | 19.5 |
+| ota_gm g16_us | 4.00 | 3.42 | 4.61 | 3.71 |
+| ota_gm tune_low_pct | -47.1 | -47.7 | -46.5 | -48.8 |
+| ota_gm tune_high_pct | +46.1 | +46.4 | +45.8 | +48.4 |
+| ota_gm rout_mohm | 1493 | 1318 | 960 | 800 |
+| ota_gm floor_error_na | 0.42 | 0.43 | 1.8 | 0.97 |
+| cmfb_loop phase_margin_deg | 65.0 | 67.0 | 62.2 | 66.8 |
+| startup settle_us | 39.1 | 31.0 | 47.4 | 22.1 |
+| inplace integrator_phase_worst_deg | 0.068 | 0.070 | 0.093 | 0.052 |
+| OTA differential DC error, sensitivity sum (nA) | 26.0 | | | 23.4 |
 
-At fast, hot and 1.08 V (crossing ff_hot_low) ota_gm gives rout_mohm = 546 and floor_error_na = 90.8.
+At fast, hot and 1.08 V (crossing ff_hot_low) ota_gm gives rout_mohm = 782 and floor_error_na = 1.81.
 Every operating point behind this table converges without the transient fallback. The whole filter's AC
-(code_sweep) gives 2934 Hz at code 16 and 3114 Hz at code 18 at tt, and 2326 Hz at code 16 at ss_cold,
-where every code now converges by gmin stepping.
+(code_sweep) gives 2944 Hz at code 16 and 3121 Hz at code 18 at tt, and 2317 Hz at code 16 at ss_cold,
+where every code converges by gmin stepping.
 
 ## Comparator and logic
 
