@@ -106,17 +106,17 @@ xvcmd vcmd vcmd vss vss sg13_lv_nmos w=1u l=4u
 * replica drive, va - vb = V_R about vcm
 xpva va pg vdd vdd sg13_lv_pmos w=1u l=8u
 * 0.25 uA, the mismatch against xnvb flows into vcm
-xrva va vcm vss rppd w=0.5u l=395u
-* 2 x 201 kOhm gives V_R = 97 mV at 0.24 uA, G16 = 4 uS
-xrvb vcm vb vss rppd w=0.5u l=395u
+xrva va vcm vss rppd w=0.5u l=398u
+* 2 x 203 kOhm gives V_R = 97 mV at 0.24 uA, G16 = 4 uS
+xrvb vcm vb vss rppd w=0.5u l=398u
 xcvb vb vcas nvb vss sg13_lv_nmos w=1u l=2u
 * cascode keeps V_R steady while vcm moves with the code
 xnvb nvb dref vss vss sg13_lv_nmos w=4u l=8u ng=8
 
 * master replica, half of one OTA input stage
-xgl sensel va rsl vss sg13_lv_nmos w=32u l=4u ng=4
+xgl sensel va rsl vss sg13_lv_nmos w=48u l=6u ng=4
 * four of the OTA's eight fingers
-xgr senser vb rsr vss sg13_lv_nmos w=32u l=4u ng=4
+xgr senser vb rsr vss sg13_lv_nmos w=48u l=6u ng=4
 xrl1 rsl rgate rl vss sg13_lv_nmos w=1u l=4u
 * each half is two OTA half-MR devices in series, so the chain has half the OTA's conductance
 xrl2 rl rgate rm vss sg13_lv_nmos w=1u l=4u
@@ -153,6 +153,7 @@ xamp vtune err vss vss sg13_lv_nmos w=0.8u l=4u
 * lower and the loop settled 7 to 13 % above its target at ff_hot.
 xload vtune pg vdd vdd sg13_lv_pmos w=2u l=8u ng=2
 * 0.5 uA
-xcc vtune err cap_cmim w=40u l=40u
-* Miller, about 2.4 pF, for the pole at the replica's gate diode
+xcc vtune err cap_cmim w=50u l=50u
+* Miller, about 3.7 pF, for the pole at the replica's gate diode. At 2.4 pF, with the replica's
+* groups at l=6u and V_R at 97 mV, vtune rang for 80 us after start-up at ff_hot.
 .ends bias

@@ -5,17 +5,17 @@
 .subckt ota inp inn outp outn cmfb vtail vtune vcas vdd vss
 * vcas is not used inside since the output cascodes bias themselves
 
-* input groups, eight 8u fingers a side sharing one source node
-xm1l dl inp sl vss sg13_lv_nmos w=48u l=4u ng=6
-* M1: six fingers, wide for weak inversion so the group gm stays high. 8u fingers at l=4u (4u at 1u
-* before) for area, since the groups set about half of the differential DC error.
-xmnl dr inp sl vss sg13_lv_nmos w=8u l=4u
+* input groups, eight 12u fingers a side sharing one source node
+xm1l dl inp sl vss sg13_lv_nmos w=72u l=6u ng=6
+* M1: six fingers, wide for weak inversion so the group gm stays high. 12u fingers at l=6u, 2.25
+* times the area of 8u at l=4u at the same W/L, since the groups set about half of the DC error.
+xmnl dr inp sl vss sg13_lv_nmos w=12u l=6u
 * MN: one finger, N = 1/6, cancels into the far side
-xmml vdd inp sl vss sg13_lv_nmos w=8u l=4u
+xmml vdd inp sl vss sg13_lv_nmos w=12u l=6u
 * MM: one finger, M = 1/6, current dumped to vdd
-xm1r dr inn sr vss sg13_lv_nmos w=48u l=4u ng=6
-xmnr dl inn sr vss sg13_lv_nmos w=8u l=4u
-xmmr vdd inn sr vss sg13_lv_nmos w=8u l=4u
+xm1r dr inn sr vss sg13_lv_nmos w=72u l=6u ng=6
+xmnr dl inn sr vss sg13_lv_nmos w=12u l=6u
+xmmr vdd inn sr vss sg13_lv_nmos w=12u l=6u
 
 * degeneration MR, two halves about the midpoint mid
 xmra sl gate mid vss sg13_lv_nmos w=1u l=4u
@@ -59,16 +59,17 @@ xpdl dlc dlg vdd vdd sg13_lv_pmos w=64u l=4u ng=16
 * dl 0.19 V higher (0.85 V at tt), which raised G16 by 6%, so V_R in the bias cell is trimmed to match.
 xcdl dl vpc dlc vdd sg13_lv_pmos w=64u l=2u ng=16
 * the diode side sees the same V_SD as the output side, so the 4:5 ratio holds
-xrzl dl dlg vss rppd w=0.5u l=150u
-* 76 kOhm, about 2.3/gm of xpdl, since xpol's gate hangs on dl directly. The zero it adds cancels
-* the mirror pole at dl and leaves G about 0.02 deg of lead at 3 kHz at tt and ff_hot, as before.
+xrzl dl dlg vss rppd w=0.5u l=156u
+* 79 kOhm, about 2.3/gm of xpdl, since xpol's gate hangs on dl directly. The zero it adds cancels
+* the mirror pole at dl and leaves G about 0.015 deg of lead at 3 kHz at tt and ff_hot, which
+* balances nodes a and b at ff_hot.
 * It carries no DC current.
 xpol olc dl vdd vdd sg13_lv_pmos w=80u l=4u ng=20
 xcol outp vpc olc vdd sg13_lv_pmos w=80u l=2u ng=20
 * W/L 40, so its V_DSsat stays near 0.1 V
 xpdr drc drg vdd vdd sg13_lv_pmos w=64u l=4u ng=16
 xcdr dr vpc drc vdd sg13_lv_pmos w=64u l=2u ng=16
-xrzr dr drg vss rppd w=0.5u l=150u
+xrzr dr drg vss rppd w=0.5u l=156u
 xpor orc dr vdd vdd sg13_lv_pmos w=80u l=4u ng=20
 xcor outn vpc orc vdd sg13_lv_pmos w=80u l=2u ng=20
 

@@ -423,8 +423,8 @@ common-mode current below 71 nA. cells/scaler_c1.spice is still the cell before 
   G's excess phase at 3 kHz is +0.017, +0.010, +0.023 and +0.019 deg at tt, ss_cold, ff_hot and ss_hot,
   against +0.009, -0.009, +0.023 and +0.016 deg before the change. xpdl's lower V_SG also lifts dl by 0.19 V
   (0.85 V at tt), which raised G16 at tt from 3.99 to 4.24 uS, so V_R is trimmed back (xrva and xrvb at
-  395u, 4.00 uS). The longer V_R resistors slow the bias start-up from 25.2 to 39.1 us at tt (startup,
-  schematic). The output mirrors' share of the DC error rose from 2.4 to 6.6 nA (xpdl) and 5.9 nA (xpol)
+  395u, 4.00 uS). The longer V_R resistors slowed the bias start-up from 25.2 to 39.1 us at tt (startup,
+  schematic, see below for its fix). The output mirrors' share of the DC error rose from 2.4 to 6.6 nA (xpdl) and 5.9 nA (xpol)
   each at tt (sensitivity_ota, 26.0 nA in all against 22.3 nA), and each CMFB draws 0.33 uA more (idle at
   tt 136.7 uA).
 - **Calibration at ff_hot, open.** calibrated at ff_hot (schematic, with the sink reference at 530 kOhm and
@@ -438,28 +438,37 @@ common-mode current below 71 nA. cells/scaler_c1.spice is still the cell before 
   threshold early, and the search settles on a G that is too low for the small-signal band. The same sign and a larger size at ss_hot (-8.0%) fit the scaler's devices leaving saturation
   under the swing, since its margin at rest is already below zero at ff_hot and ss_hot (scaler_op). A
   CMFB with more DC gain would cut the strobe's common-mode error but not this code error.
-- **Offset budget, open.** By gate-source sensitivity in the ota_gm setting (schematic, present cells) the
-  OTA's differential DC error is 26.0 nA sigma at tt and 23.4 nA at ss_hot (sensitivity_ota). At tt the
-  shares are MN 8.9 nA each, tails 8.7, M1 7.2, xpdl 6.6, sinks 6.4, xpol 5.9 and MM 3.5. Reaching 8 nA
-  needs about eight times the area of every group, which was not tried.
+- **Offset budget, open.** By gate-source sensitivity in the ota_gm setting (schematic) the OTA's differential
+  DC error was 22.3 nA sigma at tt and 19.5 nA at ss_hot, and 26.0 nA and 23.4 nA once the output mirrors
+  moved to moderate inversion. The input groups went first, at the same W/L. At l=8u (four times the area,
+  which halves the groups' shares) ota_gm met at every corner (tune_high 43.2% at ss_hot, vtune at the rail at
+  code 31), but code_sweep at ss_cold fell back on the transient operating point at code 6, and with xrzl at
+  150u instead of 170u it converged while inplace missed at ff_hot (0.103 deg, node b). At l=6u (12u fingers,
+  2.25 times the area, the replica's groups likewise at 48u/6u) every check holds with xrzl at 156u. Output
+  mirrors at l=8u as well (four times the area) added about 0.07 deg of lead to G at 3 kHz at every corner.
+  With xrzl at 121u inplace gave 0.092 deg at ff_hot and 0.094 deg at tt, both at node b, which leaves no room
+  at either corner, so the mirrors stay at l=4u. With the larger replica groups and V_R at 97 mV, the vtune
+  loop rang after start-up (startup, ff_hot, 81.5 us, vtune 0.88 to 1.00 V), so xcc went from 2.4 to 3.7 pF
+  (25.8 us). sensitivity_ota now gives 23.0 nA at tt and 20.7 nA at ss_hot. At tt the shares are tails 8.8 nA
+  each, xpdl 6.6, sinks 6.5, MN 6.0, xpol 5.9, M1 4.8 and MM 2.3. Not met (8 nA).
 
 The figures below come from the schematic at the present state of the cells.
 
 | Bench, figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
-| ota_gm g16_us | 4.00 | 3.42 | 4.61 | 3.71 |
-| ota_gm tune_low_pct | -47.1 | -47.7 | -46.5 | -48.8 |
-| ota_gm tune_high_pct | +46.1 | +46.4 | +45.8 | +48.4 |
-| ota_gm rout_mohm | 1493 | 1318 | 960 | 800 |
-| ota_gm floor_error_na | 0.42 | 0.43 | 1.8 | 0.97 |
-| cmfb_loop phase_margin_deg | 65.0 | 67.0 | 62.2 | 66.8 |
-| startup settle_us | 39.1 | 31.0 | 47.4 | 22.1 |
-| inplace integrator_phase_worst_deg | 0.068 | 0.070 | 0.093 | 0.052 |
-| OTA differential DC error, sensitivity sum (nA) | 26.0 | | | 23.4 |
+| ota_gm g16_us | 3.99 | 3.42 | 4.58 | 3.84 |
+| ota_gm tune_low_pct | -46.9 | -47.5 | -46.3 | -49.3 |
+| ota_gm tune_high_pct | +45.8 | +46.1 | +45.5 | +49.5 |
+| ota_gm rout_mohm | 1468 | 1278 | 954 | 785 |
+| ota_gm floor_error_na | 0.43 | 0.44 | 1.8 | 0.99 |
+| cmfb_loop phase_margin_deg | 64.0 | 66.2 | 61.0 | 65.9 |
+| startup settle_us | 26.4 | 26.2 | 25.8 | 11.3 |
+| inplace integrator_phase_worst_deg | 0.069 | 0.059 | 0.091 | 0.044 |
+| OTA differential DC error, sensitivity sum (nA) | 23.0 | | | 20.7 |
 
-At fast, hot and 1.08 V (crossing ff_hot_low) ota_gm gives rout_mohm = 782 and floor_error_na = 1.81.
+At fast, hot and 1.08 V (crossing ff_hot_low) ota_gm gives rout_mohm = 775 and floor_error_na = 1.83.
 Every operating point behind this table converges without the transient fallback. The whole filter's AC
-(code_sweep) gives 2944 Hz at code 16 and 3121 Hz at code 18 at tt, and 2317 Hz at code 16 at ss_cold,
+(code_sweep) gives 2929 Hz at code 16 and 3104 Hz at code 18 at tt, and 2310 Hz at code 16 at ss_cold,
 where every code converges by gmin stepping.
 
 ## Comparator and logic
