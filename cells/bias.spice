@@ -41,7 +41,8 @@ xncas vcas vcas vss vss sg13_lv_nmos w=0.5u l=16u
 
 * vtail and vbias
 xptail vtail pg vdd vdd sg13_lv_pmos w=4u l=8u ng=4
-xntail vtail vtail vss vss sg13_lv_nmos w=4u l=8u ng=2
+xntail vtail vtail vss vss sg13_lv_nmos w=8u l=16u ng=2
+* l=16u like the OTA tails, which take area for matching
 xpbias vbias pg vdd vdd sg13_lv_pmos w=4u l=8u ng=4
 xnbias vbias vbias vss vss sg13_lv_nmos w=2u l=4u
 
@@ -130,9 +131,9 @@ xrt rsinkt rsinkt rsink vss sg13_lv_nmos w=1u l=80u
 xrn rsink rsink vss vss sg13_lv_nmos w=1u l=4u
 xrk rm rsink vss vss sg13_lv_nmos w=1u l=4u
 * half the OTA's diode current return
-xtl rsl vtail vss vss sg13_lv_nmos w=4u l=8u ng=2
+xtl rsl vtail vss vss sg13_lv_nmos w=8u l=16u ng=2
 * half the OTA tail
-xtr rsr vtail vss vss sg13_lv_nmos w=4u l=8u ng=2
+xtr rsr vtail vss vss sg13_lv_nmos w=8u l=16u ng=2
 
 * target, twice I_DAC / 4
 xpit err pdac vdd vdd sg13_lv_pmos w=4u l=8u ng=4

@@ -38,13 +38,13 @@ xsk mid sinkg vss vss sg13_lv_nmos w=2u l=4u
 * takes the diode current back out of mid, so the groups keep their tail current at every code
 
 * tails
-xtl sl vtail vss vss sg13_lv_nmos w=8u l=8u ng=4
-* two vtail units, 2 uA, 64 um2 for matching (no headroom for degeneration at ss_cold code 0)
-xtr sr vtail vss vss sg13_lv_nmos w=8u l=8u ng=4
+xtl sl vtail vss vss sg13_lv_nmos w=16u l=16u ng=4
+* two vtail units, 2 uA, 256 um2 for matching (no headroom for degeneration at ss_cold code 0)
+xtr sr vtail vss vss sg13_lv_nmos w=16u l=16u ng=4
 
 * PMOS cascode bias, a self-cascode diode
-xbt vpc vtail vss vss sg13_lv_nmos w=1u l=8u
-* about 0.3 uA from vtail
+xbt vpc vtail vss vss sg13_lv_nmos w=2.1u l=16u
+* about 0.3 uA from vtail, widened with the vtail diode's L so vrs keeps its value
 xb1 vpc vpc vpx vdd sg13_lv_pmos w=8u l=2u ng=4
 * near the current density of the output cascodes, so their sources sit at vpx
 xb0 vpx vpc vdd vdd sg13_lv_pmos w=4u l=16u ng=4

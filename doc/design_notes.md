@@ -449,26 +449,29 @@ common-mode current below 71 nA. cells/scaler_c1.spice is still the cell before 
   With xrzl at 121u inplace gave 0.092 deg at ff_hot and 0.094 deg at tt, both at node b, which leaves no room
   at either corner, so the mirrors stay at l=4u. With the larger replica groups and V_R at 97 mV, the vtune
   loop rang after start-up (startup, ff_hot, 81.5 us, vtune 0.88 to 1.00 V), so xcc went from 2.4 to 3.7 pF
-  (25.8 us). sensitivity_ota now gives 23.0 nA at tt and 20.7 nA at ss_hot. At tt the shares are tails 8.8 nA
-  each, xpdl 6.6, sinks 6.5, MN 6.0, xpol 5.9, M1 4.8 and MM 2.3. Not met (8 nA).
+  (25.8 us). sensitivity_ota then gave 23.0 nA at tt and 20.7 nA at ss_hot, with the tails the largest share
+  (8.8 nA each at tt). The tails, the vtail diode and the replica's tails now sit at l=16u with their widths
+  doubled (256 um2 a tail), and xbt at 2.1u/16u keeps vrs within 2% of its former value. sensitivity_ota gives
+  20.4 nA at tt and 18.5 nA at ss_hot. At tt the shares are xpdl 6.6 nA each, sinks 6.5, MN 6.0, xpol 5.9, M1
+  4.9, tails 4.4 and MM 2.3. Not met (8 nA).
 
 The figures below come from the schematic at the present state of the cells.
 
 | Bench, figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
-| ota_gm g16_us | 3.99 | 3.42 | 4.58 | 3.84 |
-| ota_gm tune_low_pct | -46.9 | -47.5 | -46.3 | -49.3 |
-| ota_gm tune_high_pct | +45.8 | +46.1 | +45.5 | +49.5 |
-| ota_gm rout_mohm | 1468 | 1278 | 954 | 785 |
-| ota_gm floor_error_na | 0.43 | 0.44 | 1.8 | 0.99 |
-| cmfb_loop phase_margin_deg | 64.0 | 66.2 | 61.0 | 65.9 |
-| startup settle_us | 26.4 | 26.2 | 25.8 | 11.3 |
-| inplace integrator_phase_worst_deg | 0.069 | 0.059 | 0.091 | 0.044 |
-| OTA differential DC error, sensitivity sum (nA) | 23.0 | | | 20.7 |
+| ota_gm g16_us | 3.99 | 3.42 | 4.58 | 3.85 |
+| ota_gm tune_low_pct | -46.8 | -47.5 | -46.3 | -49.3 |
+| ota_gm tune_high_pct | +45.7 | +46.0 | +45.5 | +49.3 |
+| ota_gm rout_mohm | 1303 | 1165 | 902 | 780 |
+| ota_gm floor_error_na | 0.47 | 0.48 | 1.3 | 0.99 |
+| cmfb_loop phase_margin_deg | 64.1 | 66.4 | 61.0 | 66.1 |
+| startup settle_us | 26.5 | 26.8 | 25.8 | 11.3 |
+| inplace integrator_phase_worst_deg | 0.067 | 0.062 | 0.092 | 0.045 |
+| OTA differential DC error, sensitivity sum (nA) | 20.4 | | | 18.5 |
 
-At fast, hot and 1.08 V (crossing ff_hot_low) ota_gm gives rout_mohm = 775 and floor_error_na = 1.83.
+At fast, hot and 1.08 V (crossing ff_hot_low) ota_gm gives rout_mohm = 724 and floor_error_na = 1.55.
 Every operating point behind this table converges without the transient fallback. The whole filter's AC
-(code_sweep) gives 2929 Hz at code 16 and 3104 Hz at code 18 at tt, and 2310 Hz at code 16 at ss_cold,
+(code_sweep) gives 2929 Hz at code 16 and 3104 Hz at code 18 at tt, and 2311 Hz at code 16 at ss_cold,
 where every code converges by gmin stepping.
 
 ## Comparator and logic
