@@ -453,7 +453,13 @@ common-mode current below 71 nA. cells/scaler_c1.spice is still the cell before 
   (8.8 nA each at tt). The tails, the vtail diode and the replica's tails now sit at l=16u with their widths
   doubled (256 um2 a tail), and xbt at 2.1u/16u keeps vrs within 2% of its former value. sensitivity_ota gives
   20.4 nA at tt and 18.5 nA at ss_hot. At tt the shares are xpdl 6.6 nA each, sinks 6.5, MN 6.0, xpol 5.9, M1
-  4.9, tails 4.4 and MM 2.3. Not met (8 nA).
+  4.9, tails 4.4 and MM 2.3. Two further steps were tried and left out. Sinks at twice the area (w=37.6u
+  l=24u, xnm and xno at 11.28u/24u) give 19.4 nA at tt (sinks 4.6 nA each), but cmfb_loop at ff_hot fell to
+  41.8 deg, and with the Miller caps at 1.18 pF (28u) to bring it back to 58.5 deg, inplace gave 0.140 deg at
+  ff_hot (node b) and ladder_model_error 0.510% at ss_hot. Output mirrors at l=6u (2.25 times the area) with
+  xrzl at 128u met ota_gm, code_sweep at tt and ss_cold and inplace at every corner (0.092 deg at ff_hot,
+  0.076 deg at tt), but cmfb_loop at ss_cold found no operating point (gmin and source stepping failed, then
+  the transient fallback). Not met (8 nA).
 
 The figures below come from the schematic at the present state of the cells.
 
