@@ -478,7 +478,10 @@ The figures below come from the schematic at the present state of the cells.
 At fast, hot and 1.08 V (crossing ff_hot_low) ota_gm gives rout_mohm = 724 and floor_error_na = 1.55.
 Every operating point behind this table converges without the transient fallback. The whole filter's AC
 (code_sweep) gives 2929 Hz at code 16 and 3104 Hz at code 18 at tt, and 2311 Hz at code 16 at ss_cold,
-where every code converges by gmin stepping.
+where every code converges by gmin stepping. code_sweep at ff_hot and ss_hot converges at every code
+as well (3724 Hz and 2645 Hz at code 16). calibrated at tt (schematic, present cells) chooses codes 17 and 18
+and ends on code 18, +3.49% (-2.18% on codes 16 and 16 before the output-window change, on the other side of
+the same half step), with 0.51 dB of ripple and 22.6 mV of strobe common mode.
 
 ## Comparator and logic
 
