@@ -248,12 +248,18 @@ calibrates but misses scaler_saturation, fvf_loop_gain and the common-mode curre
   scaler_c1 gave -0.036 deg through its loss), the ladder model 0.48%, and the edge rose from 1887 Hz
   (code 0) to 5300 Hz (code 31). At ss_hot they read 0.036 deg, 0.28% and 1192 to 3557 Hz. fvf_loop gave
   50.2 deg and 32.2 dB at ff_wcs and 51.1 deg and 32.9 dB at ff_hot_low.
-- **Calibration.** The calibrated bench calibrates at tt to code 18 (band edge +1.66%) and at ss_hot to
-  code 24 (+0.02%), where the cell before the revision gave code 16 (-2.2%) and code 20 (-8.1%). Node a
-  ramps in every trial, the first one 147 us after the ramp included, at the same fraction of G*Vref/338.7 pF
-  (0.93 at tt, 0.74 at ss_hot, the rest being node a's other capacitance and the OTAs' G at the corner). The
-  common mode of node a at the strobe is 1.2 mV at tt and 63.9 mV at ss_hot (86.0 mV with the cell before
-  the revision), so strobe_common_mode is still missed at ss_hot.
+- **Calibration.** The calibrated bench (schematic) gives:
+
+  | | tt | ss_cold | ff_hot | ss_hot |
+  |---|---|---|---|---|
+  | code, band edge error | 18, +1.66% | 27, +1.75% | 11, +2.57% | 24, +0.02% |
+  | cell before the revision | 16, -2.18% | 27, +4.19% | 8 and 7, -5.70% | 20, -8.13% |
+  | node a's ramp against G*Vref/338.7 pF | 0.93 | 0.72 (0.71 in the first trial) | 1.18 | 0.74 |
+  | strobe_cm_worst_mv | 1.2 | 3.1 | 1.5 | 63.9 (86.0 before) |
+
+  The ramp ratio is the same in every trial, the first one 147 us after the ramp included, except at
+  ss_cold, where hr is still settling and the first trial ramps 2% slower. The rest of the ratio is node a's
+  other capacitance and the OTAs' G at the corner. strobe_common_mode is still missed at ss_hot.
 - **Open.** The +-210 mV runs leave the 1-degree band at 3 kHz at ss_cold and ss_hot, both at 1.08 V. At
   ss_cold the low side's M2 keeps 0.02 V of V_DS (inn 0.285 V less V_GS1 of 0.27 V, over s2), so M2 and
   M4 work in triode, where a few mV between repb and srcb become a negative conductance through the mirror
