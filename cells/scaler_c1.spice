@@ -70,10 +70,13 @@ xpr2 hr ret1 vdd vdd sg13_lv_pmos w=1u l=8u
 * returns what xpst draws from hr, so the replica's currents are those of a half. Narrow, so the 4.4 nA
 * diode's V_SG covers its V_SDsat at ff_hot.
 xrz vsx vsxc vss rppd w=0.5u l=500u
-xcs vsxc vss cap_cmim w=120u l=120u
-* Dominant pole of the servo, 21.6 pF, with a zero near 30 kHz from xrz. On vss, so that at power-up vsx
-* starts at 0 V and hr above its target, where xpst lifts vsx quickly. From vdd, vsx would start with
-* xpref off and only xnm's 4.4 nA to walk it down.
+xcs1 vsxc vss cap_cmim w=60u l=60u
+xcs2 vsxc vss cap_cmim w=60u l=60u
+xcs3 vsxc vss cap_cmim w=60u l=60u
+xcs4 vsxc vss cap_cmim w=60u l=60u
+* Dominant pole of the servo, 21.6 pF in four units under the kit's largest MIM device, with a zero
+* near 30 kHz from xrz. On vss, so that at power-up vsx starts at 0 V and hr above its target, where
+* xpst lifts vsx quickly. From vdd, vsx would start with xpref off and only xnm's 4.4 nA to walk it down.
 xpd vsp vsp vdd vdd sg13_lv_pmos w=4u l=8u
 xnd vsp nbal vss vss sg13_lv_nmos w=0.5u l=16u
 * vsp sets the shift supplies. Narrow and long, so nbal sits well above xm2c's V_DSsat.

@@ -62,7 +62,7 @@ set rows {
         xz1aa xz1ab xnm3 xz1bb xz1ba
     }
     7 a centre 0 {
-        xcda1 xcbal xcs xcda2
+        xcda1 xcs1 xcs2 xcbal xcs3 xcs4 xcda2
     }
 }
 
