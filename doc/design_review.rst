@@ -217,29 +217,35 @@ corner; signoff/pending then lists the row.
        the operating point at ss_cold fails again, at the layout's resistor-segment nodes, which is open.
      - code_sweep and inplace at ss_cold; comparator, all four corners
    * - B-5
-     - Found when the revised servo was first calibrated: from a supply ramp at 0 V the revised scaler settled
-       into a second state (hr 0.34 V against 0.81 V at its operating point) with the follower collapsed, so
-       node a ramped about 20 times too fast and calibration landed at -40.7% at ss_hot. Every small-signal
-       bench started from the operating point and passed.
+     - Found when the revised servo was first calibrated: from a supply ramp at 0 V the revised scaler sat
+       with hr at 0.34 V against 0.81 V at its operating point, so node a ramped about 20 times too fast and
+       calibration landed at -40.7% at ss_hot. It was a relaxation oscillation of a servo that was unstable at
+       its operating point (0 dB at 100 kHz with -259 deg). Every small-signal bench started from the
+       operating point and passed.
      - Blocks band_edge at every corner
-     - None yet: the revision is kept out of cells/scaler_c1.spice until it has a start-up path. The earlier
-       cell stays, with its saturation and follower-gain rows open.
-     - calibrated (power-up transient), all four corners
+     - xpst and xnm at an eighth of the current so the servo crosses over below the replica's 18 kHz pole
+       (67 deg at tt, 55 deg at ss_cold), and its 21.6 pF on vss behind 250 kOhm so vsx starts at 0 V. The
+       three scalers in the filter reach their operating point within 0.005 mV 250 us after the ramp at tt,
+       ff_hot and ss_hot.
+     - scaler_powerup (own row), calibrated, all four corners
    * - B-6
-     - Found in the calibrated run's waveform at tt: from the power-up, scaler_c1's level-shift servo runs in
-       a 42 kHz limit cycle (hr 0.64 to 1.04 V) that outlasts calibration, and node a's common mode swings by
-       +-27 mV with it, while from the operating point the filter sits still.
-     - Blocks strobe_common_mode and band_edge, and puts a tone on node a's common mode in operation
-     - None yet. The servo needs a power-up that lands on its operating point, shown by a transient from
-       0 V at every corner.
-     - calibrated, all four corners (waveform read by hand so far)
+     - Found in the calibrated run's waveform at tt: from the power-up, the earlier cell's level-shift servo ran
+       in a 42 kHz limit cycle (hr 0.64 to 1.04 V) that outlasted calibration, and node a's common mode swung
+       by +-27 mV with it, while from the operating point the filter sat still.
+     - Blocks strobe_common_mode and band_edge, and put a tone on node a's common mode in operation
+     - The stable servo of B-5 replaces it. The strobe common mode at tt fell from 25.2 to 1.2 mV.
+     - scaler_powerup (own row), calibrated (strobe_common_mode), all four corners
    * - D-1
-     - Found on the drawn scaler_c1: its wiring (8.3 pF in all, 162 fF on inp against 229 fF on inn) moves
-       the scaler's phase, so the integrator excess phase rises to 0.12 to 0.17 deg and scaler_ac's band
-       top at tt falls from 46.0 to 27.7 kHz. The first floorplan is one long row of 291,512 um2, more than
-       the 338.7 pF of plain cap_cmim it stands in for.
-     - Blocks integrator_phase, and the scaler's reason to exist on area
-     - Half b mirrored about the reset gate cut the upper band from 23.5 kHz; the mirror-1 bypass retuned on
-       the extracted netlist and a folded floorplan are open.
-     - inplace and scaler_ac on the extracted scaler_c1, all four corners; signoff/scaler_c1.toml (DRC, LVS,
-       scaler_c1_area); make layout-check (LU.b and wide-metal spacing, tests/test_kit_rules.py)
+     - Found on the drawn scaler_c1: its wiring moves the scaler's phase, so the integrator excess phase rises
+       above 0.1 deg (0.142 deg at tt on the final cell), and the first floorplan, one long row, took more
+       area than the 338.7 pF of plain cap_cmim it stands in for. On the final cell the servo also reaches
+       its operating point far later after the power-up ramp than on the schematic.
+     - Blocks integrator_phase and the power-up on the drawn cell, and the scaler's reason to exist on area
+     - Bands between two resistor columns with each half's follower nodes on matched, spaced tracks (219,037
+       um2 and 0.118 deg at tt before the servo's last change). With the stable servo's two 384 um devices and
+       21.6 pF the cell is 386,262 um2. The mirror-1 bypass retuned on the extracted netlist, the servo's slew
+       on the drawn cell and 48 um devices on a divided vbn are open, so the models configuration still
+       simulates the schematic.
+     - inplace, scaler_ac and scaler_powerup on the extracted scaler_c1 (scratch configuration with its layout
+       key), tt; signoff/scaler_c1.toml (DRC, LVS, scaler_c1_area); make layout-check (LU.b and wide-metal
+       spacing, tests/test_kit_rules.py)

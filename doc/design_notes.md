@@ -1013,6 +1013,23 @@ cleared the wiring capacitance of groups of nets from the extracted netlist and 
 The follower nodes carry most of it, gatea and gateb first. Their wiring joins the gates of 16 M2:M4 units,
 xcsa's bottom plate and the end of the shift resistor across two channels.
 
+**The final cell.** The figures above were taken on the revised cell before its servo was made stable. With
+the stable servo (xpst and xnm at an eighth of the current, xnm and its return as 0.5/384 um devices, and
+21.6 pF on vsx in four 60 um units under the kit's 5,625 um2 limit per MIM device) and the merged OTA, the
+drawing passes DRC and LVS but measures 386,262 um2. The two 384 um devices widen their rows to about 570 um,
+which pushes the resistor columns apart, and the four units add 14,400 um2. A stack of eight 48 um devices
+in their place fits the rows, but scaler_op then judges each device of the stack on its own and reads -159 mV
+at tt, so the single devices stay. A divided vbn (a 0.5/6 um diode fed from a vbn copy) would give the same
+4.4 nA from 48 um devices and is not tried yet.
+
+On the extracted final cell at tt (signoff sim with the layout key, bias on its schematic), scaler_ac gives
+31.0 Hz to 23.9 kHz and Ceq +3.22%, inplace gives 0.142 deg of integrator phase at node a (the scaler lags
+0.090 deg at 3 kHz), and scaler_powerup reads 232 mV: 250 us after the supply ramp hr of both drawn scalers
+sits at 0.76 and 0.75 V and is still rising, where the schematic's scaler_c2 has reached its 0.98 V. During
+the ramp hr overshoots to 1.16 V, xpst lifts vsx to 0.65 V, and xnm's 4.4 nA then walks vsx back at about
+0.2 V/ms. The calibration's first trial starts 128 us after the ramp, so on the drawn cell it would run with
+the servo off its operating point. The models configuration therefore still simulates scaler_c1's schematic.
+
 ### Failures met while drawing
 
 - **Vias lost.** Magic turns a via back into plain metal where metal is painted over it later, so taps that
