@@ -79,6 +79,14 @@ checks of the kit's latch-up tie rule (LU.b) and wide-metal spacing rules on it,
 redraws [doc/scaler_c1_layout.png](doc/scaler_c1_layout.png). signoff/scaler_c1.toml holds the drawn cell
 to DRC, LVS and its own rows.
 
+The calibration logic has its own targets, which sign-off also runs: `make logic-reset` is the reset test of
+cal_sar in Icarus, and `make flow` takes cal_sar through the stock ORFS flow on sg13g2_stdcell and the kit's
+DRC deck and prints the slack at the slow and fast corners (about 4 minutes). `make model` compiles the
+real-number model of the filter (model/), whose parameters benches/model.py measures at each corner.
+
+`make datasheet` rewrites [doc/datasheet.md](doc/datasheet.md) and its plots from the last sign-off run in
+build/signoff/nano_scaler (tools/datasheet.py, with the template doc/datasheet.md.in).
+
 Two more targets run outside CI. `make crossings` runs each block's shortest bench once where the ranges
 cross (slow and cold, fast and hot at 1.08 V, passives skewed against the transistors) and rewrites
 [doc/crossings.md](doc/crossings.md). `make sensitivity` steps every gate of the OTA and of scaler_c1 by 1 mV
@@ -93,6 +101,9 @@ and rewrites the offset budget in [doc/sensitivity.md](doc/sensitivity.md).
 | Verilator | builds cal_sar into the d_cosim library (`make cosim`) |
 | IHP SG13G2 PDK in `$PDK_ROOT` | device models and the sg13g2 standard cells that drive the calibration controls |
 | Python 3 with numpy, pytest and klayout | bench scripts, measurement tools, the kit-rule scripts and their tests |
+| matplotlib | the datasheet's plots (`make datasheet`) |
+| Icarus Verilog (iverilog, vvp) | the reset test and the logic bench of cal_sar, and the real-number model |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (OpenROAD, Yosys with read_slang) and KLayout | the flow of cal_sar and the kit's DRC deck on its layout (`make flow`) |
 | Magic with the IHP SG13G2 tech files | draws scaler_c1 (`make layout`); signoff runs KLayout's DRC, Magic's extraction and netgen |
 
 ## Layout of the repository
@@ -105,6 +116,8 @@ and rewrites the offset budget in [doc/sensitivity.md](doc/sensitivity.md).
 | tools/ | measurements (Ceq, band edge, THD), the sensitivity run, the bench runner of `make run`, the d_cosim build and the kit-rule scripts |
 | crossings/ | the configuration and script of `make crossings` |
 | layout/ | the Magic script that draws scaler_c1, and its GDS fix-up and plot scripts |
+| model/ | the real-number SystemVerilog model of the filter, one block a file |
+| flow/ | the ORFS configuration, constraints, run script and timing script of cal_sar |
 | tests/ | unit tests; tests/cases holds the inputs the project writes, tests/faults the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes, the design review table, the crossings and sensitivity tables |
+| doc/ | the datasheet, design notes, the design review table, the crossings and sensitivity tables |
