@@ -1,12 +1,18 @@
 #!/usr/bin/env python3
-"""One mismatch sample of the whole filter on transistors: output offset, Gaa's and Gin's input offsets in
-place, the comparator's offset alone, and the band edge against code, all from one netlist."""
+"""One mismatch sample of the whole filter on transistors: output offset, the node-a OTAs' offsets and the
+scaler's DC error in place, the comparator's offset alone, the band edge against code, and the model's replay
+of calibration on the sample's terms with the transistor band edge at the code it chose."""
 
 import math
 import re
 import sys
+from pathlib import Path
+
+import numpy as np
 
 import filterbench as fb
+import model
+import model_params
 
 CODES = (0, 8, 16, 24, 31)
 OFFSET_CODE = 16
@@ -15,12 +21,18 @@ SETTLED_MV = 0.1
 FAILED = re.compile(r"Transient op|source stepping failed|^\s*Error\b|aborted|Timestep too small", re.I | re.M)
 VALUE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
-# probes on the outputs of Gaa and the two Gin units
-PROBED = {"xgaa": ("gaa_p", "gaa_n"), "xgin1": ("gin1_p", "gin1_n"), "xgin2": ("gin2_p", "gin2_n")}
+# probes on the outputs of the four OTAs on node a, and between node a and its scaler
+PROBED = {"xgaa": ("gaa_p", "gaa_n"), "xgin1": ("gin1_p", "gin1_n"), "xgin2": ("gin2_p", "gin2_n"),
+          "xgba": ("gba_p", "gba_n")}
+SCALER_PROBED = {"xsca": ("sca_p", "sca_n")}
+# each node-a OTA with its input nets in the ladder
+NODE_A_OTAS = {"gin1": "gin", "gin2": "gin", "gaa": "gaa", "gba": "gba"}
+RAIL_CODES = (0, 31)
 
 
 def probed_filter():
-    """cells/filter.spice with a 0 V source in series with each output of Gaa and of both Gin units."""
+    """cells/filter.spice with a 0 V source in series with each output of the node-a OTAs, and with each pin of
+    node a's scaler (current from the node into the pin)."""
     lines = []
     for line in (fb.ROOT / "cells" / "filter.spice").read_text().splitlines():
         words = line.split()
@@ -29,6 +41,11 @@ def probed_filter():
             out_p, out_n = words[3], words[4]
             words[3], words[4] = plus, minus
             lines += [" ".join(words), f"v{plus} {plus} {out_p} 0", f"v{minus} {minus} {out_n} 0"]
+        elif words and words[0] in SCALER_PROBED:
+            plus, minus = SCALER_PROBED[words[0]]
+            node_p, node_n = words[1], words[2]
+            words[1], words[2] = plus, minus
+            lines += [" ".join(words), f"v{plus} {node_p} {plus} 0", f"v{minus} {node_n} {minus} 0"]
         else:
             lines.append(line)
     path = fb.folder() / "filter_probed.spice"
@@ -112,8 +129,9 @@ def comparator_offset_mv(vcm, supply, steps=8, span_mv=32.0):
     return (low + high) / 2
 
 
-def operating_point_lines():
-    """Output offset and the probed OTAs' output currents and input voltages, at rest."""
+def dc_terms():
+    """Output offset and the probed OTAs' output currents and input voltages, with node a and its scaler's
+    current, as ngspice expressions."""
     node = "xdut.xfilter"
     names = {
         "vcm_v": "v(vcm)",
@@ -122,9 +140,25 @@ def operating_point_lines():
         "gaa_out_na": f"(i(v.{node}.vgaa_p) - i(v.{node}.vgaa_n)) * 0.5e9",
         "gin_in_mv": f"(v({node}.ginp) - v({node}.ginn)) * 1e3",
         "gin_out_na": f"(i(v.{node}.vgin1_p) + i(v.{node}.vgin2_p) - i(v.{node}.vgin1_n) - i(v.{node}.vgin2_n)) * 0.5e9",
+        "gba_in_mv": f"(v({node}.gbap) - v({node}.gban)) * 1e3",
+        "node_a_mv": "(v(xdut.ap) - v(xdut.an)) * 1e3",
+        "sca_in_na": f"(i(v.{node}.vsca_n) - i(v.{node}.vsca_p)) * 0.5e9",
     }
+    names |= {f"{unit}_out_na": f"(i(v.{node}.v{unit}_p) - i(v.{node}.v{unit}_n)) * 0.5e9"
+              for unit in ("gin1", "gin2", "gba")}
+    return names
+
+
+# the replay's DC terms, also written at the end of the power-up transient for a sample whose operating point
+# fell back
+SETTLED_TERMS = ("gaa_in_mv", "gaa_out_na", "gin_in_mv", "gba_in_mv", "node_a_mv", "sca_in_na",
+                 "gin1_out_na", "gin2_out_na", "gba_out_na")
+
+
+def operating_point_lines():
+    """The DC terms at rest."""
     lines = ["op"]
-    for name, expression in names.items():
+    for name, expression in dc_terms().items():
         lines += [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
     return lines
 
@@ -136,7 +170,8 @@ def band_deck(filter_path, supply):
              f"alter @vsupply[pwl] = [ 0 0 {RAMP_US:g}u {supply:g} 1 {supply:g} ]",
              f"tran 1u {SETTLE_MS:g}m 0 5u uic",
              "let offset = v(outp) - v(outn)",
-             "wrdata settle.txt offset",
+             *(f"let {name} = {dc_terms()[name]}" for name in SETTLED_TERMS),
+             f"wrdata settle.txt offset {' '.join(SETTLED_TERMS)}",
              f"alter @vsupply[pwl] = [ 0 {supply:g} {RAMP_US:g}u {supply:g} 1 {supply:g} ]",
              'echo "step: op"',
              *operating_point_lines()]
@@ -149,8 +184,121 @@ def band_deck(filter_path, supply):
                       f"let gin_g = (i(v.{node}.vgin1_p) + i(v.{node}.vgin2_p) - i(v.{node}.vgin1_n) - i(v.{node}.vgin2_n))"
                       f" * 0.5 / (v({node}.ginp) - v({node}.ginn))",
                       "wrdata transconductance.txt gaa_g gin_g"]
+        # each node-a OTA's own transconductance in place at this code
+        for unit, net in NODE_A_OTAS.items():
+            lines.append(f"let {unit}_g = (i(v.{node}.v{unit}_p) - i(v.{node}.v{unit}_n)) * 0.5"
+                         f" / (v({node}.{net}p) - v({node}.{net}n))")
+        lines.append(f"wrdata inplace{code}.txt {' '.join(f'{unit}_g' for unit in NODE_A_OTAS)}")
     lines += ['echo "step: end"', ".endc"]
     return "\n".join(lines)
+
+
+def nominal_header():
+    """The corner's header with the mismatch sections swapped for the plain ones, for the cells' own values."""
+    text = Path(fb.environment("SIGNOFF_HEADER")).read_text()
+    path = fb.folder() / "nominal_header.spice"
+    path.write_text(re.sub(r"^(\.lib\s+\S+\s+\w+?)_mismatch\b", r"\1", text, flags=re.M | re.I))
+    return path
+
+
+def inplace_transconductance(code, frequency):
+    """Each node-a OTA's complex transconductance in place at a code, at the swept point nearest frequency."""
+    rows = fb.wrdata_rows(fb.folder() / f"inplace{code}.txt")
+    row = min(rows, key=lambda row: abs(row[0] - frequency))
+    return {unit: complex(row[1 + 2 * k], row[2 + 2 * k]) for k, unit in enumerate(NODE_A_OTAS)}
+
+
+def signed_magnitude(g):
+    return math.copysign(abs(g), g.real)
+
+
+def gain_ratio_table(inplace, table):
+    """Gaa's in-place G over its block G at the swept codes, interpolated linearly over all 32 codes."""
+    swept = sorted(inplace)
+    ratios = [abs(inplace[code]) / table[code] for code in swept]
+    result = {}
+    for code in range(32):
+        result[code] = float(np.interp(code, swept, ratios))
+    return result
+
+
+def replay_deck(filter_path, supply, code):
+    """The sample's own netlist at a static code, AC only."""
+    return "\n".join([netlist(filter_path, supply), ".control", "set wr_singlescale", *set_code(code, supply),
+                      "ac dec 100 10 20k", "let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))",
+                      "wrdata replay_ac.txt gain", ".endc"])
+
+
+def node_a_terms(found):
+    """The sample's node-a DC terms in place at code 16: each OTA's offset as the model takes it
+    (i = G (v + offset)) and the scaler's DC error at zero differential voltage."""
+    low = inplace_transconductance(OFFSET_CODE, 0.0)
+    inputs = {"gin1": "gin_in_mv", "gin2": "gin_in_mv", "gaa": "gaa_in_mv", "gba": "gba_in_mv"}
+    terms = {}
+    for unit, input_name in inputs.items():
+        g = signed_magnitude(low[unit])
+        if not g:
+            raise fb.BenchError(f"{unit} shows no transconductance in place")
+        terms[f"{unit}.offset"] = found[f"{unit}_out_na"] * 1e-9 / g - found[input_name] * 1e-3
+        terms[f"{unit}.g_inplace"] = g
+    return terms
+
+
+def replay(found, supply, filter_path, comparator_mv, swept_codes):
+    """The model's calibration on the sample's own node-a terms and the cells' values at the corner, then the
+    sample's AC at the code it chose."""
+    import response
+    parameters, _ = model.block_parameters(supply, nominal_header())
+    terms = node_a_terms(found)
+    figures = {}
+
+    # the scaler's current into node a is its error less its leakage times the node's voltage
+    sca_error = found["sca_in_na"] * 1e-9 + parameters["scaler_c1.leakage"] * found["node_a_mv"] * 1e-3
+    overrides = {f"{unit}.offset": terms[f"{unit}.offset"] for unit in NODE_A_OTAS}
+    overrides["sca.dc_error"] = sca_error
+    overrides["comparator.offset"] = comparator_mv * 1e-3
+    table = {code: parameters[f"ota.g.{code}"] for code in range(32)}
+    swept = {code: inplace_transconductance(code, model.PROBE_HZ)["gaa"] for code in swept_codes}
+    for code, ratio in gain_ratio_table(swept, table).items():
+        overrides[f"gaa.g.{code}"] = table[code] * ratio
+
+    # node a's DC error current in calibration, against Gaa's reference current
+    error = sca_error
+    for unit, sign in (("gin1", 1), ("gin2", 1), ("gaa", -1), ("gba", -1)):
+        error += sign * terms[f"{unit}.g_inplace"] * terms[f"{unit}.offset"]
+        figures[f"{unit}_model_offset_mv"] = terms[f"{unit}.offset"] * 1e3
+    figures["sca_dc_error_na"] = sca_error * 1e9
+    figures["node_a_dc_error_na"] = error * 1e9
+    figures["node_a_dc_error_pct"] = 100 * error / (terms["gaa.g_inplace"] * model.REFERENCE_V)
+
+    parameter_path = fb.folder() / "replay_parameters.txt"
+    try:
+        model_params.write(parameter_path, parameters | overrides)
+    except model_params.BadParameter as error:
+        raise fb.BenchError(str(error)) from None
+    try:
+        replayed = model.run_model(parameter_path)
+    except fb.BenchError:
+        if "done never rose" not in (fb.folder() / "model.log").read_text():
+            raise
+        figures["converged"] = 0
+        return figures
+    code = int(replayed["code"])
+    pass1, pass2 = int(replayed["pass1"]), int(replayed["pass2"])
+    figures |= {"replay_pass1": pass1, "replay_pass2": pass2, "replay_code": code,
+                "model_band_edge_hz": replayed["band_edge_hz"]}
+    figures["converged"] = int(pass1 not in RAIL_CODES and pass2 not in RAIL_CODES)
+
+    log = fb.run("replay_ac", replay_deck(filter_path, supply, code), minutes=5)
+    if fb.FALLBACK.search(log):
+        raise fb.BenchError(f"replay_ac: the operating point at code {code} fell back on ngspice's transient one")
+    try:
+        band = response.figures(response.read_response(fb.folder() / "replay_ac.txt"))
+    except response.BadInput as error:
+        raise fb.BenchError(f"replay_ac: {error}") from None
+    figures["band_edge_hz"] = band["band_edge_hz"]
+    figures["band_edge_error_pct"] = band["band_edge_error_pct"]
+    return figures
 
 
 def steps(log):
@@ -184,11 +332,14 @@ def main():
 
     # an operating point reached through the transient fallback is a state, not an offset, so the offset
     # then comes from the power-up transient, once it has settled
+    settled_terms = {}
     if "settle" not in bad:
         settle = fb.wrdata_rows(fb.folder() / "settle.txt")
         last = [1e3 * row[1] for row in settle if row[0] >= settle[-1][0] - LAST_MS * 1e-3]
         figures["settled_offset_mv"] = last[-1]
         figures["settle_drift_mv"] = max(last) - min(last)
+        if len(settle[-1]) == 2 + len(SETTLED_TERMS):
+            settled_terms = dict(zip(SETTLED_TERMS, settle[-1][2:]))
     if "op" not in bad and "offset_mv" in found:
         figures["output_offset_mv"] = found["offset_mv"]
     elif figures.get("settle_drift_mv", math.inf) <= SETTLED_MV:
@@ -235,6 +386,20 @@ def main():
         figures["comparator_offset_mv"] = comparator_offset_mv(found["vcm_v"], supply)
     else:
         notes.append("no operating point, so the comparator's offset was not measured")
+
+    # The replay needs every in-place term, so a sample without one has no converged or band edge figure. When the
+    # operating point fell back, the terms come from the end of the power-up transient once it has settled.
+    terms = None
+    if "op" not in bad and set(SETTLED_TERMS) <= set(found):
+        terms = found
+    elif settled_terms and figures.get("settle_drift_mv", math.inf) <= SETTLED_MV:
+        terms = settled_terms
+    # Gaa's G table takes the codes whose AC run stood, held flat beyond the outermost ones
+    swept = [code for code in CODES if f"ac{code}" not in bad]
+    if terms and "comparator_offset_mv" in figures and OFFSET_CODE in swept and len(swept) >= 2:
+        figures |= replay(terms, supply, filter_path, figures["comparator_offset_mv"], swept)
+    else:
+        notes.append("a term of the replay is missing, so calibration was not replayed")
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -27,13 +27,13 @@ def test_probes_sit_in_series_with_the_outputs(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     original = (ROOT / "cells" / "filter.spice").read_text().splitlines()
     probed = mismatch.probed_filter().read_text().splitlines()
-    assert len(probed) == len(original) + 6
+    assert len(probed) == len(original) + 10
     gaa = next(line for line in probed if line.startswith("xgaa "))
     assert gaa.split()[3:5] == ["gaa_p", "gaa_n"]
     source_p = next(line for line in probed if line.startswith("vgaa_p "))
     assert source_p.split()[2] == next(line for line in original if line.startswith("xgaa ")).split()[3]
-    assert [line for line in probed if not line.startswith(("xgaa", "xgin", "vgaa", "vgin"))] == \
-           [line for line in original if not line.startswith(("xgaa", "xgin"))]
+    assert [line for line in probed if not line.startswith(("xgaa", "xgin", "xgba", "xsca", "vgaa", "vgin", "vgba", "vsca"))] == \
+           [line for line in original if not line.startswith(("xgaa", "xgin", "xgba", "xsca"))]
 
 
 def run_main(tmp_path, monkeypatch, capsys, log, settle_rows):
