@@ -28,12 +28,12 @@ def code_lines(code, supply):
     return [f"alter vb{bit} dc = {supply if (code >> bit) & 1 else 0:g}" for bit in range(5)]
 
 
-def ota_deck(supply):
+def ota_deck(supply, header=None):
     """OTA with its CMFB on the bias cell, outputs closed through 0 V sources as in ota_gm. At every code the
     small-signal G at 3 kHz, and the output current at 0 and at +-100 mV differential input."""
     lines = [
         "* model: OTA against code",
-        f'.include "{fb.environment("SIGNOFF_HEADER")}"',
+        f'.include "{header or fb.environment("SIGNOFF_HEADER")}"',
         f'.include "{fb.environment("SIGNOFF_NETLIST")}"',
         f"vdd vdd 0 {supply:g}",
         *(f"vb{bit} b{bit} 0 0\nrc{bit} d{bit} b{bit} 1k" for bit in range(5)),
@@ -81,12 +81,12 @@ def ota_deck(supply):
     return "\n".join(lines)
 
 
-def scaler_deck(cell, code, supply):
+def scaler_deck(cell, code, supply, header=None):
     """One scaler on the bias cell at a code, inputs held at vcm through 1e6 H, with 0 V probes at its pins so
     that its own admittance is read. The 0.5 pF a side stands for the OTA outputs, as in scaler_ac."""
     return "\n".join([
         f"* model: {cell} at code {code}",
-        f'.include "{fb.environment("SIGNOFF_HEADER")}"',
+        f'.include "{header or fb.environment("SIGNOFF_HEADER")}"',
         f'.include "{fb.environment("SIGNOFF_NETLIST")}"',
         f"vdd vdd 0 {supply:g}",
         f"vddb vddb 0 {supply:g}",
@@ -149,8 +149,8 @@ def ota_parameters(found):
     return parameters
 
 
-def scaler_parameters(cell, supply, code):
-    log = fb.run(cell, scaler_deck(cell, code, supply), minutes=5)
+def scaler_parameters(cell, supply, code, header=None):
+    log = fb.run(cell, scaler_deck(cell, code, supply, header), minutes=5)
     if fb.FALLBACK.search(log):
         raise fb.BenchError(f"{cell}: the operating point fell back on ngspice's transient one")
     found = values(log)
@@ -181,20 +181,26 @@ def run_model(parameter_path):
     return found
 
 
-def main():
-    supply = fb.vdd()
-
-    # block runs
-    log = fb.run("ota", ota_deck(supply), minutes=10)
+def block_parameters(supply, header=None):
+    """The cells' values from the OTA and scaler runs, and vcm, without the comparator."""
+    log = fb.run("ota", ota_deck(supply, header), minutes=10)
     if fb.FALLBACK.search(log):
         raise fb.BenchError("ota: an operating point fell back on ngspice's transient one")
     found = values(log)
     parameters = ota_parameters(found)
     for cell in ("scaler_c1", "scaler_c2"):
-        parameters |= scaler_parameters(cell, supply, SCALER_CODE)
-    parameters["comparator.offset"] = mismatch.comparator_offset_mv(found["vcm_v"], supply) * 1e-3
+        parameters |= scaler_parameters(cell, supply, SCALER_CODE, header)
     parameters["bench.reference"] = REFERENCE_V
     parameters["bench.threshold"] = THRESHOLD_V
+    return parameters, found["vcm_v"]
+
+
+def main():
+    supply = fb.vdd()
+
+    # block runs
+    parameters, vcm = block_parameters(supply)
+    parameters["comparator.offset"] = mismatch.comparator_offset_mv(vcm, supply) * 1e-3
     parameter_path = fb.folder() / "model_parameters.txt"
     try:
         model_params.write(parameter_path, parameters)
@@ -206,10 +212,13 @@ def main():
     code = int(model["code"])
     transistors = fb.ac_figures("ac_code", code)
 
+    # converged: done rose (run_model stops otherwise) and neither pass ended on a rail
+    converged = int(all(model[name] not in (0, 31) for name in ("pass1", "pass2")))
     figures = {
         "code": code,
         "code_pass1": model["pass1"],
         "code_pass2": model["pass2"],
+        "converged": converged,
         "model_band_edge_hz": model["band_edge_hz"],
         "transistor_band_edge_hz": transistors["band_edge_hz"],
         "band_edge_agreement_pct": 100 * (model["band_edge_hz"] / transistors["band_edge_hz"] - 1),
