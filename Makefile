@@ -50,6 +50,12 @@ layout-plot: layout
 logic-reset:
 	python3 benches/logic_reset.py
 
+# cal_sar through calibrations with known answers on node a's ramp: failures = 0
+.PHONY: logic-tb
+
+logic-tb:
+	python3 benches/logic_tb.py
+
 # cal_sar through the stock ORFS flow on sg13g2_stdcell and the kit's DRC, in build/flow, with the slack at both corners
 flow:
 	python3 benches/flow.py
