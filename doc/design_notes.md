@@ -930,3 +930,149 @@ under the swing).
   functions can neither have output arguments nor call tasks, and instance, cell, edge and table are
   keywords. The complex arithmetic is therefore a pair of tasks on two reals, imported from a package,
   and the sweep that finds the band edge is a task.
+
+### Replay of calibration in the mismatch bench
+
+The mismatch bench lets cal_sar calibrate each sample again in the model, on the sample's own node-a terms,
+and then reads the sample's transistor band edge at the code it chose. All terms come from the sample's one
+netlist (band.sp), since a second netlist draws other values for the same devices. 0 V probes sit at each
+output of Gin1, Gin2, Gaa and Gba and between node a and each pin of its scaler.
+
+| Key | Term | Reading in the sample |
+|---|---|---|
+| gin1.offset, gin2.offset, gaa.offset, gba.offset | OTA offset as the model adds it (i = G (v + V_os)) | i_out/G - v_in at rest at code 16, with the unit's own in-place G at 10 Hz |
+| sca.dc_error | scaler_c1's differential DC error at node a | current from the scaler into node a at rest, plus the cell's leakage times node a's voltage |
+| comparator.offset | comparator offset | the comparator alone through one trial a run, bisected (as before) |
+| gaa.g.0 to gaa.g.31 | Gaa's G against code | the cell's table times Gaa's in-place G over the cell's G at 3 kHz, taken at codes 0, 8, 16, 24 and 31, linear between them and held flat beyond the last code whose AC stood |
+
+Every other value is the cell's, from the model bench's own block runs (OTA against code, scaler_c1 and
+scaler_c2), made again in each sample on the corner's header with the mismatch sections swapped for the
+plain ones. Nothing is kept between samples or benches. When the operating point at rest falls back on
+ngspice's transient one, the same terms are read at the end of the 2 ms power-up transient, provided the
+output has drifted less than 0.1 mV over its last 0.5 ms.
+
+Note that the bench's older gaa_offset_mv and gin_offset_mv are the input that nulls the output, which is
+the negative of the model's V_os (gaa_model_offset_mv and the like).
+
+| Figure | Meaning |
+|---|---|
+| replay_pass1, replay_pass2, replay_code | the replay's passes and final code |
+| converged | 1 when done rose and neither pass ended at code 0 or 31, otherwise 0 |
+| band_edge_hz, band_edge_error_pct | the sample's AC at the replayed code (same netlist, same 100-points-a-decade sweep as band_edge_codeN_hz), against 3 kHz |
+| model_band_edge_hz | the model's own edge at that code |
+| sca_dc_error_na | scaler_c1's DC error at node a |
+| node_a_dc_error_na, node_a_dc_error_pct | G_in1 V_os,in1 + G_in2 V_os,in2 - G_aa V_os,aa - G_ba V_os,ba + I_sca at code 16, and that against Gaa's G times 100 mV |
+
+The node-a DC error is the current that adds to Gaa's reference current in the first pass and subtracts from
+it in the second, so the two passes part by about twice its share. By design it must stay below 10% of
+G Vref (40 nA at code 16). The comparator's offset is not part of it. A sample takes about 2 minutes: 40 s
+for the band run, 13 s for the comparator, 65 s for the block runs, 2 s for the model and 5 s for the AC.
+
+The comparator's offset still comes from a deck of its own, so its draw is not the one of the comparator in
+the sample's filter.
+
+#### Results at ss_hot
+
+`signoff sim signoff/nano_scaler.toml mismatch --corner ss_hot --samples 20 -j 2` (schematic, 21 minutes).
+18 samples were replayed. Sample 7 has no replay, because its AC at code 16 (where the offsets are read)
+fell back on ngspice's transient operating point, and sample 20 stopped in the last step of the comparator's
+bisection (Timestep too small at the strobe), so both rows count them as missing.
+
+| Sample | Output offset (mV) | I_sca (nA) | Node-a DC error | Comparator (mV) | Passes | Code | converged | Edge at the code | band_edge_error_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | -13.3 | -68.0 | -22.7% | +6.875 | 31, 17 | 24 | 0 | 3190.6 Hz | +6.35 |
+| 2 | -44.6 | -101.4 | -40.7% | +4.125 | 31, 18 | 25 | 0 | 2592.8 Hz | -13.57 |
+| 3 | +2.7 | +32.3 | +19.8% | +2.125 | 19, 31 | 25 | 0 | 3010.6 Hz | +0.35 |
+| 4 | -2.7 | +130.7 | +38.7% | -3.375 | 15, 31 | 23 | 0 | 2854.0 Hz | -4.87 |
+| 5 | -9.2 | +61.8 | +29.0% | -1.375 | 20, 31 | 26 | 0 | 2982.9 Hz | -0.57 |
+| 6 | -33.1 | -100.8 | -29.7% | +3.875 | 31, 18 | 25 | 0 | 3139.1 Hz | +4.64 |
+| 8 | -26.5 | -76.1 | -18.8% | -1.875 | 31, 21 | 26 | 0 | 3320.7 Hz | +10.69 |
+| 9 | -53.7 | -79.3 | -17.8% | +7.125 | 31, 28 | 30 | 0 | 3163.9 Hz | +5.46 |
+| 10 | +11.3 | +9.3 | -0.5% | +5.375 | 30, 27 | 29 | 1 | 3294.6 Hz | +9.82 |
+| 11 | -3.2 | -19.1 | +2.1% | -0.125 | 26, 30 | 28 | 1 | 3227.2 Hz | +7.57 |
+| 12 | -1.6 | -12.7 | +3.7% | +9.125 | 27, 29 | 28 | 1 | 3282.5 Hz | +9.42 |
+| 13 | -49.2 | -122.2 | -36.4% | +10.125 | 31, 15 | 23 | 0 | 2804.7 Hz | -6.51 |
+| 14 | -9.9 | -72.4 | -8.1% | +5.875 | 29, 24 | 27 | 1 | 3251.1 Hz | +8.37 |
+| 15 | +44.8 | +144.6 | +36.4% | -6.375 | 19, 31 | 25 | 0 | 2831.6 Hz | -5.61 |
+| 16 | +11.8 | +14.7 | -1.6% | +4.875 | 29, 26 | 28 | 1 | 3390.2 Hz | +13.01 |
+| 17 | +9.4 | +82.9 | +19.8% | +2.875 | 21, 31 | 26 | 0 | 3268.2 Hz | +8.94 |
+| 18 | -9.6 | -7.6 | -8.9% | +1.625 | 29, 20 | 25 | 1 | 3363.2 Hz | +12.11 |
+| 19 | +3.8 | -72.9 | -22.4% | -2.875 | 31, 20 | 26 | 0 | 3262.4 Hz | +8.75 |
+
+Both rows are missed. Only 6 of the 18 replays converge, and those are exactly the samples whose node-a DC
+error stays within the 10% budget. In the other 12 one pass runs into code 31. The node-a DC error is
+-3.2% on average with a sigma of 24.2%, and the scaler's DC error (sigma 80 nA, from -122 to +145 nA) makes
+most of it, while the four OTAs together move it by 0.2 to 44 nA. A pass that clips at 31 leaves the mean short of the code
+the sample needs, which is why samples 2 and 13, with the largest negative errors, end 13.6% and 6.5% low.
+
+9 of the 18 edges lie within +-8%. The converged samples end +7.6 to +13.0% high (+10.0% on average), which
+is the same lift that the nominal design shows at ss_hot (+8.0% at the model's code, see Results): the
+calibration sets Gaa's G at 100 mV, where it is compressed by 6%, while the edge follows the small-signal G.
+So the band edge under mismatch needs both the scaler's DC error inside its budget and a calibration that
+does not read the compressed G.
+
+The model's own edge at the replayed code is not a figure of the rows. In these samples it lies -6.5% to
++23.9% from the transistors', because only node a's terms and Gaa's table are the sample's, while the other
+OTAs keep the cell's G. Sample 2, for example, shows Gaa at 3.06 uS in place against 3.55 uS in the cell, and
+its edge at code 16 is 1921 Hz on the transistors.
+
+### Logic bench
+
+tests/logic/logic_tb.sv runs cal_sar unchanged through whole calibrations on node a's ramp equation,
+v_a = G(n) (+-Vref + V_off) t / C_a with G(n) = G16 (16 + n)/32, C_a = 345.8 pF, Vref = 100 mV and t from
+the fall of rst_int to the rising strobe. The comparator decides at the strobe against +-400 mV with its own
+offset. The bench works out the expected codes itself, with a successive approximation of its own on the
+ramp of a 334 us integration, and the final code as the rounded mean (p1 + p2 + 1)/2. G16 is chosen so that
+a pass's crossing lies halfway between two codes, which leaves no ties. benches/logic_tb.py (`make logic-tb`,
+bench logic_tb) prints each case, one FAIL line for each failed check and `failures = N`. A run that never
+reaches its count, or whose count differs from its FAIL lines, stops with exit 2.
+
+| Case | G16 from a crossing at | V_off | Comparator | Expected pass1, pass2, code |
+|---|---|---|---|---|
+| nominal | code 18.5 | 0 | ideal | 18, 18, 18 |
+| nominal_g16 | G16 = 4 uS | 0 | ideal | 17, 17, 17 |
+| odd_sum | code 17 | +4 mV | ideal | 15, 18, 17 |
+| g_low | code 33 | 0 | ideal | 31, 31, 31 |
+| g_high | code -0.7 | 0 | ideal | 0, 0, 0 |
+| g_lowest_code | code 0.5 | 0 | ideal | 0, 0, 0 |
+| g_highest_code | code 30.5 | 0 | ideal | 30, 30, 30 |
+| offset_clips_pass2 | code 18.5 | +40 mV | ideal | 8, 31, 20 |
+| offset_clips_pass1 | code 18.5 | -40 mV | ideal | 31, 8, 20 |
+| comparator_offset | code 18.5 | 0 | +30 mV offset | 21, 15, 18 |
+| comparator_stuck_low | G16 = 4 uS | 0 | never trips | 31, 0, 16 |
+| after_mid_reset | code 18.5 | 0 | ideal | 18, 18, 18 |
+
+Each case checks both passes, the code, and cal, pol and rst_int low once done rises, then the code and done
+again 100 us later. For the reset case rst_n drops 1.2 ms into the first pass, every output must be at its
+reset value while it is low (code 16, done, pol, strobe, pass1 and pass2 low, cal, rst_int and samp high),
+and a whole calibration follows. `signoff sim signoff/nano_scaler.toml logic_tb`: failures = 0.
+
+### Planted faults
+
+The model bench also prints converged, defined as in the mismatch bench. On the clean design it is 1 at every
+corner, with both passes at 18, 28, 10 and 26 (Results above, and 26 again at ss_hot after the change).
+
+| Fault | Patch | Caught by | Run |
+|---|---|---|---|
+| cal_sar_mean_truncated | the final code is (p1 + p2)/2 truncated | logic_bench | logic_tb: failures = 8 (the code in odd_sum, both clipping cases and the stuck comparator, each at done and 100 us later) |
+| dac_bit4_half_units | bit 4's DAC unit drawn as a copy of bit 3's (eight units) | model_converged | model at ss_hot: both passes at 31, converged = 0, where the clean cell gives 26, 26 and converged = 1 |
+
+With bit 4 at eight units, G at codes 16 to 31 falls by a quarter of G16, so the DAC reaches at most
+39/32 G16. The model's calibration at ss_hot, which needs code 26 (42 units), then runs both passes into
+code 31 (model, ss_hot, with the patch). By the unit count ss_cold (code 28, 44 units) clips as well, while
+tt (34 units) and ff_hot (26 units) still land inside the range. The transistors' edge at code 31 is
+2994.7 Hz at ss_hot, so a band-edge row alone would not see the fault there. By the same count the edge falls
+from code 14 (30 units) to code 16 (24 units), which code_sweep's reversals also read.
+
+### Failures met in the replay
+
+- **Node a named inside the ladder.** The first replay read node a as v(xdut.xfilter.ap), but ap and an are
+  ports of the filter, so the net is xdut.ap. ngspice printed an error in the operating-point step, which
+  the bench reads as a failed operating point, and both samples of a 2-sample run at ss_hot showed
+  op_converged = 0 and no replay (mismatch, ss_hot, 2 samples). Once the same terms were also read at the
+  end of the transient, that step failed too, and both samples stopped without an output offset. Fix:
+  v(xdut.ap) - v(xdut.an).
+- **An AC run on a fallback operating point.** In sample 1 at ss_hot the AC at code 31 fell back on
+  ngspice's transient operating point, and the first replay wanted every code, so it did not run. Gaa's
+  table now takes the codes whose AC stood and holds the outermost ratio flat beyond them. Code 16 is still
+  needed, since the offsets are read there.
