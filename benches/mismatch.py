@@ -116,7 +116,13 @@ def comparator_offset_mv(vcm, supply, steps=8, span_mv=32.0):
     low, high = -span_mv, span_mv
     for step in range(steps):
         overdrive = (low + high) / 2
-        log = fb.run(f"comparator{step}", comparator_deck(overdrive, vcm, supply), minutes=5)
+        # Within a fraction of a millivolt of the trip point the latch can stop ngspice's transient at the strobe
+        # (Timestep too small), so such a run is made once more an eighth of the last step higher
+        try:
+            log = fb.run(f"comparator{step}", comparator_deck(overdrive, vcm, supply), minutes=5)
+        except fb.BenchError:
+            overdrive += span_mv / 2 ** (steps + 2)
+            log = fb.run(f"comparator{step}_again", comparator_deck(overdrive, vcm, supply), minutes=5)
         found = values(log)
         if "decision" not in found:
             raise fb.BenchError(f"comparator{step}: no decision in the log")

@@ -51,3 +51,23 @@ def test_offset_is_what_the_model_adds_to_the_input(tmp_path, monkeypatch):
     assert terms["gin2.offset"] == pytest.approx(0.0, abs=1e-12)
     assert terms["gaa.offset"] == pytest.approx(-1e-3)
     assert terms["gba.offset"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_comparator_run_that_stops_is_made_once_more_just_above(monkeypatch):
+    trip_mv = 3.1
+    calls = []
+
+    def run(name, deck, minutes=25, check=True):
+        level = float(next(line for line in deck.splitlines() if line.startswith("vap ")).split()[-1].rstrip(")"))
+        overdrive = (level - 0.2) * 2e3
+        calls.append(name)
+        if name == "comparator7":
+            raise mismatch.fb.BenchError("comparator7: ngspice failed (exit 1): Timestep too small")
+        return f"decision = {1.2 if overdrive > trip_mv else 0.0}\n"
+
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(mismatch.fb, "run", run)
+    offset = mismatch.comparator_offset_mv(0.6, 1.2)
+    assert "comparator7_again" in calls
+    assert abs(offset - trip_mv) < 0.25
