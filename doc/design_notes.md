@@ -973,10 +973,10 @@ the sample's filter.
 
 #### Results at ss_hot
 
-`signoff sim signoff/nano_scaler.toml mismatch --corner ss_hot --samples 20 -j 2` (schematic, 21 minutes).
-18 samples were replayed. Sample 7 has no replay, because its AC at code 16 (where the offsets are read)
-fell back on ngspice's transient operating point, and sample 20 stopped in the last step of the comparator's
-bisection (Timestep too small at the strobe), so both rows count them as missing.
+`signoff sim signoff/nano_scaler.toml mismatch --corner ss_hot --samples 20 -j 2` (schematic, 24 minutes).
+19 samples were replayed. Sample 7 has no replay, because its AC at code 16 (where the offsets are read)
+fell back on ngspice's transient operating point, so both rows count it as missing. The output offset
+sigma over the 20 samples is 24.1 mV.
 
 | Sample | Output offset (mV) | I_sca (nA) | Node-a DC error | Comparator (mV) | Passes | Code | converged | Edge at the code | band_edge_error_pct |
 |---|---|---|---|---|---|---|---|---|---|
@@ -998,14 +998,15 @@ bisection (Timestep too small at the strobe), so both rows count them as missing
 | 17 | +9.4 | +82.9 | +19.8% | +2.875 | 21, 31 | 26 | 0 | 3268.2 Hz | +8.94 |
 | 18 | -9.6 | -7.6 | -8.9% | +1.625 | 29, 20 | 25 | 1 | 3363.2 Hz | +12.11 |
 | 19 | +3.8 | -72.9 | -22.4% | -2.875 | 31, 20 | 26 | 0 | 3262.4 Hz | +8.75 |
+| 20 | -3.1 | -53.8 | -13.7% | -5.609 | 31, 25 | 28 | 0 | 3342.0 Hz | +11.40 |
 
-Both rows are missed. Only 6 of the 18 replays converge, and those are exactly the samples whose node-a DC
-error stays within the 10% budget. In the other 12 one pass runs into code 31. The node-a DC error is
--3.2% on average with a sigma of 24.2%, and the scaler's DC error (sigma 80 nA, from -122 to +145 nA) makes
+Both rows are missed. Only 6 of the 19 replays converge, and those are exactly the samples whose node-a DC
+error stays within the 10% budget. In the other 13 one pass runs into code 31. The node-a DC error is
+-3.8% on average with a sigma of 23.7%, and the scaler's DC error (sigma 79 nA, from -122 to +145 nA) makes
 most of it, while the four OTAs together move it by 0.2 to 44 nA. A pass that clips at 31 leaves the mean short of the code
 the sample needs, which is why samples 2 and 13, with the largest negative errors, end 13.6% and 6.5% low.
 
-9 of the 18 edges lie within +-8%. The converged samples end +7.6 to +13.0% high (+10.0% on average), which
+9 of the 19 edges lie within +-8%. The converged samples end +7.6 to +13.0% high (+10.0% on average), which
 is the same lift that the nominal design shows at ss_hot (+8.0% at the model's code, see Results): the
 calibration sets Gaa's G at 100 mV, where it is compressed by 6%, while the edge follows the small-signal G.
 So the band edge under mismatch needs both the scaler's DC error inside its budget and a calibration that
@@ -1076,3 +1077,7 @@ from code 14 (30 units) to code 16 (24 units), which code_sweep's reversals also
   ngspice's transient operating point, and the first replay wanted every code, so it did not run. Gaa's
   table now takes the codes whose AC stood and holds the outermost ratio flat beyond them. Code 16 is still
   needed, since the offsets are read there.
+- **A comparator run stopped at the strobe.** In a first 20-sample run at ss_hot, sample 20's last bisection
+  step (0.125 mV from its trip point) stopped with Timestep too small at the strobe, which ended the sample.
+  Such a run is now made once more an eighth of the last step (0.03 mV) higher, and sample 20 then gave
+  -5.609 mV. The other samples gave the same figures in both runs.
