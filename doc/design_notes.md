@@ -1078,6 +1078,6 @@ from code 14 (30 units) to code 16 (24 units), which code_sweep's reversals also
   table now takes the codes whose AC stood and holds the outermost ratio flat beyond them. Code 16 is still
   needed, since the offsets are read there.
 - **A comparator run stopped at the strobe.** In a first 20-sample run at ss_hot, sample 20's last bisection
-  step (0.125 mV from its trip point) stopped with Timestep too small at the strobe, which ended the sample.
+  step (within a quarter millivolt of its trip point) stopped with Timestep too small at the strobe, which ended the sample.
   Such a run is now made once more an eighth of the last step (0.03 mV) higher, and sample 20 then gave
   -5.609 mV. The other samples gave the same figures in both runs.
