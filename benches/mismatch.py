@@ -28,6 +28,7 @@ SCALER_PROBED = {"xsca": ("sca_p", "sca_n")}
 # each node-a OTA with its input nets in the ladder
 NODE_A_OTAS = {"gin1": "gin", "gin2": "gin", "gaa": "gaa", "gba": "gba"}
 RAIL_CODES = (0, 31)
+CELL_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 
 
 def probed_filter():
@@ -254,7 +255,8 @@ def replay(found, supply, filter_path, comparator_mv, swept_codes):
     """The model's calibration on the sample's own node-a terms and the cells' values at the corner, then the
     sample's AC at the code it chose."""
     import response
-    parameters, _ = model.block_parameters(supply, nominal_header())
+    # the cells' OTA table at every fourth code, since Gaa's own G comes from the sample's in-place runs
+    parameters, _ = model.block_parameters(supply, nominal_header(), CELL_CODES)
     terms = node_a_terms(found)
     figures = {}
 

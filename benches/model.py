@@ -28,7 +28,7 @@ def code_lines(code, supply):
     return [f"alter vb{bit} dc = {supply if (code >> bit) & 1 else 0:g}" for bit in range(5)]
 
 
-def ota_deck(supply, header=None):
+def ota_deck(supply, header=None, codes=CODES):
     """OTA with its CMFB on the bias cell, outputs closed through 0 V sources as in ota_gm. At every code the
     small-signal G at 3 kHz, and the output current at 0 and at +-100 mV differential input."""
     lines = [
@@ -51,7 +51,7 @@ def ota_deck(supply, header=None):
         "save vcm i(vop) i(von) i(vip) i(vin) i(vpp) i(vpn)",
     ]
     half = REFERENCE_V / 2
-    for code in CODES:
+    for code in codes:
         lines += code_lines(code, supply)
         lines += ["alter vip dc = 0", "alter vin dc = 0", "op",
                   "let idiff = (i(vop) - i(von)) / 2", f'echo "i0_{code} = $&idiff"']
@@ -120,13 +120,14 @@ def values(log):
     return {name: float(number) for name, number in VALUE.findall(log)}
 
 
-def ota_parameters(found):
-    """G and compression against code, offset at code 16 and the excess phase at 3 kHz, with the port admittances."""
+def ota_parameters(found, codes=CODES):
+    """G and compression against code, offset at code 16 and the excess phase at 3 kHz, with the port admittances.
+    Codes between those run are interpolated in a straight line."""
     missing = {"i0_16", "yout_re", "yout_im", "yin_im", "ycmfb_re", "ycmfb_im", "vcm_v"} - set(found)
     if missing:
         raise fb.BenchError(f"the OTA run gave no {', '.join(sorted(missing))}")
     parameters = {}
-    for code in CODES:
+    for code in codes:
         keys = (f"g_re_{code}", f"g_im_{code}", f"ip_{code}", f"in_{code}", f"i0_{code}")
         if any(key not in found for key in keys):
             raise fb.BenchError(f"the OTA run gave no figures at code {code}")
@@ -136,6 +137,16 @@ def ota_parameters(found):
         parameters[f"ota.g.{code}"] = abs(gain)
         large_signal = (found[f"ip_{code}"] - found[f"in_{code}"]) / (2 * REFERENCE_V)
         parameters[f"ota.compression.{code}"] = large_signal / abs(gain)
+    run = sorted(codes)
+    for code in CODES:
+        if code in run:
+            continue
+        low = max(step for step in run if step < code)
+        high = min(step for step in run if step > code)
+        share = (code - low) / (high - low)
+        for name in ("g", "compression"):
+            below, above = parameters[f"ota.{name}.{low}"], parameters[f"ota.{name}.{high}"]
+            parameters[f"ota.{name}.{code}"] = below + share * (above - below)
     middle = complex(found["g_re_16"], found["g_im_16"])
     parameters["ota.offset"] = found["i0_16"] / abs(middle)
     parameters["ota.tau"] = model_fit.excess_phase_tau(middle, PROBE_HZ)
@@ -181,13 +192,13 @@ def run_model(parameter_path):
     return found
 
 
-def block_parameters(supply, header=None):
+def block_parameters(supply, header=None, codes=CODES):
     """The cells' values from the OTA and scaler runs, and vcm, without the comparator."""
-    log = fb.run("ota", ota_deck(supply, header), minutes=10)
+    log = fb.run("ota", ota_deck(supply, header, codes), minutes=10)
     if fb.FALLBACK.search(log):
         raise fb.BenchError("ota: an operating point fell back on ngspice's transient one")
     found = values(log)
-    parameters = ota_parameters(found)
+    parameters = ota_parameters(found, codes)
     for cell in ("scaler_c1", "scaler_c2"):
         parameters |= scaler_parameters(cell, supply, SCALER_CODE, header)
     parameters["bench.reference"] = REFERENCE_V
