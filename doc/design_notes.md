@@ -1229,7 +1229,9 @@ output of Gin1, Gin2, Gaa and Gba and between node a and each pin of its scaler.
 
 Every other value is the cell's, from the model bench's own block runs (OTA against code, scaler_c1 and
 scaler_c2), made again in each sample on the corner's header with the mismatch sections swapped for the
-plain ones. Nothing is kept between samples or benches. When the operating point at rest falls back on
+plain ones. In the mismatch bench the OTA run takes every fourth code (0, 4, ..., 28 and 31) and the codes
+between are a straight line, which cut a sample from about 2 minutes to 80 s at ss_hot; G is linear in code
+by design, and Gaa's own table comes from the sample anyway. Nothing is kept between samples or benches. When the operating point at rest falls back on
 ngspice's transient one, the same terms are read at the end of the 2 ms power-up transient, provided the
 output has drifted less than 0.1 mV over its last 0.5 ms.
 
