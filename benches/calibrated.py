@@ -60,9 +60,6 @@ def transient_deck(stop_us):
         "* uic: every node starts at 0 V with the supply, as at power-up",
         ".control",
         "set wr_singlescale",
-        # ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices, which cost a third of the run's
-        # time points; the logic's bridges have no analog state, so the analog step control keeps its default
-        "set xtrtol=7",
         *progress_steps(stop_us),
         f"wrdata calibration.txt {' '.join(saved)}",
         ".endc",

@@ -747,7 +747,9 @@ is run on the logic, because the flow's `make lvs` fails as installed.
   4237b72, and gave the same code (16) and band edge (-2.18%). The passes chose 14 and 17 where they had
   chosen 16 and 16, which fits node a's disturbance by the servo's limit cycle above rather than the step
   control. Edges of 200 ns on the bench clock instead of 10 ns cut a 450 us piece of the run by 13% and
-  were not taken.
+  were not taken. With the revised scaler and OTA the sign-off run at ss_cold then stopped with 'timestep
+  too small' at the strobe edge of the second pass's fourth trial (3.395 ms), so the deck is back on the
+  trtol that ngspice chooses for XSPICE devices.
 - **Supply ramp from 0 V.** With the regulated-cascode OTAs a 10 us ramp stops with 'timestep too small' near
   0.19 V of supply, with and without KLU, uic or a decoupling capacitor. A 50 us ramp with uic runs at tt, but
   still stops at ss_cold (at 0.37 V). The whole-filter benches use the 50 us ramp and release rst_n at its end.
