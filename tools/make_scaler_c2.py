@@ -25,6 +25,9 @@ def side(total, units):
     return round(x / GRID) * GRID
 
 
+BYPASS_SIDE_UM = 43.0
+
+
 def size(x):
     return f"{x:.3f}".rstrip("0").rstrip(".") + "u"
 
@@ -58,9 +61,10 @@ def main():
 
     # The mirror-1 bypass zero offsets the follower's lag, which shrinks with Cb. Area in proportion to Ceq
     # over-compensates (scaler_c2 then led by 0.11 deg at 3 kHz in the filter at tt), so it goes as Ceq^0.2.
+    # scaler_c1's own side is trimmed for node a's integrator, so scaler_c2 starts from a fixed side.
     text = re.sub(r"^(xz1\w+ \S+ \S+ cap_cmim) w=([\d.]+)u l=([\d.]+)u$",
-                  lambda m: f"{m.group(1)} w={size(round(float(m.group(2)) * scale ** 0.1 / GRID) * GRID)} "
-                            f"l={size(round(float(m.group(3)) * scale ** 0.1 / GRID) * GRID)}", text, flags=re.M)
+                  lambda m: f"{m.group(1)} w={size(round(BYPASS_SIDE_UM * scale ** 0.1 / GRID) * GRID)} "
+                            f"l={size(round(BYPASS_SIDE_UM * scale ** 0.1 / GRID) * GRID)}", text, flags=re.M)
 
     text = re.sub(r"= 338\.7 pF between", "= 232.7 pF between", text)
     text = re.sub(r"base capacitor, [\d.]+ pF", f"base capacitor, {cb_c2 * 1e12:.2f} pF", text)
