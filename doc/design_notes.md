@@ -330,6 +330,14 @@ calibrates but misses scaler_saturation, fvf_loop_gain and the common-mode curre
   example a drop carried by a current set from a V_GS. Note that a lower vcm at the hot corners lowers the
   OTAs' floor_error_na (154 to 5.7 nA at ss_hot).
 
+- **Integrator phase with the merged OTA.** In the sign-off run before this change (schematic, revised scaler
+  and the OTA with its 1.08 V output window) node a's integrator read 0.118 deg at ss_cold and 0.105 deg at
+  ff_hot. The mirror-1 bypass caps of scaler_c1 at 47 um instead of 43 um moved node a by about -0.1 deg and
+  took node c to -0.130 deg at ss_hot. At 44.5 um inplace gives 0.078, 0.076, 0.038 and 0.006 deg at node a
+  and 0.029, 0.006, -0.026 and -0.056 deg at node c (ss_cold, ff_hot, tt, ss_hot), and scaler_ac's band
+  top rises to 39.3 kHz at tt and 56.9 kHz at ff_hot. scaler_c2 keeps its bypass, since make_scaler_c2.py
+  now sizes it from a fixed 43 um side; node b stays at -0.042 deg at tt.
+
 ## OTA, CMFB and bias
 
 - **Master replica of MR alone.** The first replica forced equal group currents with the target current injected
