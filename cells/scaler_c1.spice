@@ -55,15 +55,19 @@ xrs2 s2 vss vss rppd w=0.5u l=40u
 xpw vtar vtar vdd vdd sg13_lv_pmos w=1u l=10u
 xnw vtar vbn vss vss sg13_lv_nmos w=0.5u l=16u
 * weak diode, about I_S/8
-xpst vsx vtar hr hr sg13_lv_pmos w=1.1u l=1u
+xpst vsx vtar hrst hr sg13_lv_pmos w=1.1u l=1u
 * In its own well, so hr settles V_SG(xpw) - V_SG(xpst) below vdd. The thresholds cancel, and the rest
 * grows with temperature as the V_SDsat of MY does.
+xrst hr hrst vss rppd w=0.5u l=1000u
+* 500 kOhm limits xpst to about 0.13 uA while hr overshoots at power-up, so vsx overshoots its operating
+* point less and xnm's 4.4 nA has less to walk back. At 4.4 nA it drops 2 mV.
 xnm vsx vbn vss vss sg13_lv_nmos w=0.5u l=384u
 * about 4.4 nA, the current xpst settles at, low so the servo crosses over below the replica's pole
 * near 18 kHz
-xpref vsh vsx vdd vdd sg13_lv_pmos w=0.5u l=32u
-xrvs vsh vss vss rppd w=0.5u l=4000u
-* vsh is a resistor's drop, because no transistor at vsh's 0.13 V keeps its V_DSsat at ff_hot
+xpref vsh vsx vdd vdd sg13_lv_pmos w=2u l=32u
+xrvs vsh vss vss rppd w=0.5u l=1000u
+* vsh is a resistor's drop, because no transistor at vsh's 0.13 V keeps its V_DSsat at ff_hot. 500 kOhm
+* at 0.38 uA (tt) keeps vsh's pole well above the servo's crossover and its delay at power-up short.
 xnm3 ret1 vbn vss vss sg13_lv_nmos w=0.5u l=384u
 xpr1 ret1 ret1 vdd vdd sg13_lv_pmos w=1u l=8u
 xpr2 hr ret1 vdd vdd sg13_lv_pmos w=1u l=8u

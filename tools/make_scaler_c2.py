@@ -16,6 +16,7 @@ UNITS = 6
 AREA = 1.5e-3   # pF per square um, cap_cmim
 EDGE = 40e-6    # pF per um of perimeter
 GRID = 0.005    # um
+BYPASS_SIDE_C1 = 43.0   # um, scaler_c1 schematic before layout
 
 
 def side(total, units):
@@ -58,9 +59,10 @@ def main():
 
     # The mirror-1 bypass zero offsets the follower's lag, which shrinks with Cb. Area in proportion to Ceq
     # over-compensates (scaler_c2 then led by 0.11 deg at 3 kHz in the filter at tt), so it goes as Ceq^0.2.
-    text = re.sub(r"^(xz1\w+ \S+ \S+ cap_cmim) w=([\d.]+)u l=([\d.]+)u$",
-                  lambda m: f"{m.group(1)} w={size(round(float(m.group(2)) * scale ** 0.1 / GRID) * GRID)} "
-                            f"l={size(round(float(m.group(3)) * scale ** 0.1 / GRID) * GRID)}", text, flags=re.M)
+    # It is scaled from the schematic side of scaler_c1's bypass and not from the netlist, because scaler_c1's
+    # bypass is tuned against its extracted wiring, which scaler_c2 does not have.
+    bypass_side = size(round(BYPASS_SIDE_C1 * scale ** 0.1 / GRID) * GRID)
+    text = re.sub(r"^(xz1\w+ \S+ \S+ cap_cmim) w=\S+ l=\S+$", rf"\1 w={bypass_side} l={bypass_side}", text, flags=re.M)
 
     text = re.sub(r"= 338\.7 pF between", "= 232.7 pF between", text)
     text = re.sub(r"base capacitor, [\d.]+ pF", f"base capacitor, {cb_c2 * 1e12:.2f} pF", text)
