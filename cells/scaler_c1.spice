@@ -166,14 +166,14 @@ xr1a vdd deg1a vss rppd w=0.5u l=500u
 * gm*R near 1.7, the drop small enough that M3 keeps its V_DS at ss_hot
 xp1aa in2a in1a deg1aa vdd sg13_lv_pmos w=2u l=1u
 xr1aa vdd deg1aa vss rppd w=0.5u l=500u
-xz1aa vdd deg1aa cap_cmim w=43u l=43u
+xz1aa vdd deg1aa cap_cmim w=47.5u l=47.5u
 xp1ab in2a in1a deg1ab vdd sg13_lv_pmos w=2u l=1u
 xr1ab vdd deg1ab vss rppd w=0.5u l=500u
-xz1ab vdd deg1ab cap_cmim w=43u l=43u
+xz1ab vdd deg1ab cap_cmim w=47.5u l=47.5u
 xp1ac ncm in1a deg1ac vdd sg13_lv_pmos w=2u l=1u
 xr1ac vdd deg1ac vss rppd w=0.5u l=500u
 * one unit into the shared sink reference
-* the bypass caps (2.8 pF) place a zero near 230 kHz that offsets the follower's lag at 20 kHz
+* the bypass caps (3.4 pF) place a zero near 190 kHz that offsets the follower's lag and the drawn wiring's
 
 * mirror 2 a, gain 2
 xn2a in2a in2a deg2a vss sg13_lv_nmos w=2u l=2u
@@ -233,14 +233,14 @@ xr1b vdd deg1b vss rppd w=0.5u l=500u
 * gm*R near 1.7, the drop small enough that M3 keeps its V_DS at ss_hot
 xp1ba in2b in1b deg1ba vdd sg13_lv_pmos w=2u l=1u
 xr1ba vdd deg1ba vss rppd w=0.5u l=500u
-xz1ba vdd deg1ba cap_cmim w=43u l=43u
+xz1ba vdd deg1ba cap_cmim w=47.5u l=47.5u
 xp1bb in2b in1b deg1bb vdd sg13_lv_pmos w=2u l=1u
 xr1bb vdd deg1bb vss rppd w=0.5u l=500u
-xz1bb vdd deg1bb cap_cmim w=43u l=43u
+xz1bb vdd deg1bb cap_cmim w=47.5u l=47.5u
 xp1bc ncm in1b deg1bc vdd sg13_lv_pmos w=2u l=1u
 xr1bc vdd deg1bc vss rppd w=0.5u l=500u
 * one unit into the shared sink reference
-* the bypass caps (2.8 pF) place a zero near 230 kHz that offsets the follower's lag at 20 kHz
+* the bypass caps (3.4 pF) place a zero near 190 kHz that offsets the follower's lag and the drawn wiring's
 
 * mirror 2 b, gain 2
 xn2b in2b in2b deg2b vss sg13_lv_nmos w=2u l=2u

@@ -16,7 +16,7 @@ UNITS = 6
 AREA = 1.5e-3   # pF per square um, cap_cmim
 EDGE = 40e-6    # pF per um of perimeter
 GRID = 0.005    # um
-BYPASS_SIDE_C1 = 43.0   # um, scaler_c1 schematic before layout
+BYPASS_SIDE_C1 = 43.0   # um, side of scaler_c1's bypass units when scaler_c2 was tuned
 
 
 def side(total, units):
@@ -63,6 +63,10 @@ def main():
     # bypass is tuned against its extracted wiring, which scaler_c2 does not have.
     bypass_side = size(round(BYPASS_SIDE_C1 * scale ** 0.1 / GRID) * GRID)
     text = re.sub(r"^(xz1\w+ \S+ \S+ cap_cmim) w=\S+ l=\S+$", rf"\1 w={bypass_side} l={bypass_side}", text, flags=re.M)
+    side_um = float(bypass_side[:-1])
+    bypass_pf = AREA * side_um**2 + 4 * EDGE * side_um
+    text = re.sub(r"the bypass caps \([\d.]+ pF\) place .*$", f"the bypass caps ({bypass_pf:.1f} pF) offset the follower's lag",
+                  text, flags=re.M)
 
     text = re.sub(r"= 338\.7 pF between", "= 232.7 pF between", text)
     text = re.sub(r"base capacitor, [\d.]+ pF", f"base capacitor, {cb_c2 * 1e12:.2f} pF", text)
