@@ -1139,7 +1139,7 @@ which does not move the operating point):
 | fvf_loop margin (deg) | 50.8 | 49.1 | 52.8 | 48.0 |
 | fvf_loop gain at 3 kHz (dB) | 30.42 | 29.51 | 30.98 | 32.58 |
 | scaler_step ring_ratio, collapsed | 6.1e-6, 0 | 6.0e-6, 0 | 4.0e-5, 0 | 2.1e-5, 0 |
-| scaler_powerup (mV) | 0.0005 | not run | 0.0028 | 0.0012 |
+| scaler_powerup (mV) | 0.0005 | no figure (the ramp stops at 27 us, timestep too small) | 0.0028 | 0.0012 |
 
 fvf_loop_gain at ss_cold was missed before as well (29.72 dB), and falls by 0.2 dB.
 
@@ -1153,7 +1153,7 @@ schematic) reads +0.0137 deg at tt before and after the change.
 | --- | --- | --- | --- | --- |
 | inplace integrator a, b, c (deg) | 0.036, -0.041, -0.028 | 0.086, -0.012, 0.037 | 0.070, -0.015, 0.000 | -0.004, -0.029, -0.066 |
 | inplace node a phase (deg), ladder model error | +0.016, 0.095% | -0.051, 0.232% | -0.012, 0.316% | +0.058, 0.264% |
-| scaler_powerup (mV) | 0.0005 | not run | 0.0036 | 0.0059 |
+| scaler_powerup (mV) | 0.0005 | 0.196 | 0.0036 | 0.0059 |
 | scaler_ac band (Hz), Ceq error | 29.4 to 35.5k, +3.22% | 46 to 20.8k, +12.3% (rest) | 187 to 51.1k, -6.69% | 136 to 35.9k, +11.1% (rest) |
 | scaler_op worst margin, codes 0, 16, 31 (mV) | 53.8 (xp3b) | 51.0 (xnob) | 52.6 (xnoca) | 67.5 (xp3ao) |
 | code_sweep band edge, code 0 to 31 (Hz), reversals | 1524 to 4180, 0 | 1190 to 3297, 0 | 1942 to 5286, 0 | 1303 to 3858, 0 |
@@ -1164,7 +1164,7 @@ stops on scaler_ac's offset runs (-95.1 and -87.2 deg near 3 kHz), as on the sch
 is read from the rest run alone. fvf_loop gives no figure on the extracted cell, because its loop copy
 moves the gates of xm2a and xm4a by name and the extracted netlist names its devices by number, so the
 break never happens and the copy's gate node floats. The calibrated bench has not been run on the final
-extracted cell yet, and neither has scaler_powerup at ss_cold.
+extracted cell yet.
 
 The larger bypass over-compensates the schematic, which now leads where the drawn cell lagged. inplace on
 the schematic gives 0.097 deg at tt, 0.049 deg at ss_cold, 0.056 deg at ff_hot and 0.143 deg at ss_hot
