@@ -1088,6 +1088,105 @@ the servo off its operating point. The models configuration therefore still simu
   gateb and srcb had risers about 100 um longer than half a's (drnb 57 fF against drna 42 fF). Fix: M2:M4 of
   half a hangs from channel 1 and both front ends share channel 2.
 
+### The drawn cell in the filter, power-up and phase
+
+The final cell drawn as above powered up too late in the filter and lagged at node a. Two changes of
+scaler_c1 fix both on the extracted cell (signoff sim with the layout key, bias on its schematic). They are
+kept out of cells/scaler_c1.spice (git history, the merged branch "drawn", commits 761d7be and 571bfc3):
+with them the schematic's scaler_powerup at ss_cold stops with 'timestep too small' during the ramp, the
+schematic misses integrator_phase at ss_hot (below), fvf_loop gives no figure on the extracted cell, and the
+calibrated bench has not been run on the drawn cell. The models configuration therefore stays on the
+schematic, with the servo above and a 44.5 um bypass sized on the schematic.
+
+| Device | Before | Now | Why |
+| --- | --- | --- | --- |
+| xrvs | 0.5/4000 um (2 MOhm) | 0.5/1000 um (500 kOhm) | vsh's pole four times higher at the same gain |
+| xpref | 0.5/32 um | 2/32 um | vsh keeps its voltage on the smaller xrvs |
+| xrst (new) | | 0.5/1000 um (500 kOhm) in xpst's source | limits xpst to about 0.13 uA at power-up |
+| xz1aa, xz1ab, xz1ba, xz1bb | 43 um (2.8 pF) | 47.5 um (3.4 pF) | lead for the drawn wiring's lag at 3 kHz |
+
+With them the drawing stays DRC and LVS clean and measures 398,690 um2, most of the growth in the row of the
+bypass units.
+
+scaler_c2 is not drawn, so tools/make_scaler_c2.py sizes its bypass from scaler_c1's former 43 um side and
+its units stay at 41.415 um. It takes the servo change with the rest of the netlist.
+
+**Power-up.** In one scaler_powerup run at tt on the old drawn cell, the drawn scalers and the schematic's
+scaler_c2 went through the same cycle. During the ramp hr sits near 1.16 V while gr is held at the rail by
+the shift sinks, and xpst lifts vsx (xsca 0.655 V, scaler_c2 0.621 V, against 0.510 V at the operating
+point). Once vsh has fallen, hr collapses to about 0.55 V, and xnm walks vsx back at about 0.26 V/ms. hr
+returns only when vsx is within about 25 mV of its operating point. The cap node behind xrz (vsxc) peaked
+at 0.586 V in xsca and 0.545 V in scaler_c2, so the extra 40 mV cost about 150 us, and scaler_c2 itself was
+within 5 mV only 150 us after the ramp. The drawn cell's extra delay comes from the wiring of vsh (329 fF,
+106 fF of it to vbp, against about 1 pF of shift-sink gates), hr (271 fF) and gr (380 fF). With the wiring
+of vsh alone cleared from the extracted netlist, the bench read 1.40 mV at tt, and with that of hr and gr
+cleared 0.05 mV. The margin was small on the schematic as well, so we cut the servo's delay and the
+overshoot instead of the wiring.
+
+Each row below changes the extracted netlist at tt (scaler_powerup, old cell otherwise). The time is when
+xsca's hr comes within 5 mV of its final value, after the end of the ramp.
+
+| Change | powerup_error_mv | hr settled (us) |
+| --- | --- | --- |
+| none | 232.39 | more than 250 |
+| xrvs and xpref at half and twice | 0.27 | 223 |
+| xrvs and xpref at a quarter and four times | 0.006 | 190 |
+| the same with 500 kOhm in xpst's source | 0.0004 | 157 |
+| the same with 1 MOhm in xpst's source | 0.005 | 185 (hr's target up 6 mV) |
+
+With 500 kOhm in its source xpst lifts vsx at about 6 mV/us, so vsxc peaks 19 mV above its operating
+point. The resistor drops 2 mV at xpst's 4.4 nA, and hr's target moves up by 2.3 mV at tt.
+
+The servo stays as stable as it was. With the scaler alone on the bias cell (schematic), a 50 nA kick of
+2 us into vsx takes hr 56 mV down at tt and 27 mV down at ss_hot. hr's ring then halves about every 50 us
+at tt (6.9, 3.3 and 1.7 mV peak to peak over the three 50 us windows from 50 us after the kick, against
+8.1, 4.3 and 2.2 mV with the old servo) and dies out faster at ss_hot (0.4 mV in the last window). At
+ff_hot, with the old servo as with the new one, hr keeps ringing by 7 to 8 mV with a 20 us period after
+the kick while vsx stays still, so that ring is not the servo's and is still open. At ss_cold the kick
+tips both servos into the power-up cycle above (hr falls to 0.37 V and is still recovering 150 us later).
+
+The schematic's rows with the final cell (scaler_op and scaler_powerup were run before the bypass change,
+which does not move the operating point):
+
+| Bench (schematic) | tt | ss_cold | ff_hot | ss_hot |
+| --- | --- | --- | --- | --- |
+| scaler_op worst margin, codes 0, 16, 31 (mV) | 53.8 (xp3a) | 50.9 | 52.6 | 67.5 |
+| fvf_loop margin (deg) | 50.8 | 49.1 | 52.8 | 48.0 |
+| fvf_loop gain at 3 kHz (dB) | 30.42 | 29.51 | 30.98 | 32.58 |
+| scaler_step ring_ratio, collapsed | 6.1e-6, 0 | 6.0e-6, 0 | 4.0e-5, 0 | 2.1e-5, 0 |
+| scaler_powerup (mV) | 0.0005 | no figure (the ramp stops at 27 us, timestep too small) | 0.0028 | 0.0012 |
+
+fvf_loop_gain at ss_cold was missed before as well (29.72 dB), and falls by 0.2 dB.
+
+**Integrator phase.** The drawn cell's wiring lags node a by about 0.07 deg at 3 kHz (inplace, tt, node a
+at -0.092 deg, integrator a 0.144 deg). The mirror-1 bypass sets a zero that offsets the follower's lag,
+and a larger bypass gives lead in proportion to its area (about 0.5 deg per doubling of the area at tt).
+46 um gave 0.073 deg at tt. 47.5 um gives the figures below on the extracted cell. Node b (scaler_c2 on its
+schematic) reads +0.0137 deg at tt before and after the change.
+
+| Bench (extracted cell) | tt | ss_cold | ff_hot | ss_hot |
+| --- | --- | --- | --- | --- |
+| inplace integrator a, b, c (deg) | 0.036, -0.041, -0.028 | 0.086, -0.012, 0.037 | 0.070, -0.015, 0.000 | -0.004, -0.029, -0.066 |
+| inplace node a phase (deg), ladder model error | +0.016, 0.095% | -0.051, 0.232% | -0.012, 0.316% | +0.058, 0.264% |
+| scaler_powerup (mV) | 0.0005 | 0.196 | 0.0036 | 0.0059 |
+| scaler_ac band (Hz), Ceq error | 29.4 to 35.5k, +3.22% | 46 to 20.8k, +12.3% (rest) | 187 to 51.1k, -6.69% | 136 to 35.9k, +11.1% (rest) |
+| scaler_op worst margin, codes 0, 16, 31 (mV) | 53.8 (xp3b) | 51.0 (xnob) | 52.6 (xnoca) | 67.5 (xp3ao) |
+| code_sweep band edge, code 0 to 31 (Hz), reversals | 1524 to 4180, 0 | 1190 to 3297, 0 | 1942 to 5286, 0 | 1303 to 3858, 0 |
+| code_sweep band edge at code 16 (Hz) | 2869 | 2263 | 3629 | 2582 |
+
+Every operating point above converged without the transient fallback. At ss_cold and ss_hot tools/ceq.py
+stops on scaler_ac's offset runs (-95.1 and -87.2 deg near 3 kHz), as on the schematic, so the rest band
+is read from the rest run alone. fvf_loop gives no figure on the extracted cell, because its loop copy
+moves the gates of xm2a and xm4a by name and the extracted netlist names its devices by number, so the
+break never happens and the copy's gate node floats. The calibrated bench has not been run on the final
+extracted cell yet.
+
+The larger bypass over-compensates the schematic, which now leads where the drawn cell lagged. inplace on
+the schematic gives 0.097 deg at tt, 0.049 deg at ss_cold, 0.056 deg at ff_hot and 0.143 deg at ss_hot
+(integrator c at -0.143 deg), so the integrator_phase row is missed on the schematic at ss_hot. No single
+bypass meets the row on both: the drawn cell at ss_cold needs about 47 um, and the schematic at ss_hot
+allows about 45 um. Sized for the drawn cell, the bypass is the one to take once the drawn cell's other benches run.
+
 ## Model
 
 The real-number model in model/ holds the ladder as its equations, with every value taken from block runs of
