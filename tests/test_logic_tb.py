@@ -24,7 +24,7 @@ def test_clean_logic_passes_every_check(tmp_path):
 
 def test_truncated_mean_is_caught(tmp_path):
     copy = tmp_path / "copy"
-    for name in ("rtl/cal_sar.sv", "tests/logic/logic_tb.sv", "benches/logic_tb.py"):
+    for name in ("rtl/cal_sar.sv", "tests/logic/logic_tb.sv", "benches/logic_tb.py", "benches/icarus.py"):
         (copy / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, copy / name)
     patch = ROOT / "tests" / "faults" / "cal_sar_mean_truncated.patch"

@@ -26,21 +26,14 @@ def need(path):
     return path
 
 
-def rows_of(config):
-    """Every [[spec]] row of the configuration and the files it includes, in order."""
+def tables_of(config, key):
+    """Every [[key]] table of the configuration and the files it includes, in order."""
     data = tomllib.loads(config.read_text())
-    rows = []
-    for name in [data.get("include")] if isinstance(data.get("include"), str) else data.get("include", []):
-        rows += rows_of(ROOT / name)
-    return rows + data.get("spec", [])
-
-
-def corners_of(config):
-    data = tomllib.loads(config.read_text())
+    included = data.get("include", [])
     found = []
-    for name in [data.get("include")] if isinstance(data.get("include"), str) else data.get("include", []):
-        found += corners_of(ROOT / name)
-    return found + data.get("corner", [])
+    for name in [included] if isinstance(included, str) else included:
+        found += tables_of(ROOT / name, key)
+    return found + data.get(key, [])
 
 
 def values_of(run):
@@ -226,8 +219,8 @@ def main():
     template = (ROOT / "doc" / "datasheet.md.in").read_text()
     text = template.format(
         run=name,
-        corners=corner_table(corners_of(config)),
-        electrical=electrical_table(rows_of(config), values),
+        corners=corner_table(tables_of(config, "corner")),
+        electrical=electrical_table(tables_of(config, "spec"), values),
         ac_plot=plots[0].relative_to(args.out.parent), calibration_plot=plots[1].relative_to(args.out.parent),
         scaler_plot=plots[2].relative_to(args.out.parent), offset_plot=plots[3].relative_to(args.out.parent))
     args.out.write_text(text)
