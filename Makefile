@@ -86,3 +86,10 @@ build/model/nano_scaler_model.vvp: $(MODEL_SOURCES)
 
 datasheet:
 	$(PYTHON_EXE) tools/datasheet.py
+
+# The model's calibration over 32 steps of node a's DC error at each corner, on the parameters of the last
+# sign-off run's model bench: rewrites doc/model_sweep.md
+.PHONY: model-sweep
+
+model-sweep:
+	python3 tools/model_sweep.py
