@@ -36,7 +36,7 @@ def test_a_quoted_where_is_read():
 
 
 def test_a_row_without_values_is_not_measured():
-    assert "not measured" in table()[5]
+    assert "no figure at every corner" in table()[5]
 
 
 def test_a_missing_run_fails(tmp_path):

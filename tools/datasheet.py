@@ -86,7 +86,8 @@ def electrical_table(rows, values):
         measured = values.get(row["name"], [])
         unit = row.get("unit", "")
         if not measured:
-            lines.append(f"| {row['about']} | {limit_text(row)} | {unit} | | | not measured | |")
+            lines.append(f"| {row['about']} | {limit_text(row)} | {unit} | | | no figure at every corner "
+                         f"(signoff/pending) | |")
             continue
         typical = next((f"{value:.4g}" for where, value, _, _ in measured if where == "tt"), "")
         where, value, _, netlist = worst(row, measured)

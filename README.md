@@ -17,44 +17,59 @@ the gm of every OTA through a 5-bit DAC so that the band edge holds over process
 
 ## Results
 
-All figures come from the schematic, from the CI run (`.ci/run`, `signoff run signoff/nano_scaler.toml`) on
-commit 4237b72, whose cells are those of this commit. scaler_c1 is drawn and passes DRC and LVS
-(signoff/scaler_c1.toml), but the filter's rows still simulate its schematic. The figures of the extracted
-cell, where they are known, are in signoff/pending and doc/design_notes.md. Rows not met are listed with their
-reasons in signoff/pending.
+All figures come from the CI run (`.ci/run`, `signoff run` on each configuration) on commit 299a33d, on the
+schematic unless a row says otherwise. scaler_c1 is drawn and passes DRC and LVS (signoff/scaler_c1.toml), but
+the filter's rows still simulate its schematic: on the extracted cell its servo reaches its operating point too
+late after the power-up ramp (signoff/pending, scaler-extracted). Rows not met are listed with their reasons in
+signoff/pending. The [datasheet](doc/datasheet.md) gives every row's typical and worst value from the same run.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Band edge after calibration (tt) | within +-5% | -2.18% (code 16 in both passes) | | met |
-| Band edge after calibration, every corner | within +-5% | -2.18% | -8.13% at ss_hot (code 20); ff_hot -5.70%, ss_cold +4.19% | missed |
-| Untrimmed band edge (code 16), reported | | 2935 Hz | 2326 Hz at ss_cold, 3715 Hz at ff_hot | |
-| Passband ripple | at most 1 dB | 0.51 dB | 0.51 dB at tt | met |
-| Attenuation at 12 kHz | at least 30 dB | 39.4 dB | 37.9 dB at ss_cold | met |
-| THD, 50 mV peak differential at 1 kHz | at most 1.5% | 0.35% (code 17) | 0.89% at ss_hot, no figure at ss_cold | open |
-| Supply current, calibration idle | at most 150 uA | 134.4 uA | (tt only) | met |
-| OTA gm at code 0 against code 16 | at most -40% | -47.8% | -47.4% at ff_hot | met |
-| OTA gm at code 31 against code 16 | at least +40% | +46.7% | +46.4% at ff_hot | met |
-| CMFB loop phase margin | at least 45 deg | 62.5 deg | 59.7 deg at ff_hot | met |
-| FVF loop phase margin (bias cell) | at least 45 deg | 53.8 deg | 50.9 deg at ss_hot | met |
-| Bias start-up, worse of 10 us and 10 ms ramps | at most 100 us | 25.2 us | 26.6 us at ff_hot | met |
-| Scaler 1-degree band, low end | at most 300 Hz | 111 Hz | no figure at ss_cold, ff_hot, ss_hot (offset runs) | open |
-| Scaler 1-degree band, high end | at least 20 kHz | 46.0 kHz | as above | open |
-| Scaler multiplier (Ceq less Cd) against 8*Cb | within +-15% | +0.98% | as above | open |
-| Output offset sigma, 20 samples at ss_hot | below 10 mV | | 24.1 mV | missed |
-| Input-referred noise, 100 Hz to 3 kHz (stretch) | at most 100 uVrms | 287 uVrms | 343 uVrms at ss_hot | missed |
-| Own: follower loop gain at 3 kHz | at least 30 dB | 33.1 dB | 29.2 dB at ff_hot | missed |
-| Own: worst scaler device saturation margin | at least 50 mV | 22.2 mV | -6.0 mV at ff_hot | missed |
+| Band edge after calibration (tt) | within +-5% | +1.47% (code 18 in both passes) | | met |
+| Band edge after calibration, every corner | within +-5% | +1.47% | +0.67% at ss_cold (code 27), -0.24% at ff_hot (10), -0.17% at ss_hot (21) | met |
+| Untrimmed band edge (code 16), reported | | 2873 Hz | 2265 Hz at ss_cold, 3634 Hz at ff_hot | |
+| Passband ripple | at most 1 dB | 0.50 dB | 0.50 dB at ss_hot | met |
+| Attenuation at 12 kHz | at least 30 dB | 38.4 dB | 38.4 dB at tt | met |
+| THD, 50 mV peak differential at 1 kHz | at most 1.5% | 0.41% (code 17) | 0.64% at ss_cold (code 27) | met |
+| Supply current, calibration idle | at most 150 uA | 138.2 uA | (tt only) | met |
+| OTA gm at code 0 against code 16 | at most -40% | -46.8% | -46.3% at ff_hot | met |
+| OTA gm at code 31 against code 16 | at least +40% | +45.7% | +45.5% at ff_hot | met |
+| CMFB loop phase margin | at least 45 deg | 65.0 deg | 61.8 deg at ff_hot | met |
+| FVF loop phase margin (bias cell) | at least 45 deg | 50.7 deg | 47.8 deg at ss_hot | met |
+| Bias start-up, worse of 10 us and 10 ms ramps | at most 100 us | 26.5 us | 26.8 us at ss_cold | met |
+| Scaler 1-degree band, low end | at most 300 Hz | 31 Hz | no figure at ss_cold and ss_hot (+-210 mV offset runs); 189 Hz at ff_hot | open |
+| Scaler 1-degree band, high end | at least 20 kHz | 39.3 kHz | as above; 56.9 kHz at ff_hot | open |
+| Scaler multiplier (Ceq less Cd) against 8*Cb | within +-15% | +2.86% | as above; -7.06% at ff_hot | open |
+| Output offset sigma, 20 samples at ss_hot | below 10 mV | | 18.3 mV | missed |
+| Band edge with calibration replayed by the model, 20 samples at ss_hot | within +-8% | | -6.28% (sample 3) | met |
+| Calibration replay converges, 20 samples at ss_hot | every sample | | 15 of 20 | missed |
+| Model band edge against the transistors at the same code | within +-3% | +0.07% | +0.10% at ff_hot | met |
+| Input-referred noise, 100 Hz to 3 kHz (stretch) | at most 100 uVrms | 295 uVrms | 328 uVrms at ff_hot | missed |
+| Logic bench failed checks (Icarus, RTL) | none | 0 | (no corners) | met |
+| Reset test: output bits unknown after reset (Icarus, RTL) | none | 0 | (no corners) | met |
+| Routed cal_sar: DRC violations, router and kit deck (routed layout) | none | 0 | (no corners) | met |
+| Routed cal_sar: worst setup slack, slow and fast, 5% derate (routed layout) | at least 0 | | 998.17 ns | met |
+| Routed cal_sar: worst hold slack, slow and fast, 5% derate (routed layout) | at least 0 | | 0.127 ns | met |
+| Own: follower loop gain at 3 kHz | at least 30 dB | 30.5 dB | 29.7 dB at ss_cold | missed |
+| Own: worst scaler device saturation margin | at least 50 mV | 55.7 mV | 51.0 mV at ss_cold | met |
+| Own: scaler nodes after the power-up ramp against the operating point | at most 5 mV | 0.0004 mV | 0.42 mV at ss_cold | met |
 | Own: band edge reversals against code | none | 0 | 0 | met |
-| Own: integrator excess phase at 3 kHz | at most 0.1 deg | 0.068 deg | 0.091 deg at ff_hot | met |
-| Own: ladder model of the parts in place against AC | at most 0.5% | 0.19% | 0.42% at ss_hot | met |
-| Own: node a common mode at the strobe | at most 5 mV | 25.2 mV | 86.0 mV at ss_hot | missed |
-| Own: OTA output resistance | at least 125 MOhm | 1062 MOhm | 529 MOhm at ss_hot | met |
-| Own: drawn scaler_c1 area (signoff/scaler_c1.toml) | below 225,500 um2 | 291,512 um2 (layout) | | missed |
-| Model band edge, calibration replay, logic bench, reset test, flow | | | | not built yet |
+| Own: integrator excess phase at 3 kHz | at most 0.1 deg | 0.042 deg | 0.078 deg at ss_cold | met |
+| Own: ladder model of the parts in place against AC | at most 0.5% | 0.10% | 0.32% at ff_hot | met |
+| Own: node a common mode at the strobe | at most 5 mV | 0.73 mV | 3.98 mV at ss_cold | met |
+| Own: OTA output resistance | at least 125 MOhm | 1303 MOhm | 780 MOhm at ss_hot | met |
+| Own: the model's calibration at the corner converges | every corner | yes | yes | met |
+| Own: drawn scaler_c1 area (signoff/scaler_c1.toml, layout) | below 225,500 um2 | 390,454 um2 | | missed |
 
-CI took 32.4 minutes on 8 cores (166 CPU-minutes, commit 4237b72). The calibrated bench took 20 to 31
-minutes a corner in that run. A run held to 2 cores was not made; 166 CPU-minutes put it at 83 minutes or
-more, near the 90-minute limit.
+Faults: the truncated mean of cal_sar (logic_bench), bit 4 of the DAC drawn with half its units
+(model_converged) and a dummy's source left on its device's net in the layout (LVS) are caught. The single-unit
+mirror 2 of scaler_c1 is not, because scaler_ceq_error has no figure at ss_cold and ss_hot on the clean design.
+
+CI took 27.4 minutes on 6 cores (`taskset -c 2-7`, commit 299a33d), while a run held to 2 cores (`taskset -c
+0,1`) used the other two. The calibrated bench took 19.8 to 20.1 minutes a corner, and the benches used 133
+CPU-minutes in all. The run held to 2 cores, on commit 5479050 with the same benches, took 74.5 minutes (spec
+68.4 minutes, faults 4.9 minutes). Its verdict failed only on the DAC fault's row name, which 299a33d
+corrects. No run on all 8 cores alone was made.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. Every figure that is not met yet,
 and every part not built yet, is listed with its reason in [signoff/pending](signoff/pending), which CI prints.
@@ -82,7 +97,9 @@ to DRC, LVS and its own rows.
 The calibration logic has its own targets, which sign-off also runs: `make logic-reset` is the reset test of
 cal_sar in Icarus, and `make flow` takes cal_sar through the stock ORFS flow on sg13g2_stdcell and the kit's
 DRC deck and prints the slack at the slow and fast corners (about 4 minutes). `make model` compiles the
-real-number model of the filter (model/), whose parameters benches/model.py measures at each corner.
+real-number model of the filter (model/), whose parameters benches/model.py measures at each corner, and
+`make model-sweep` replays the model's calibration over 32 steps of node a's DC error on the last sign-off
+run's parameters and rewrites [doc/model_sweep.md](doc/model_sweep.md).
 
 `make datasheet` rewrites [doc/datasheet.md](doc/datasheet.md) and its plots from the last sign-off run in
 build/signoff/nano_scaler (tools/datasheet.py, with the template doc/datasheet.md.in).

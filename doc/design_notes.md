@@ -1322,6 +1322,15 @@ under the swing).
   keywords. The complex arithmetic is therefore a pair of tasks on two reals, imported from a package,
   and the sweep that finds the band edge is a task.
 
+### Calibration against node a's DC error
+
+`make model-sweep` (doc/model_sweep.md, parameters of the CI run on commit 299a33d, schematic) replays the
+model's calibration with node a's DC error stepped from -0.5 to +0.5 of G16*Vref. Both passes stay off the
+rails within +-0.34 of G16*Vref at tt, +-0.27 at ff_hot and ss_hot, and only +-0.05 at ss_cold, where the
+nominal code (27 in the transistor calibration) already sits near the top of the range. The mismatch
+bench's replay reads node a's DC error from -39 to +44% of G*Vref at ss_hot, so the clipped passes there are
+expected until the scaler's DC error meets its budget.
+
 ### Replay of calibration in the mismatch bench
 
 The mismatch bench lets cal_sar calibrate each sample again in the model, on the sample's own node-a terms,
