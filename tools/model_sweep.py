@@ -11,11 +11,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import model_params  # noqa: E402
-
-SOURCES = [ROOT / "model" / f"{name}.sv" for name in
-           ("parameters", "complex_math", "ota", "scaler", "comparator", "nano_scaler_model")] + [ROOT / "rtl" / "cal_sar.sv"]
+from model import SOURCES  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot")
 STEPS = 32
 SPAN = 0.5
