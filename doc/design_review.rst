@@ -249,3 +249,9 @@ corner; signoff/pending then lists the row.
      - inplace, scaler_ac and scaler_powerup on the extracted scaler_c1 (scratch configuration with its layout
        key), tt; signoff/scaler_c1.toml (DRC, LVS, scaler_c1_area); make layout-check (LU.b and wide-metal
        spacing, tests/test_kit_rules.py)
+   * - D-2
+     - With the drawn scaler_c1 in the filter, calibration at ss_cold ends outside the +-5% band-edge limit
+       and nodes a and c oscillate in common mode.
+     - Blocks band_edge and cmfb_phase_margin on the drawn cell
+     - Open.
+     - No CI run; signoff/pending (scaler-extracted)

@@ -5,7 +5,8 @@ sub-GHz receiver, on IHP SG13G2 sg13_lv devices at 1.2 V. Its response is a 0.5 
 -0.5 dB band edge at 3 kHz. The ladder capacitors are flipped-voltage-follower symmetrical floating impedance
 scalers (FVF-SFIS): each is a small cap_cmim base capacitor multiplied by eight through a chain of three current
 mirrors. At power-up a calibration (StrongARM comparator and a SystemVerilog successive approximation) trims
-the gm of every OTA through a 5-bit DAC so that the band edge holds over process, supply and temperature.
+the gm of every OTA through a 5-bit DAC so that the band edge holds at the process, supply and temperature of
+the last calibration.
 
 ```
  inp/inn -TG-> Gin (2 units) -->(a)--> Gab -->(b)--> Gbc -->(c)--> outp/outn
@@ -20,13 +21,15 @@ the gm of every OTA through a 5-bit DAC so that the band edge holds over process
 All figures come from the CI run (`.ci/run`, `signoff run` on each configuration) on commit 299a33d, on the
 schematic unless a row says otherwise. scaler_c1 is drawn and passes DRC and LVS (signoff/scaler_c1.toml), but
 the filter's rows still simulate its schematic: on the extracted cell its servo reaches its operating point too
-late after the power-up ramp (signoff/pending, scaler-extracted). Rows not met are listed with their reasons in
-signoff/pending. The [datasheet](doc/datasheet.md) gives every row's typical and worst value from the same run.
+late after the power-up ramp (signoff/pending, scaler-extracted). With the drawn scaler_c1 in the filter, the
+calibration at ss_cold ends outside the +-5% band-edge limit, and the common mode of nodes a and c oscillates
+there. Rows not met are listed with their reasons in signoff/pending. The [datasheet](doc/datasheet.md) gives
+every row's typical and worst value from the same run.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | Band edge after calibration (tt) | within +-5% | +1.47% (code 18 in both passes) | | met |
-| Band edge after calibration, every corner | within +-5% | +1.47% | +0.67% at ss_cold (code 27), -0.24% at ff_hot (10), -0.17% at ss_hot (21) | met |
+| Band edge after calibration, every corner | within +-5% | +1.47% | +0.67% at ss_cold (code 27), -0.24% at ff_hot (10), -0.17% at ss_hot (21) | met on the schematic; fails at ss_cold with the drawn scaler_c1 |
 | Untrimmed band edge (code 16), reported | | 2873 Hz | 2265 Hz at ss_cold, 3634 Hz at ff_hot | |
 | Passband ripple | at most 1 dB | 0.50 dB | 0.50 dB at ss_hot | met |
 | Attenuation at 12 kHz | at least 30 dB | 38.4 dB | 38.4 dB at tt | met |
@@ -34,7 +37,7 @@ signoff/pending. The [datasheet](doc/datasheet.md) gives every row's typical and
 | Supply current, calibration idle | at most 150 uA | 138.2 uA | (tt only) | met |
 | OTA gm at code 0 against code 16 | at most -40% | -46.8% | -46.3% at ff_hot | met |
 | OTA gm at code 31 against code 16 | at least +40% | +45.7% | +45.5% at ff_hot | met |
-| CMFB loop phase margin | at least 45 deg | 65.0 deg | 61.8 deg at ff_hot | met |
+| CMFB loop phase margin | at least 45 deg | 65.0 deg | 61.8 deg at ff_hot | met on the schematic; fails at ss_cold with the drawn scaler_c1 |
 | FVF loop phase margin (bias cell) | at least 45 deg | 50.7 deg | 47.8 deg at ss_hot | met |
 | Bias start-up, worse of 10 us and 10 ms ramps | at most 100 us | 26.5 us | 26.8 us at ss_cold | met |
 | Scaler 1-degree band, low end | at most 300 Hz | 31 Hz | no figure at ss_cold and ss_hot (+-210 mV offset runs); 189 Hz at ff_hot | open |

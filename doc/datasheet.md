@@ -7,8 +7,8 @@ nano-scaler is a fully differential third-order gm-C low-pass filter for the zer
 narrowband receiver, on IHP SG13G2 sg13_lv devices at 1.2 V. Its response is a Chebyshev with 0.5 dB of
 ripple and the -0.5 dB band edge at 3 kHz. The ladder capacitors are floating impedance scalers, each a
 small cap_cmim base capacitor multiplied by eight through a chain of current mirrors. At power-up a
-calibration trims the gm of every OTA through a 5-bit DAC, so that the band edge holds over process, supply
-and temperature.
+calibration trims the gm of every OTA through a 5-bit DAC, so that the band edge holds at the process, supply
+and temperature of the last calibration.
 
 The figures on this page come from the CI run on commit 299a33d. Each row and plot says whether it comes from the
 schematic, the extracted layout or the model. Rows that are not met stand in signoff/pending with their
@@ -34,7 +34,7 @@ with the sg13g2 standard cells (flow/).
 | Pin | Direction | Function |
 |---|---|---|
 | inp, inn | input | differential signal input, biased at vcm by the driving stage |
-| outp, outn | output | differential filter output (node c), common mode at vcm |
+| outp, outn | output | differential filter output, common mode at vcm; unbuffered node c: load it only with capacitance (the figures here use 1 pF a side), never with a resistor |
 | refp, refn | input | 100 mV differential calibration reference, floating; the macro ties its midpoint to vcm |
 | thp, thn | input | 400 mV differential comparator threshold, floating; the macro ties its midpoint to vcm |
 | vcm | output | common-mode level of the filter, for the stages around it |
@@ -66,6 +66,9 @@ The specification holds over the four sign-off corners below.
 | ff_hot | ff | 1.32 | 85 | bcs |
 | ss_hot | ss | 1.08 | 85 | wcs |
 
+outp and outn are unbuffered node c; load them only with capacitance (the figures here use 1 pF a side),
+never with a resistor.
+
 ## Calibration
 
 After rst_n is released, cal_sar holds the filter in calibration for 64 clock cycles while the bias settles.
@@ -84,9 +87,15 @@ Ten trials and the settling take about 3.8 ms. Then cal falls, the filter is rec
 constant currents on node a (OTA offsets, the scaler's DC error) and the comparator's offset move the two
 passes in opposite directions, so they cancel in the mean.
 
+The code is held until rst_n is taken low and released again. The band edge therefore moves with
+temperature and supply after power-up, so calibrate again after such a change.
+
 ![Node a during calibration](datasheet/calibration.png)
 
 ## Electrical characteristics
+
+With the drawn scaler_c1 in the filter, the calibration at ss_cold ends outside the +-5% band-edge limit,
+and the common mode of nodes a and c oscillates there.
 
 Typical is the tt corner. Worst is the value nearest its limit over the corners, with its corner. From names
 the netlist that the figure comes from.

@@ -1094,9 +1094,9 @@ The final cell drawn as above powered up too late in the filter and lagged at no
 scaler_c1 fix both on the extracted cell (signoff sim with the layout key, bias on its schematic). They are
 kept out of cells/scaler_c1.spice (git history, the merged branch "drawn", commits 761d7be and 571bfc3):
 with them the schematic's scaler_powerup at ss_cold stops with 'timestep too small' during the ramp, the
-schematic misses integrator_phase at ss_hot (below), fvf_loop gives no figure on the extracted cell, and the
-calibrated bench has not been run on the drawn cell. The models configuration therefore stays on the
-schematic, with the servo above and a 44.5 um bypass sized on the schematic.
+schematic misses integrator_phase at ss_hot (below), and fvf_loop gives no figure on the extracted cell. The
+models configuration therefore stays on the schematic, with the servo above and a 44.5 um bypass sized on the
+schematic.
 
 | Device | Before | Now | Why |
 | --- | --- | --- | --- |
@@ -1178,8 +1178,11 @@ Every operating point above converged without the transient fallback. At ss_cold
 stops on scaler_ac's offset runs (-95.1 and -87.2 deg near 3 kHz), as on the schematic, so the rest band
 is read from the rest run alone. fvf_loop gives no figure on the extracted cell, because its loop copy
 moves the gates of xm2a and xm4a by name and the extracted netlist names its devices by number, so the
-break never happens and the copy's gate node floats. The calibrated bench has not been run on the final
-extracted cell yet.
+break never happens and the copy's gate node floats.
+
+With the drawn cell as it stands (the servo above and the 44.5 um bypass, without the two changes) in the
+filter, the calibration at ss_cold ends outside the +-5% band-edge limit, and the common mode of nodes a and
+c oscillates there. The calibrated bench has not been run on the drawn cell with the two changes.
 
 The larger bypass over-compensates the schematic, which now leads where the drawn cell lagged. inplace on
 the schematic gives 0.097 deg at tt, 0.049 deg at ss_cold, 0.056 deg at ff_hot and 0.143 deg at ss_hot
